@@ -1,0 +1,81 @@
+OLACOUNT aperture bench: one event per gate window, windows 200 ns apart
+* Design review DR8: a single event per gate window, so no event falls in
+* another's dead time, and each test against the reference steps on either
+* side of it (the same STORE level within a step). Windows, from 1.0 us:
+*   w0 1.0 us  reference: 50 ns gate, event 20 ns in
+*   w1 1.2 us  inside:    2 ns gate, event 1 ns after it opens
+*   w2 1.4 us  reference
+*   w3 1.6 us  before:    2 ns gate, event 1 ns before it opens
+*   w4 1.8 us  reference
+*   w5 2.0 us  after:     2 ns gate, event 1 ns after it closes
+*   w6 2.2 us  reference
+* Gate times are the 50% points of its 100 ps edges; an event's time is its
+* photon trigger. STORE is read 150 ns into each window and before w0.
+* Prints inside_pct, and outside_pct twice (before, after) as magnitudes.
+.include cells/olacount_pixel.spice
+.include benches/lib/spad.spice
+.include benches/lib/sources.spice
+.include benches/lib/frame.spice
+
+.param e = 50p
+VGATE gsrc 0 PWL(0 0
++ {1.0u-e} 0 {1.0u+e} {vdd} {1.05u-e} {vdd} {1.05u+e} 0
++ {1.2u-e} 0 {1.2u+e} {vdd} {1.202u-e} {vdd} {1.202u+e} 0
++ {1.4u-e} 0 {1.4u+e} {vdd} {1.45u-e} {vdd} {1.45u+e} 0
++ {1.6u-e} 0 {1.6u+e} {vdd} {1.602u-e} {vdd} {1.602u+e} 0
++ {1.8u-e} 0 {1.8u+e} {vdd} {1.85u-e} {vdd} {1.85u+e} 0
++ {2.0u-e} 0 {2.0u+e} {vdd} {2.002u-e} {vdd} {2.002u+e} 0
++ {2.2u-e} 0 {2.2u+e} {vdd} {2.25u-e} {vdd} {2.25u+e} 0)
+VRST  rsrc 0 PWL(0 {vdd} 0.5u {vdd} 0.5001u 0)
+VSEL  ssrc 0 0
+.param p = 10p
+.param w = 50p
+VPH   ph   0 PWL(0 0
++ {1.02u-p} 0 {1.02u+p} 1 {1.02u+w} 1 {1.02u+w+2*p} 0
++ {1.201u-p} 0 {1.201u+p} 1 {1.201u+w} 1 {1.201u+w+2*p} 0
++ {1.42u-p} 0 {1.42u+p} 1 {1.42u+w} 1 {1.42u+w+2*p} 0
++ {1.599u-p} 0 {1.599u+p} 1 {1.599u+w} 1 {1.599u+w+2*p} 0
++ {1.82u-p} 0 {1.82u+p} 1 {1.82u+w} 1 {1.82u+w+2*p} 0
++ {2.003u-p} 0 {2.003u+p} 1 {2.003u+w} 1 {2.003u+w+2*p} 0
++ {2.22u-p} 0 {2.22u+p} 1 {2.22u+w} 1 {2.22u+w+2*p} 0)
+
+.control
+save v(xdut.store)
+tran 10p 2.36u 0 5n
+let sv = vector(8)
+let bad = 0
+let k = 0
+while k < 8
+  let ts = 0.95u + k*0.2u
+  let ms = -999
+  meas tran ms FIND v(xdut.store) AT=$&ts
+  if ms = -999
+    let bad = bad + 1
+  end
+  let sv[k] = ms
+  let k = k + 1
+end
+if bad > 0
+  echo "ERROR: $&bad STORE reads of the aperture bench failed"
+  quit 1
+end
+* steps d(i) of window i, from the reads before and after it
+let d = vector(7)
+let k = 0
+while k < 7
+  let d[k] = sv[k] - sv[k+1]
+  let k = k + 1
+end
+let r01 = (d[0] + d[2])/2
+let r23 = (d[2] + d[4])/2
+let r45 = (d[4] + d[6])/2
+let inside = 100*d[1]/r01
+let before = 100*abs(d[3])/r23
+let after = 100*abs(d[5])/r45
+let refmv = r23*1000
+echo "inside_pct = $&inside"
+echo "outside_pct = $&before"
+echo "outside_pct = $&after"
+echo "ref_step_mv = $&refmv"
+.endc
+.end

@@ -1,0 +1,396 @@
+OLACOUNT core bench: reset, 0-count hold, 48 ideal packets 1 us apart, reads
+* Block bench for olacount_core and olacount_readout with ideal P / P_N
+* (0.5 ns wide at half swing, 50 ps edges, P_N the exact complement so that
+* the two cross together at VDD/2). No SPAD, quench or shaper.
+* Frame order (DR6): count with SEL low, read with SEL high.
+*   0.2 us       RST falls (high from t = 0), through 1 kohm, 100 ps edge
+*   1.2-21.2 us  20 us hold at the reset level (0 counts)
+*   23 us + k-1  packet k, k = 1..48 (the last at 70 us)
+*   SEL high 0.1 to 0.4 us after packets 0 (i.e. at 22.1 us), 16, 32 and 48
+*                (after SEL falls, the 2 uA sink takes ~0.3 us to empty COL,
+*                and STORE returns with it: MSF's gate charge follows COL)
+*   sample k     STORE 0.95 us after packet k (SEL low again), k = 0..48
+*   72-92 us     20 us hold at 48 counts (>= 1 us after the last SEL edge)
+* When the corner is below 85 C, a second transient at 85 C repeats the
+* deck for the droop figures (droop is judged at 85 C at every corner).
+* Prints (magnitudes): step_first_mv, step_last_mv, step_min_mv, step_max_mv,
+* inl_pct (STORE, best-fit line over 49 samples, % of the fitted 48-step full
+* scale), x_swing_mv (X during packet 1 vs packet 48), x_first_v, sw1_vgs_v
+* (VDD - X in the last packet; needs >= 48 x 13 mV + 0.15 V), sw1_vds_last_v,
+* reset_level_v, pedestal_mv (reset level above VDD), reset_done_ns,
+* rstn_done_ns (RST_N within 50 mV of VDD),
+* droop0_mv_20us, droop_mv_20us (at 0 and 48 counts, at 85 C), sel_jump_mv
+* (STORE jump at the SEL rising edge, 0 counts), sel_jump48_mv, sel_resid_mv
+* (STORE after vs before a whole SEL pulse, worst), col_v_cK / store_rd_v_cK
+* (SF transfer with SEL high at K = 0, 16, 32, 48 counts), sf_gain,
+* col_settle_mv (COL's last 40 ns of a 0.3 us read, worst).
+.include cells/olacount_core.spice
+.include cells/olacount_readout.spice
+.include benches/lib/sources.spice
+* default reltol (1e-3) left 0.2 to 0.6 mV of charge error on STORE across a
+* SEL pulse (a 35 mV round trip) at fs_hot; 1e-5 brings it under 0.05 mV
+.option reltol=1e-5
+
+VDD   vdd 0 {vdd}
+XDUT  store p p_n iref vb rst vdd 0 olacount_core
+XRO   store sel col vdd 0 olacount_readout
+XIREF vdd iref olacount_iref
+XLOAD col vdd 0 olacount_colload
+
+* ideal packet drive: 0.45 ns flat top + two 50 ps edges = 0.5 ns at half
+* swing. PWL, not PULSE: with 0.5 ns pulses and a 50 ns maximum step,
+* ngspice's PULSE lost the breakpoints of some periods and skipped packets.
+VP p 0 PWL(0 0 23u 0 23.00005u {vdd} 23.0005u {vdd} 23.00055u 0 24u 0
++ 24.00005u {vdd} 24.0005u {vdd} 24.00055u 0 25u 0 25.00005u {vdd}
++ 25.0005u {vdd} 25.00055u 0 26u 0 26.00005u {vdd} 26.0005u {vdd}
++ 26.00055u 0 27u 0 27.00005u {vdd} 27.0005u {vdd} 27.00055u 0 28u 0
++ 28.00005u {vdd} 28.0005u {vdd} 28.00055u 0 29u 0 29.00005u {vdd}
++ 29.0005u {vdd} 29.00055u 0 30u 0 30.00005u {vdd} 30.0005u {vdd}
++ 30.00055u 0 31u 0 31.00005u {vdd} 31.0005u {vdd} 31.00055u 0 32u 0
++ 32.00005u {vdd} 32.0005u {vdd} 32.00055u 0 33u 0 33.00005u {vdd}
++ 33.0005u {vdd} 33.00055u 0 34u 0 34.00005u {vdd} 34.0005u {vdd}
++ 34.00055u 0 35u 0 35.00005u {vdd} 35.0005u {vdd} 35.00055u 0 36u 0
++ 36.00005u {vdd} 36.0005u {vdd} 36.00055u 0 37u 0 37.00005u {vdd}
++ 37.0005u {vdd} 37.00055u 0 38u 0 38.00005u {vdd} 38.0005u {vdd}
++ 38.00055u 0 39u 0 39.00005u {vdd} 39.0005u {vdd} 39.00055u 0 40u 0
++ 40.00005u {vdd} 40.0005u {vdd} 40.00055u 0 41u 0 41.00005u {vdd}
++ 41.0005u {vdd} 41.00055u 0 42u 0 42.00005u {vdd} 42.0005u {vdd}
++ 42.00055u 0 43u 0 43.00005u {vdd} 43.0005u {vdd} 43.00055u 0 44u 0
++ 44.00005u {vdd} 44.0005u {vdd} 44.00055u 0 45u 0 45.00005u {vdd}
++ 45.0005u {vdd} 45.00055u 0 46u 0 46.00005u {vdd} 46.0005u {vdd}
++ 46.00055u 0 47u 0 47.00005u {vdd} 47.0005u {vdd} 47.00055u 0 48u 0
++ 48.00005u {vdd} 48.0005u {vdd} 48.00055u 0 49u 0 49.00005u {vdd}
++ 49.0005u {vdd} 49.00055u 0 50u 0 50.00005u {vdd} 50.0005u {vdd}
++ 50.00055u 0 51u 0 51.00005u {vdd} 51.0005u {vdd} 51.00055u 0 52u 0
++ 52.00005u {vdd} 52.0005u {vdd} 52.00055u 0 53u 0 53.00005u {vdd}
++ 53.0005u {vdd} 53.00055u 0 54u 0 54.00005u {vdd} 54.0005u {vdd}
++ 54.00055u 0 55u 0 55.00005u {vdd} 55.0005u {vdd} 55.00055u 0 56u 0
++ 56.00005u {vdd} 56.0005u {vdd} 56.00055u 0 57u 0 57.00005u {vdd}
++ 57.0005u {vdd} 57.00055u 0 58u 0 58.00005u {vdd} 58.0005u {vdd}
++ 58.00055u 0 59u 0 59.00005u {vdd} 59.0005u {vdd} 59.00055u 0 60u 0
++ 60.00005u {vdd} 60.0005u {vdd} 60.00055u 0 61u 0 61.00005u {vdd}
++ 61.0005u {vdd} 61.00055u 0 62u 0 62.00005u {vdd} 62.0005u {vdd}
++ 62.00055u 0 63u 0 63.00005u {vdd} 63.0005u {vdd} 63.00055u 0 64u 0
++ 64.00005u {vdd} 64.0005u {vdd} 64.00055u 0 65u 0 65.00005u {vdd}
++ 65.0005u {vdd} 65.00055u 0 66u 0 66.00005u {vdd} 66.0005u {vdd}
++ 66.00055u 0 67u 0 67.00005u {vdd} 67.0005u {vdd} 67.00055u 0 68u 0
++ 68.00005u {vdd} 68.0005u {vdd} 68.00055u 0 69u 0 69.00005u {vdd}
++ 69.0005u {vdd} 69.00055u 0 70u 0 70.00005u {vdd} 70.0005u {vdd}
++ 70.00055u 0)
+VPN p_n 0 PWL(0 {vdd} 23u {vdd} 23.00005u 0 23.0005u 0 23.00055u {vdd}
++ 24u {vdd} 24.00005u 0 24.0005u 0 24.00055u {vdd} 25u {vdd} 25.00005u 0
++ 25.0005u 0 25.00055u {vdd} 26u {vdd} 26.00005u 0 26.0005u 0
++ 26.00055u {vdd} 27u {vdd} 27.00005u 0 27.0005u 0 27.00055u {vdd} 28u {vdd}
++ 28.00005u 0 28.0005u 0 28.00055u {vdd} 29u {vdd} 29.00005u 0 29.0005u 0
++ 29.00055u {vdd} 30u {vdd} 30.00005u 0 30.0005u 0 30.00055u {vdd} 31u {vdd}
++ 31.00005u 0 31.0005u 0 31.00055u {vdd} 32u {vdd} 32.00005u 0 32.0005u 0
++ 32.00055u {vdd} 33u {vdd} 33.00005u 0 33.0005u 0 33.00055u {vdd} 34u {vdd}
++ 34.00005u 0 34.0005u 0 34.00055u {vdd} 35u {vdd} 35.00005u 0 35.0005u 0
++ 35.00055u {vdd} 36u {vdd} 36.00005u 0 36.0005u 0 36.00055u {vdd} 37u {vdd}
++ 37.00005u 0 37.0005u 0 37.00055u {vdd} 38u {vdd} 38.00005u 0 38.0005u 0
++ 38.00055u {vdd} 39u {vdd} 39.00005u 0 39.0005u 0 39.00055u {vdd} 40u {vdd}
++ 40.00005u 0 40.0005u 0 40.00055u {vdd} 41u {vdd} 41.00005u 0 41.0005u 0
++ 41.00055u {vdd} 42u {vdd} 42.00005u 0 42.0005u 0 42.00055u {vdd} 43u {vdd}
++ 43.00005u 0 43.0005u 0 43.00055u {vdd} 44u {vdd} 44.00005u 0 44.0005u 0
++ 44.00055u {vdd} 45u {vdd} 45.00005u 0 45.0005u 0 45.00055u {vdd} 46u {vdd}
++ 46.00005u 0 46.0005u 0 46.00055u {vdd} 47u {vdd} 47.00005u 0 47.0005u 0
++ 47.00055u {vdd} 48u {vdd} 48.00005u 0 48.0005u 0 48.00055u {vdd} 49u {vdd}
++ 49.00005u 0 49.0005u 0 49.00055u {vdd} 50u {vdd} 50.00005u 0 50.0005u 0
++ 50.00055u {vdd} 51u {vdd} 51.00005u 0 51.0005u 0 51.00055u {vdd} 52u {vdd}
++ 52.00005u 0 52.0005u 0 52.00055u {vdd} 53u {vdd} 53.00005u 0 53.0005u 0
++ 53.00055u {vdd} 54u {vdd} 54.00005u 0 54.0005u 0 54.00055u {vdd} 55u {vdd}
++ 55.00005u 0 55.0005u 0 55.00055u {vdd} 56u {vdd} 56.00005u 0 56.0005u 0
++ 56.00055u {vdd} 57u {vdd} 57.00005u 0 57.0005u 0 57.00055u {vdd} 58u {vdd}
++ 58.00005u 0 58.0005u 0 58.00055u {vdd} 59u {vdd} 59.00005u 0 59.0005u 0
++ 59.00055u {vdd} 60u {vdd} 60.00005u 0 60.0005u 0 60.00055u {vdd} 61u {vdd}
++ 61.00005u 0 61.0005u 0 61.00055u {vdd} 62u {vdd} 62.00005u 0 62.0005u 0
++ 62.00055u {vdd} 63u {vdd} 63.00005u 0 63.0005u 0 63.00055u {vdd} 64u {vdd}
++ 64.00005u 0 64.0005u 0 64.00055u {vdd} 65u {vdd} 65.00005u 0 65.0005u 0
++ 65.00055u {vdd} 66u {vdd} 66.00005u 0 66.0005u 0 66.00055u {vdd} 67u {vdd}
++ 67.00005u 0 67.0005u 0 67.00055u {vdd} 68u {vdd} 68.00005u 0 68.0005u 0
++ 68.00055u {vdd} 69u {vdd} 69.00005u 0 69.0005u 0 69.00055u {vdd} 70u {vdd}
++ 70.00005u 0 70.0005u 0 70.00055u {vdd})
+* RST and SEL: bench sources with 100 ps edges and 1 kohm
+VRST  rsrc 0 PWL(0 {vdd} 0.2u {vdd} 0.2001u 0)
+RR    rsrc rst 1k
+VSEL  ssrc 0 PWL(0 0 22.1u 0 22.1001u {vdd} 22.4u {vdd} 22.4001u 0
++ 38.1u 0 38.1001u {vdd} 38.4u {vdd} 38.4001u 0
++ 54.1u 0 54.1001u {vdd} 54.4u {vdd} 54.4001u 0
++ 70.1u 0 70.1001u {vdd} 70.4u {vdd} 70.4001u 0)
+RS    ssrc sel 1k
+* temperature sense (1 V at 27 C, +1%/K): decides the 85 C droop rerun
+ITS   0 tsense 1m
+RTS   tsense 0 1k tc1=0.01
+
+.control
+save v(store) v(xdut.x) v(xdut.rst_n) v(col) v(vdd) v(tsense)
+tran 1n 92.1u 0 50n
+let bad = 0
+let tsv = -999
+meas tran tsv FIND v(tsense) AT=0.1u
+let vsup = -999
+meas tran vsup FIND v(vdd) AT=0.1u
+if tsv = -999
+  let bad = bad + 1
+end
+if vsup = -999
+  let bad = bad + 1
+end
+let tempc = 27 + (tsv - 1) * 100
+
+* ---- 49 samples of STORE, SEL low ----
+let st = vector(49)
+let k = 0
+while k < 49
+  let ts = 22.95u + k * 1u
+  let ms = -999
+  meas tran ms FIND v(store) AT=$&ts
+  if ms = -999
+    let bad = bad + 1
+  end
+  let st[k] = ms
+  let k = k + 1
+end
+let nn = vector(49)
+let sm = mean(st)
+let dn = nn - 24
+let slope = mean(dn * (st - sm)) / mean(dn * dn)
+let res = st - sm - slope * dn
+let inl_pct = vecmax(abs(res)) / abs(slope * 48) * 100
+let d = st[0] - st[1]
+let step_first_mv = abs(d) * 1000
+let d = st[47] - st[48]
+let step_last_mv = abs(d) * 1000
+let steps = vector(48)
+let k = 0
+while k < 48
+  let steps[k] = st[k] - st[k + 1]
+  let k = k + 1
+end
+let step_min_mv = vecmin(steps) * 1000
+let step_max_mv = vecmax(steps) * 1000
+
+* ---- node X near the end of packets 1 and 48 ----
+let x1 = -999
+let x48 = -999
+meas tran x1 FIND v(xdut.x) AT=23.00045u
+meas tran x48 FIND v(xdut.x) AT=70.00045u
+if x1 = -999
+  let bad = bad + 1
+end
+if x48 = -999
+  let bad = bad + 1
+end
+let x_swing_mv = abs(x1 - x48) * 1000
+let x_first_v = x1
+* SW1 headroom: VGS during the last packet, and its VDS there
+let sw1_vgs_v = vsup - x48
+let sw1_vds_last_v = st[47] - x48
+
+* ---- reset: level, pedestal, settling ----
+let rlev = -999
+meas tran rlev FIND v(store) AT=1.15u
+if rlev = -999
+  let bad = bad + 1
+end
+let reset_level_v = rlev
+let pedestal_mv = abs(rlev - vsup) * 1000
+let pedestal_signed_mv = (rlev - vsup) * 1000
+let tm = time
+let outb = abs(v(store) - rlev) gt 1e-3
+let win = (tm gt 0.20005u) * (tm lt 1.15u)
+let tlast = vecmax(tm * outb * win)
+let reset_done_ns = 0
+if tlast > 0
+  let reset_done_ns = (tlast - 0.20005u) * 1e9
+end
+* RST_N within 50 mV of VDD: MRST off, the earliest time a gate is safe even
+* where STORE already sits within 1 mV of its final level
+let rnchk = -999
+meas tran rnchk FIND v(xdut.rst_n) AT=1.15u
+if rnchk = -999
+  let bad = bad + 1
+end
+let rnlo = v(xdut.rst_n) lt (vsup - 0.05)
+let tlast = vecmax(tm * rnlo * win)
+let rstn_done_ns = 0
+if tlast > 0
+  let rstn_done_ns = (tlast - 0.20005u) * 1e9
+end
+
+* ---- holds ----
+let h0a = -999
+let h0b = -999
+let h48a = -999
+let h48b = -999
+meas tran h0a FIND v(store) AT=1.2u
+meas tran h0b FIND v(store) AT=21.2u
+meas tran h48a FIND v(store) AT=72u
+meas tran h48b FIND v(store) AT=92u
+if h0a = -999
+  let bad = bad + 1
+end
+if h0b = -999
+  let bad = bad + 1
+end
+if h48a = -999
+  let bad = bad + 1
+end
+if h48b = -999
+  let bad = bad + 1
+end
+let droop0_mv_20us = abs(h0a - h0b) * 1000
+let droop_mv_20us = abs(h48a - h48b) * 1000
+let droop0_signed_mv = (h0b - h0a) * 1000
+let droop_signed_mv = (h48b - h48a) * 1000
+let droop_c_run = tempc
+set d0 = "$&droop0_mv_20us"
+set d48 = "$&droop_mv_20us"
+set d0s = "$&droop0_signed_mv"
+set d48s = "$&droop_signed_mv"
+set dtc = "$&droop_c_run"
+
+* ---- reads: SEL rising at tr, STORE and COL at the end of SEL high ----
+let rk = vector(4)
+let rk[0] = 0
+let rk[1] = 16
+let rk[2] = 32
+let rk[3] = 48
+let colv = vector(4)
+let strd = vector(4)
+let jump = vector(4)
+let resid = vector(4)
+let settle = vector(4)
+let j = 0
+while j < 4
+  let tr = 22.1u + rk[j] * 1u
+  let tb = tr - 10n
+  let te = tr + 0.29u
+  let te2 = tr + 0.25u
+  let ta = tr + 0.85u
+  let sb = -999
+  let se = -999
+  let sa = -999
+  let ce = -999
+  let ce2 = -999
+  meas tran sb FIND v(store) AT=$&tb
+  meas tran se FIND v(store) AT=$&te
+  meas tran sa FIND v(store) AT=$&ta
+  meas tran ce FIND v(col) AT=$&te
+  meas tran ce2 FIND v(col) AT=$&te2
+  if sb = -999
+    let bad = bad + 1
+  end
+  if se = -999
+    let bad = bad + 1
+  end
+  if sa = -999
+    let bad = bad + 1
+  end
+  if ce = -999
+    let bad = bad + 1
+  end
+  if ce2 = -999
+    let bad = bad + 1
+  end
+  let colv[j] = ce
+  let strd[j] = se
+  let jump[j] = se - sb
+  let resid[j] = sa - sb
+  let settle[j] = ce - ce2
+  let j = j + 1
+end
+let sel_jump_mv = abs(jump[0]) * 1000
+let sel_jump48_mv = abs(jump[3]) * 1000
+let sel_resid_mv = vecmax(abs(resid)) * 1000
+let col_settle_mv = vecmax(abs(settle)) * 1000
+let sf_gain = (colv[0] - colv[3]) / (strd[0] - strd[3])
+let sfres = colv - mean(colv) - sf_gain * (strd - mean(strd))
+let sf_nonlin_mv = vecmax(abs(sfres)) * 1000
+let col_v_c0 = colv[0]
+let col_v_c16 = colv[1]
+let col_v_c32 = colv[2]
+let col_v_c48 = colv[3]
+let store_rd_v_c0 = strd[0]
+let store_rd_v_c48 = strd[3]
+
+* ---- droop at 85 C when the corner is colder ----
+if tempc < 84
+  option temp=85
+  tran 1n 92.1u 0 50n
+  let bad2 = 0
+  let g0a = -999
+  let g0b = -999
+  let g48a = -999
+  let g48b = -999
+  let tsv2 = -999
+  meas tran g0a FIND v(store) AT=1.2u
+  meas tran g0b FIND v(store) AT=21.2u
+  meas tran g48a FIND v(store) AT=72u
+  meas tran g48b FIND v(store) AT=92u
+  meas tran tsv2 FIND v(tsense) AT=0.1u
+  if g0a = -999
+    let bad2 = bad2 + 1
+  end
+  if g0b = -999
+    let bad2 = bad2 + 1
+  end
+  if g48a = -999
+    let bad2 = bad2 + 1
+  end
+  if g48b = -999
+    let bad2 = bad2 + 1
+  end
+  if tsv2 = -999
+    let bad2 = bad2 + 1
+  end
+  let dc2 = 27 + (tsv2 - 1) * 100
+  let e0 = abs(g0a - g0b) * 1000
+  let e48 = abs(g48a - g48b) * 1000
+  let e0s = (g0b - g0a) * 1000
+  let e48s = (g48b - g48a) * 1000
+  set d0 = "$&e0"
+  set d48 = "$&e48"
+  set d0s = "$&e0s"
+  set d48s = "$&e48s"
+  set dtc = "$&dc2"
+  set b2 = "$&bad2"
+  setplot tran1
+  let bad = bad + $b2
+end
+
+if bad > 0
+  echo "ERROR: $&bad measures failed"
+  quit 1
+end
+echo "step_first_mv = $&step_first_mv"
+echo "step_last_mv = $&step_last_mv"
+echo "step_min_mv = $&step_min_mv"
+echo "step_max_mv = $&step_max_mv"
+echo "inl_pct = $&inl_pct"
+echo "x_swing_mv = $&x_swing_mv"
+echo "x_first_v = $&x_first_v"
+echo "sw1_vgs_v = $&sw1_vgs_v"
+echo "sw1_vds_last_v = $&sw1_vds_last_v"
+echo "reset_level_v = $&reset_level_v"
+echo "pedestal_mv = $&pedestal_mv"
+echo "reset_done_ns = $&reset_done_ns"
+echo "rstn_done_ns = $&rstn_done_ns"
+echo "droop0_mv_20us = $d0"
+echo "droop_mv_20us = $d48"
+echo "droop_temp_c = $dtc"
+echo "sel_jump_mv = $&sel_jump_mv"
+echo "sel_jump48_mv = $&sel_jump48_mv"
+echo "sel_resid_mv = $&sel_resid_mv"
+echo "col_v_c0 = $&col_v_c0"
+echo "col_v_c16 = $&col_v_c16"
+echo "col_v_c32 = $&col_v_c32"
+echo "col_v_c48 = $&col_v_c48"
+echo "store_rd_v_c0 = $&store_rd_v_c0"
+echo "store_rd_v_c48 = $&store_rd_v_c48"
+echo "sf_gain = $&sf_gain"
+echo "sf_nonlin_mv = $&sf_nonlin_mv"
+echo "col_settle_mv = $&col_settle_mv"
+echo "# signed: droop0 $d0s mV, droop48 $d48s mV, pedestal $&pedestal_signed_mv mV"
+.endc
+.end

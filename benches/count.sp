@@ -1,0 +1,125 @@
+OLACOUNT count bench: reset, 48 events 1 us apart, 49 samples
+* Frame order (design review DR6): the pixel counts with SEL low and is read
+* with SEL high. RST is high until 0.5 us. The first event comes 1 us after
+* RST falls, the frame's reset wait (issue 4, case 2: row reset_wait holds
+* the core's reset to it). Event j (1..48) comes at 0.5 + j us, gate open.
+* Sample k (0..48): STORE with SEL low at 0.95 + k us (0.45 us after event k,
+* 0.55 us after the last SEL pulse fell, once the column sink has emptied COL
+* and the follower's gate charge has returned to STORE), then COL at the end
+* of a SEL pulse from 1.0 + k to 1.4 + k us.
+* Prints: step_mv (48 values, STORE, each judged), inl_pct (COL against a
+* best-fit line, % of the 48-count full scale), counted (steps between 5 and
+* 15 mV), and for the design review: reset_level_v, pedestal_mv, sel_jump_mv,
+* x_packet_first_v and x_swing_mv (node X during the first and last packets),
+* step_first_mv, step_last_mv. Writes count_samples.txt in the run folder.
+.include cells/olacount_pixel.spice
+.include benches/lib/spad.spice
+.include benches/lib/sources.spice
+.include benches/lib/frame.spice
+
+VGATE gsrc 0 {vdd}
+VRST  rsrc 0 PWL(0 {vdd} 0.5u {vdd} 0.5001u 0)
+* Photon trains are repeating PWL sources: ngspice's PULSE source misses
+* pulses that are narrow against their period (a breakpoint lost to rounding).
+VSEL  ssrc 0 PWL(0 0 {0.5u-50p} 0 {0.5u+50p} {vdd} {0.9u-50p} {vdd} {0.9u+50p} 0 1u 0 r=0 td=0.5u)
+.param p = 10p
+.param w = 50p
+VPH   ph   0 PWL(0 0 {0.5u-p} 0 {0.5u+p} 1 {0.5u+w} 1 {0.5u+w+2*p} 0 1u 0 r=0 td=1u)
+
+.control
+save v(xdut.store) v(col) v(xdut.xcore.x) v(vdd)
+tran 100p 49.5u 0 20n
+let nsamp = 49
+let st = vector(49)
+let cl = vector(49)
+let bad = 0
+let k = 0
+echo "# count store_v col_v" > count_samples.txt
+while k < nsamp
+  let ts = 0.95u + k*1u
+  let tc = 1.38u + k*1u
+  let ms = -999
+  let mc = -999
+  meas tran ms FIND v(xdut.store) AT=$&ts
+  meas tran mc FIND v(col) AT=$&tc
+  if ms = -999
+    let bad = bad + 1
+  end
+  if mc = -999
+    let bad = bad + 1
+  end
+  let st[k] = ms
+  let cl[k] = mc
+  echo "$&k $&ms $&mc" >> count_samples.txt
+  let k = k + 1
+end
+* STORE with SEL high (1.35 us) against STORE with SEL low (sample 0)
+let mj = -999
+let vsup = -999
+meas tran mj FIND v(xdut.store) AT=1.35u
+meas tran vsup FIND v(vdd) AT=1u
+if mj = -999
+  let bad = bad + 1
+end
+if vsup = -999
+  let bad = bad + 1
+end
+* node X (design review DR2): its mean over the packet (0.35 to 0.85 ns
+* after the photon) in the first and the last event; their difference is the
+* swing that C_X takes off the packet over the range
+let xa1 = -999
+let xa48 = -999
+meas tran xa1 AVG v(xdut.xcore.x) FROM=1.50035u TO=1.50085u
+meas tran xa48 AVG v(xdut.xcore.x) FROM=48.50035u TO=48.50085u
+if xa1 = -999
+  let bad = bad + 1
+end
+if xa48 = -999
+  let bad = bad + 1
+end
+if bad > 0
+  echo "ERROR: $&bad measures of the count bench failed"
+  quit 1
+end
+* steps on STORE, each judged, and the count of one-packet steps
+let counted = 0
+let k = 1
+while k < nsamp
+  let stepk = (st[k-1] - st[k])*1000
+  echo "step_mv = $&stepk"
+  if stepk > 5
+    if stepk < 15
+      let counted = counted + 1
+    end
+  end
+  let k = k + 1
+end
+* INL of COL against its least-squares line over the 49 samples
+let n = vector(49)
+let nbar = mean(n)
+let ybar = mean(cl)
+let sxy = mean((n - nbar)*(cl - ybar))
+let sxx = mean((n - nbar)*(n - nbar))
+let slope = sxy/sxx
+let resid = cl - (ybar + slope*(n - nbar))
+let fs = abs(slope*48)
+let inl = 100*maximum(abs(resid))/fs
+let step1 = (st[0] - st[1])*1000
+let step48 = (st[47] - st[48])*1000
+let rstlev = st[0]
+let ped = (st[0] - vsup)*1000
+let seljump = (mj - st[0])*1000
+let xsw = abs(xa1 - xa48)*1000
+let colstep = fs*1000/48
+echo "inl_pct = $&inl"
+echo "counted = $&counted"
+echo "col_step_mv = $&colstep"
+echo "step_first_mv = $&step1"
+echo "step_last_mv = $&step48"
+echo "reset_level_v = $&rstlev"
+echo "pedestal_mv = $&ped"
+echo "sel_jump_mv = $&seljump"
+echo "x_packet_first_v = $&xa1"
+echo "x_swing_mv = $&xsw"
+.endc
+.end

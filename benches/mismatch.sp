@@ -1,0 +1,41 @@
+OLACOUNT mismatch bench: mean step of 16 events, one mismatch sample a run
+* signoff runs this deck once for each fixed-seed sample at the typical
+* corner. Reset until 0.5 us; 16 events 200 ns apart from 1.5 us (beyond the
+* dead time) with the gate open and SEL low; STORE is read before the first
+* event and 0.3 us after the last. Prints step_mv, the sample's mean step.
+.include cells/olacount_pixel.spice
+.include benches/lib/spad.spice
+.include benches/lib/sources.spice
+.include benches/lib/frame.spice
+
+VGATE gsrc 0 {vdd}
+VRST  rsrc 0 PWL(0 {vdd} 0.5u {vdd} 0.5001u 0)
+VSEL  ssrc 0 0
+* Photon trains are repeating PWL sources: ngspice's PULSE source misses
+* pulses that are narrow against their period (a breakpoint lost to rounding).
+* A window (0/1) cuts the train to 16 events.
+.param p = 10p
+.param w = 50p
+VTR   train 0 PWL(0 0 {100n-p} 0 {100n+p} 1 {100n+w} 1 {100n+w+2*p} 0 200n 0 r=0 td=1.4u)
+VWIN  win   0 PWL(0 0 1.45u 0 1.46u 1 4.65u 1 4.66u 0)
+BPH   ph    0 V = v(train)*v(win)
+
+.control
+save v(xdut.store)
+tran 100p 4.8u 0 10n
+let s0 = -999
+let s16 = -999
+meas tran s0 FIND v(xdut.store) AT=1.4u
+meas tran s16 FIND v(xdut.store) AT=4.8u
+if s0 = -999
+  echo "ERROR: mismatch bench: STORE not read before the events"
+  quit 1
+end
+if s16 = -999
+  echo "ERROR: mismatch bench: STORE not read after the events"
+  quit 1
+end
+let stepm = (s0 - s16)*1000/16
+echo "step_mv = $&stepm"
+.endc
+.end

@@ -1,0 +1,110 @@
+OLACOUNT pair bench: a reference event, then two events 60 ns apart
+* The specification sets this row at ss_cold. Reset until 0.5 us; reference
+* event at 1.0 us; events A at 1.2 us and B at 1.26 us, gate open, SEL low.
+* STORE is read before the reference (0.95 us), after it (1.15 us), between
+* A and B (1.255 us, A's packet long over, B not yet) and after B (1.4 us).
+* Prints error_pct twice (A, B), each |step / reference step - 1| in %.
+* Design review DR3: VB's deviation from its level before A, the largest in
+* A's packet (first 3 ns) and 60 ns after A, and I_DIS's deviation that
+* follows from it through gm/ID of the replica, measured here from two
+* operating points at IREF 0.50 and 0.55 uA.
+.include cells/olacount_pixel.spice
+.include benches/lib/spad.spice
+.include benches/lib/sources.spice
+.include benches/lib/frame.spice
+
+VGATE gsrc 0 {vdd}
+VRST  rsrc 0 PWL(0 {vdd} 0.5u {vdd} 0.5001u 0)
+VSEL  ssrc 0 0
+.param p = 10p
+.param w = 50p
+VPH   ph   0 PWL(0 0
++ {1.0u-p} 0 {1.0u+p} 1 {1.0u+w} 1 {1.0u+w+2*p} 0
++ {1.2u-p} 0 {1.2u+p} 1 {1.2u+w} 1 {1.2u+w+2*p} 0
++ {1.26u-p} 0 {1.26u+p} 1 {1.26u+w} 1 {1.26u+w+2*p} 0)
+.param irefx = 0
+IX    vdd iref {irefx}
+
+.control
+* gm/ID of the replica: VB at IREF 0.5 uA and at 0.55 uA (IX adds 0.05 uA)
+* (shell variables carry the values from one plot to the next)
+op
+let vba = v(xdut.vb)
+set vbas = "$&vba"
+alterparam irefx = 0.05u
+reset
+op
+let gmidop = ln(1.1)/(v(xdut.vb) - $vbas)
+set gmids = "$&gmidop"
+alterparam irefx = 0
+reset
+save v(xdut.store) v(xdut.vb)
+tran 10p 1.4u 0 5n
+let bad = 0
+let s0 = -999
+let s1 = -999
+let s2 = -999
+let s3 = -999
+let vb0 = -999
+let vbmax = -999
+let vbmin = -999
+let vb60 = -999
+meas tran s0 FIND v(xdut.store) AT=0.95u
+meas tran s1 FIND v(xdut.store) AT=1.15u
+meas tran s2 FIND v(xdut.store) AT=1.255u
+meas tran s3 FIND v(xdut.store) AT=1.4u
+meas tran vb0 FIND v(xdut.vb) AT=1.199u
+meas tran vbmax MAX v(xdut.vb) FROM=1.2u TO=1.203u
+meas tran vbmin MIN v(xdut.vb) FROM=1.2u TO=1.203u
+meas tran vb60 FIND v(xdut.vb) AT=1.2599u
+if s0 = -999
+  let bad = bad + 1
+end
+if s1 = -999
+  let bad = bad + 1
+end
+if s2 = -999
+  let bad = bad + 1
+end
+if s3 = -999
+  let bad = bad + 1
+end
+if vb0 = -999
+  let bad = bad + 1
+end
+if vbmax = -999
+  let bad = bad + 1
+end
+if vbmin = -999
+  let bad = bad + 1
+end
+if vb60 = -999
+  let bad = bad + 1
+end
+if bad > 0
+  echo "ERROR: $&bad measures of the pair bench failed"
+  quit 1
+end
+let ref = s0 - s1
+let gmid = $gmids
+let ea = 100*abs((s1 - s2)/ref - 1)
+let eb = 100*abs((s2 - s3)/ref - 1)
+let dvbp = 1000*abs(vbmax - vb0)
+let dvbn = 1000*abs(vbmin - vb0)
+if dvbn > dvbp
+  let dvbp = dvbn
+end
+let dvb60 = 1000*abs(vb60 - vb0)
+let dip = 100*gmid*dvbp/1000
+let di60 = 100*gmid*dvb60/1000
+let refmv = ref*1000
+echo "error_pct = $&ea"
+echo "error_pct = $&eb"
+echo "ref_step_mv = $&refmv"
+echo "gm_id_per_v = $&gmid"
+echo "vb_dev_packet_mv = $&dvbp"
+echo "vb_dev_60ns_mv = $&dvb60"
+echo "idis_dev_packet_pct = $&dip"
+echo "idis_dev_60ns_pct = $&di60"
+.endc
+.end
