@@ -2,7 +2,8 @@
 #   make count   the count bench at tt: prints the 48 steps and writes
 #                docs/plots/count_tt.png
 #   make test    signoff run signoff/olacount.toml (exits non-zero on
-#                SIGNOFF FAIL or ERROR), then prints signoff/pending
+#                SIGNOFF FAIL or ERROR), then prints the design-review
+#                figures per corner and signoff/pending
 #   make corners-plot  docs/plots/count_corners.png from the last make test
 # signoff, ngspice and the sky130 kit are tools of the machine; deps installs
 # the Python package that the plot needs.
@@ -29,6 +30,8 @@ bench:
 
 test:
 	$(SIGNOFF) run $(CONFIG)
+	@echo "---- design-review figures per corner (tools/figures.py) ----"
+	$(PYTHON) tools/figures.py
 	@$(MAKE) --no-print-directory pending
 
 # the count bench at the five corners, from the last `make test`

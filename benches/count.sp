@@ -27,7 +27,7 @@ VSEL  ssrc 0 PWL(0 0 {0.5u-50p} 0 {0.5u+50p} {vdd} {0.9u-50p} {vdd} {0.9u+50p} 0
 VPH   ph   0 PWL(0 0 {0.5u-p} 0 {0.5u+p} 1 {0.5u+w} 1 {0.5u+w+2*p} 0 1u 0 r=0 td=1u)
 
 .control
-save v(xdut.store) v(col) v(xdut.xcore.x) v(vdd)
+save v(xdut.store) v(col) v(xdut.xcore.x) v(xdut.p) v(vdd)
 tran 100p 49.5u 0 20n
 let nsamp = 49
 let st = vector(49)
@@ -64,13 +64,39 @@ end
 if vsup = -999
   let bad = bad + 1
 end
-* node X (design review DR2): its mean over the packet (0.35 to 0.85 ns
-* after the photon) in the first and the last event; their difference is the
-* swing that C_X takes off the packet over the range
+* node X (design review DR2): its mean over the settled part of the packet,
+* from 0.15 ns after P rises to 0.1 ns before P falls (the P / P_N crossings
+* kick X by a few hundred mV at both edges), in the first and the last event;
+* their difference is the swing that C_X takes off the packet over the range
+let vhalf = vsup/2
+let pr1 = -999
+let pf1 = -999
+let pr48 = -999
+let pf48 = -999
+meas tran pr1 WHEN v(xdut.p)=$&vhalf RISE=1
+meas tran pf1 WHEN v(xdut.p)=$&vhalf FALL=1
+meas tran pr48 WHEN v(xdut.p)=$&vhalf RISE=48
+meas tran pf48 WHEN v(xdut.p)=$&vhalf FALL=48
+if pr1 = -999
+  let bad = bad + 1
+end
+if pf1 = -999
+  let bad = bad + 1
+end
+if pr48 = -999
+  let bad = bad + 1
+end
+if pf48 = -999
+  let bad = bad + 1
+end
 let xa1 = -999
 let xa48 = -999
-meas tran xa1 AVG v(xdut.xcore.x) FROM=1.50035u TO=1.50085u
-meas tran xa48 AVG v(xdut.xcore.x) FROM=48.50035u TO=48.50085u
+let xf1 = pr1 + 0.15n
+let xt1 = pf1 - 0.1n
+let xf48 = pr48 + 0.15n
+let xt48 = pf48 - 0.1n
+meas tran xa1 AVG v(xdut.xcore.x) FROM=$&xf1 TO=$&xt1
+meas tran xa48 AVG v(xdut.xcore.x) FROM=$&xf48 TO=$&xt48
 if xa1 = -999
   let bad = bad + 1
 end

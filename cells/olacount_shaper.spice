@@ -69,5 +69,5 @@ XMTN P_N VDD XN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMTP P_N VSS XN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always-on TG: delay close to the P inverter
 * VBS filter
 XMPR VBS VSS VB VB sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pseudo-resistor, tens of Mohm (gate on VSS, well on VB): tau >> dead time
-XCV VBS VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14  $ about 400 fF on VBS: the bank's 57 fF of gate kicks VBS by about 10 mV
+XCV VBS VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14  $ about 400 fF on VBS: the bank's 57 fF of gate kicks VBS at each event; at 8 x 8 (140 fF) T_W grew 20% (shaper bench), so the kick is part of T_W and this cap bounds it
 .ends olacount_shaper

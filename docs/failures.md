@@ -1,5 +1,92 @@
 # Design failures
 
-Each design failure met while building OLACOUNT: what failed, its cause and
-its fix. The run that showed it is named where there is one.
+Each design failure met while building OLACOUNT's first cut (issue 2): what
+failed, its cause and its fix. Runs are `signoff sim` of the bench named, on
+the schematic, unless said otherwise.
 
+## Shaper
+
+1. **Starving devices copied from the L = 4 replica, switched at their
+   source, broke the pulse.** When the source switch closed, the units'
+   channels formed and pulled VBS down by 118 mV; the drain's share of that
+   channel charge pushed B up to 2.6 V; the detector never fired and P lasted
+   until the anode recovered (6.75 ns). Cause: large gate area (W x L = 4 um2
+   a unit) switched at the source. Fix: short units (see 2 and 7).
+2. **Copies of the L = 4 replica cannot give T_W = 0.5 ns.** Each W 1 L 4
+   unit adds 0.58 fF of drain capacitance to B for its 0.5 uA, so the ramp
+   alone takes about 1.1 ns per volt of swing, however many units. Moving the
+   switch above the units made B share charge with their drains and collapse.
+   Fix: a bank of high current density (item 7); the budget moved
+   (docs/design-review.md, DR1 and DR5).
+3. **A short-PMOS detector needs a large swing.** A pfet_01v8 detector fired
+   at B = VDD - 0.8 to 0.9 V at tt; with L 0.5 nfet units T_W was 1.16 ns at
+   tt and 1.53 ns at ss_cold, and more units did not help (8 units: 1.22 ns):
+   the per-unit drain capacitance and channel-charge kick scale with the
+   current. Fix: an LVT PMOS detector (pfet_01v8_lvt, L 0.35), which fires
+   about 0.6 V below VDD; with it and L 0.35 units T_W was 0.81 ns at tt.
+4. **The first pseudo-resistor was far too resistive.** A diode-style nfet
+   (gate on VB, L 4) carries about 0.5 pA; gmin alone then held VBS 0.23 V
+   below VB and the starving units stayed off. Fix: a PMOS, L 8, gate on VSS,
+   well on VB.
+5. **Idle leakage through the bank.** A W 1 L 0.15 source switch let about
+   160 nA flow in idle. Fix: L 0.3.
+6. **Wide single devices do not track.** A W 10 L 4 device carried 13.6
+   times a W 1 unit, not 10, and the ratio moved by 12% over corners (narrow
+   width effect). Units keep one W.
+7. **Small LVT starving devices met T_W but not matching.** Two
+   nfet_01v8_lvt of W 0.42 L 0.5 gave T_W = 0.50 ns at tt and tracked the
+   corners well, but each carries a 12% current sigma at VB (a 50-sample
+   mirror run), and the pixel's step sigma/mean was 9.4% (mismatch bench).
+   Fix: eight units of W 0.84 L 1 (6.7 um2 of gate): T_W sigma 2.7% (shaper
+   bench, 40 samples at tt), T_W 0.53 ns at tt.
+8. **Heavier steering switches slowed P.** With the switches at L 3 (item
+   11) each gate is about 11 fF; through the plan's NOR3 and a minimum
+   inverter and transmission gate, P/P_N skew rose to 65 to 115 ps and the
+   step fell to 7.8 mV at ss_cold. Fix: a buffer on the NOR3 output and
+   output stages of W 2/1 (P inverter, P_N transmission gate); skew 25 to
+   59 ps.
+
+## Core and readout
+
+9. **Reset PMOS leakage.** At L 0.15 it leaked 1 to 2.3 nA at ff_hot and
+   fs_hot with 0.6 V across it, against a 12 pA budget. Fix: L 0.5 (about
+   0.25 pA).
+10. **Reset pedestal.** A plain inverter with an L 8 pull-up raised RST_N in
+    about 10 ns, so MRST's channel charge gave a 14 to 15 mV pedestal. Fix:
+    two L 8 PMOS in series and a 30 fF gate capacitor on RST_N: about 4 mV.
+11. **Steering-switch mismatch dominated the step's sigma.** X sits one VGS
+    below the gate of whichever switch conducts, so the VT mismatch of SW1
+    and SW2 moves X at every packet and C_X x dVT comes off it. With
+    W 0.42 L 0.7 switches the core bench (ideal pulses, 30 samples at tt)
+    gave a step sigma/mean of 6.9%, and the pixel 7.4% (mismatch bench). A
+    larger MDIS (W 2 L 8 units) made it worse (9%), through C_X. Fix: L 3
+    switches: 3.7% in the core bench, 3.6% for the pixel.
+12. **SEL jump.** With MSF at L 0.5, STORE jumped 33 to 48 mV at a SEL edge.
+    Fix: L 0.15 (8 to 17 mV) with the same follower linearity.
+13. **Reading STORE too soon after a read.** STORE sampled 0.15 us after SEL
+    fell read 5 to 25 mV high: the 2 uA sink needs about 0.3 us to empty COL,
+    and the follower's gate charge follows COL. Fix: the count bench reads
+    STORE 0.55 us after SEL falls.
+
+## Benches and simulation
+
+14. **ngspice's PULSE source skips narrow pulses.** A 50 ps photon pulse
+    repeating every 1 us was missing at 2.5 us while present at 1.5 and
+    3.5 us (a lone-source deck shows it; a period written 1000n instead of
+    1u happened to work): a breakpoint lost to rounding. Packets went missing
+    in the count bench (steps of 0 mV). Fix: every photon train is a
+    repeating PWL source (`r=0`), cut to a count by a 0/1 window where needed.
+15. **Coarse integration scattered the steps.** With the default reltol
+    (1e-3) the steps of one count run ranged over 6.6 to 12.4 mV at ss_cold
+    and the INL read 3.9%. Fix: `reltol=1e-5` for every run
+    (`[spice] options`), steps now smooth to 0.01 mV; a count run takes about
+    20 s.
+16. **Simulation time with no maximum step.** ngspice takes tstep as the
+    maximum step when none is given: `tran 50p 92u` took 7.7 minutes. Fix:
+    every transient gives a maximum step (5 to 20 ns).
+17. **Node X read at the wrong moment.** X does not settle at the packet's
+    edges: the P/P_N crossings kick it by a few hundred mV. Read as its
+    lowest point, or at a fixed time after the photon, it gave 0.2 to 600 mV
+    of "swing" over the range. Fix: the count bench averages X over the
+    settled middle of each packet (0.15 ns after P rises to 0.1 ns before it
+    falls): 0.8 to 1.7 mV.
