@@ -10,7 +10,9 @@ OLACOUNT shaper bench: pulse width at two reference currents, P/P_N skew, dead t
 * Prints: tw_ns, tw2_ns, tw_ratio, istarve_ratio (one starving unit's current,
 * 1.0 over 0.5 uA), ramp_share_pct (the starved ramp's share of T_W),
 * skew_ps (P/P_N crossing), deadtime_ns (anode edge to A_N re-armed),
-* gmatch_ps (INVG against INV1 delay), each checked before it is printed;
+* gmatch_ps (INVG against INV1 delay), quench_peak_ua (the quench's largest
+* recharge current; budget under 40 uA at ff_hot, below the SPAD's 100 uA
+* latching current), each checked before it is printed;
 * magnitudes only.
 .include benches/lib/spad.spice
 .include cells/olacount_quench.spice
@@ -23,7 +25,9 @@ VPH ph 0 PULSE(0 1 20n 20p 20p 50p 1)
 VG gsrc 0 PULSE(0 {vdd} 5n 100p 100p 150n 1)
 RG gsrc gate 1k
 XS cath anode ph olacount_spad
-XQ anode 0 vdd olacount_quench
+* the quench's VSS through a 0 V source measures its recharge current
+XQ anode qs vdd olacount_quench
+VQS qs 0 0
 XSH anode gate vb p p_n vdd 0 olacount_shaper
 * VB as the core makes it: ideal IREF with 100 Mohm and 50 fF across it into
 * the diode-connected replica unit; the two MDIS units and about 100 fF of CB
@@ -43,7 +47,7 @@ CLN p_n 0 11f
 VIST ist 0 1.0
 XMSR ist vb 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .control
-save i(vist) v(vdd) v(anode) v(p) v(p_n) v(gate) v(xsh.a_n) v(xsh.gate_n) v(xsh.b) v(xsh.vbs) v(vb) v(xsh.a_dly)
+save i(vist) i(vqs) v(vdd) v(anode) v(p) v(p_n) v(gate) v(xsh.a_n) v(xsh.gate_n) v(xsh.b) v(xsh.vbs) v(vb) v(xsh.a_dly)
 
 * --- run 1: IREF 0.5 uA
 tran 1p 60n 0 5p
@@ -84,6 +88,14 @@ set r_tw = "$&tw_ns"
 set r_skew = "$&skew_ps"
 set r_dead = "$&deadtime_ns"
 set r_gm = "$&gmatch_ps"
+let iqp = -1
+meas tran iqp MAX i(vqs) FROM=15n TO=60n
+if iqp le 0
+  echo "ERROR: no quench current seen"
+  quit 1
+end
+let iqp_ua = iqp*1e6
+set r_iq = "$&iqp_ua"
 let ist1 = -1
 meas tran ist1 AVG i(vist) FROM=1n TO=4n
 if ist1 ge 0
@@ -122,5 +134,6 @@ echo "ramp_share_pct = $&ramp_share_pct"
 echo "skew_ps = $r_skew"
 echo "deadtime_ns = $r_dead"
 echo "gmatch_ps = $r_gm"
+echo "quench_peak_ua = $r_iq"
 .endc
 .end

@@ -36,6 +36,7 @@ ROWS = [
     ("shaper", "skew_ps", 0, "P/P_N crossing skew (ps)"),
     ("shaper", "gmatch_ps", 0, "INVG against INV1 delay (ps)"),
     ("shaper", "deadtime_ns", 0, "dead time, anode edge to re-arm (ns)"),
+    ("shaper", "quench_peak_ua", 0, "quench recharge current, peak (uA), budget 40 at ff_hot"),
     ("aperture", "inside_pct", 0, "event 1 ns inside a 2 ns gate (% of step)"),
     ("aperture", "outside_pct", 0, "event 1 ns before the gate (% of step)"),
     ("aperture", "outside_pct", 1, "event 1 ns after the gate (% of step)"),

@@ -80,5 +80,5 @@ the 48 steps. At the five corners (`make test`, then `make corners-plot`):
 - I_DIS moves 3.2% during a packet at ss_cold (budget 2%), and P/P_N cross
   within 25 to 59 ps (budget 30 ps): both over their budgets, with every row
   met.
-- The quench current at ff_hot (budget under 40 uA) is not printed by any
-  bench; the dead time (5.1 to 10.4 ns) is.
+- The quench's recharge current peaks at 9.4 to 11.9 uA (shaper bench;
+  budget under 40 uA at ff_hot, the SPAD model latches above 100 uA).

@@ -28,6 +28,7 @@ limits are in `signoff/olacount.toml` and the locked limits file.
 | P/P_N crossing skew (ps) | shaper.skew_ps | 33.04 | 58.58 | 24.79 | 33.07 | 29.31 |
 | INVG against INV1 delay (ps) | shaper.gmatch_ps | 76.12 | 73.35 | 77.19 | 74.96 | 94.62 |
 | dead time, anode edge to re-arm (ns) | shaper.deadtime_ns | 6.444 | 10.4 | 5.078 | 6.063 | 5.286 |
+| quench recharge current, peak (uA), budget 40 at ff_hot | shaper.quench_peak_ua | 10.91 | 9.366 | 11.95 | 11.09 | 10.63 |
 | event 1 ns inside a 2 ns gate (% of step) | aperture.inside_pct | 98.81 | 98.7 | 99.09 | 99.1 | 98.86 |
 | event 1 ns before the gate (% of step) | aperture.outside_pct | 0.05952 | 0.04999 | 0.08667 | 0.06911 | 0.06618 |
 | event 1 ns after the gate (% of step) | aperture.outside_pct | 0.05957 | 0.05003 | 0.08674 | 0.07903 | 0.06628 |
