@@ -3,8 +3,9 @@
 OLACOUNT is an in-pixel analog photon counter for the SPAD array of a
 time-gated fluorescence-lifetime imaging sensor, on SKY130 at 1.8 V. Each
 avalanche whose edge falls inside the time gate takes one charge packet
-Q = I_DIS x T_W (about 0.5 fC, a 10 mV step) off a MIM storage capacitor;
-a source follower puts the count on the column. It counts at least 48 events.
+Q = I_DIS x T_W (about 0.56 fC: 1 uA for 0.55 ns, a 10 mV step on 56 fF)
+off a MIM storage capacitor; a source follower puts the count on the column.
+It counts at least 48 events.
 
 This is the first cut (issue 2): every block is hand-written SPICE on the
 kit's transistors, simulated in ngspice; nothing is drawn yet, and the
