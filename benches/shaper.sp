@@ -61,6 +61,7 @@ let t_an = -1
 let t_ar = -1
 let t_gr = -1
 let t_gn = -1
+let t_af = -1
 meas tran tw TRIG v(p) VAL=$&half RISE=1 TARG v(p) VAL=$&half FALL=1
 meas tran t_pr WHEN v(p)=$&half RISE=1
 meas tran t_pf WHEN v(p)=$&half FALL=1
@@ -75,7 +76,7 @@ if (tw le 0) or (t_pr lt 0) or (t_pf lt 0) or (t_nf lt 0) or (t_nr lt 0)
   echo "ERROR: P or P_N edge missing at IREF 0.5 uA"
   quit 1
 end
-if (t_an lt 0) or (t_ar lt 0) or (t_gr lt 0) or (t_gn lt 0)
+if (t_an lt 0) or (t_ar lt 0) or (t_gr lt 0) or (t_gn lt 0) or (t_af lt 0)
   echo "ERROR: anode, A_N or GATE_N edge missing"
   quit 1
 end

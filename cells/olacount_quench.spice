@@ -4,7 +4,8 @@
 * must stay below the SPAD latching current (100 uA) at ff_hot with margin:
 * target under 40 uA at ff_hot, dead time under 40 ns at ss_cold.
 .subckt olacount_quench ANODE VSS VDD
-* W 0.42 (minimum), L 6: about 10 uA at tt with the anode at 1.5 V; the
-* anode (about 70 fF with the shaper input) recovers in roughly 10 ns
+* W 0.42 (minimum), L 6: peak recharge current 9.4 to 11.9 uA over the
+* corners, well under 40 uA; the shaper re-arms 5.1 to 10.4 ns after the
+* event (shaper bench: quench_peak_ua, deadtime_ns)
 XMQ ANODE VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends olacount_quench
