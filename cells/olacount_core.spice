@@ -6,11 +6,11 @@
 *   VB     discharge bias, also a port for the shaper's starving device
 *   RST    reset, active high; RST_N is made here and released slowly
 .subckt olacount_core STORE P P_N IREF VB RST VDD VSS
-* C_S: 2 fF/um2 on (W+0.15)(L+0.15) = 5.15 x 5.15: 53 fF; the follower's
-* gate, the switches and the junctions bring the total to about 56 fF. Sized
-* last, to centre the step (9.8 to 10.9 mV over the five corners, count
-* bench) on the packet that the shaper gives: I_DIS x T_W, about 1 uA x 0.55 ns
-XCS   STORE VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+* C_S: 2 fF/um2 on (W+0.15)(L+0.15) = 5.25 x 5.25: 55 fF; the follower's
+* gate, the switches and the junctions bring the total to about 58 fF. Sized
+* last, to centre the step on the packet that the shaper gives: I_DIS x T_W,
+* about 1 uA x 0.56 ns (count bench over the five corners)
+XCS   STORE VSS sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
 * reset PMOS: one device, L 0.5 (not 0.15): at fs_hot a 0.15 um PMOS leaks
 * about 2 nA at VDS 0.6 V, L 0.5 about 0.25 pA; its channel charge (2 fC)
 * is released slowly into VDD, not into STORE

@@ -20,8 +20,9 @@
 * about 1 ns, and its channel charge, switched at its source, pumps B above
 * VDD (docs/failures.md). The bank is 8 nfet_01v8_lvt of W 0.84, L 1: high
 * current density at VB, so B's capacitance is mostly the detector and the
-* ramp about a third of T_W; 6.7 um2 of gate for matching (T_W sigma about
-* 3%). The price: I_STARVE follows VB through an LVT device, not a copy of
+* ramp about half of T_W (shaper bench, ramp_share_pct); 6.7 um2 of gate for
+* matching (T_W sigma 0.0145 ns on 0.56 ns, 2.6%: shaper bench, 40 samples at
+* tt). The price: I_STARVE follows VB through an LVT device, not a copy of
 * MDIS, so T_W falls less than 1/IREF (shaper bench, tw_ratio).
 .subckt olacount_shaper ANODE GATE VB P P_N VDD VSS
 * INV1: weak long PMOS against a strong NMOS puts the threshold near 0.65 V,
@@ -45,7 +46,7 @@ XMS3 B VBS S2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1 ad=0.2436 as=0.2436 pd=
 XMS4 B VBS S2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ starving unit 5
 XMS5 B VBS S2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ starving unit 6
 XMS6 B VBS S2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ starving unit 7
-XMS7 B VBS S2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ starving unit 8: 8 units, 6.7 um2, T_W sigma about 3%
+XMS7 B VBS S2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ starving unit 8: 8 units, 6.7 um2, T_W sigma 2.6%
 XMSW S2 A VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ switch below the bank: drop under 10 mV at the bank's 30-60 uA; L 0.3 for low idle leakage
 * detector: LVT PMOS on B referenced to VDD drives A_DLY; reset by A_N
 XMDP A_DLY B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ LVT: swing |Vtp| about 0.4-0.6 V; W x L 0.35 um2 (mismatch)
@@ -63,7 +64,7 @@ XMNB XN X VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * complementary outputs, each loaded by one steering switch (about 11 fF):
 * P from an inverter on XN, P_N = XN through an always-on transmission gate
 * whose delay matches that inverter
-XMPO P XN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P driver: 11 fF load edge about 60 ps
+XMPO P XN VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ P driver pull-up: W 3, not 2, so P rises with P_N's fall (skew 59 ps at ss_cold at W 2, 35 at W 3; shaper bench)
 XMNO P XN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ P driver
 XMTN P_N VDD XN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ always-on TG: delay close to the P inverter
 XMTP P_N VSS XN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ always-on TG: delay close to the P inverter

@@ -3,7 +3,7 @@
 OLACOUNT is an in-pixel analog photon counter for the SPAD array of a
 time-gated fluorescence-lifetime imaging sensor, on SKY130 at 1.8 V. Each
 avalanche whose edge falls inside the time gate takes one charge packet
-Q = I_DIS x T_W (about 0.56 fC: 1 uA for 0.55 ns, a 10 mV step on 56 fF)
+Q = I_DIS x T_W (about 0.58 fC: 1 uA for 0.56 ns, a 10 mV step on 58 fF)
 off a MIM storage capacitor; a source follower puts the count on the column.
 It counts at least 48 events.
 
@@ -54,19 +54,19 @@ review are in `docs/figures.md`, and the datasheet is `docs/datasheet.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Storage-node step, each of 48 counts, no trim | at least 7, at most 13 | 10.852 | mV | fs_hot | 9.777 | 10.852 | met on the schematic |
-| INL at the column output against a best-fit line, 48-count full scale | at most 2 | 0.49064 | % FS | ss_cold | 0.37088 | 0.49064 | met on the schematic |
-| Step sigma/mean over fixed-seed mismatch samples, typical corner | at most 0.08 | 0.035581 | ratio | tt, sigma/mean of 50 samples | 0.035581 | 0.035581 | met on the schematic |
-| Event 1 ns inside a 2 ns gate | at least 90 | 98.697 | % of step | ss_cold | 98.697 | 99.104 | met on the schematic |
-| Events 1 ns before and 1 ns after a 2 ns gate (magnitude) | at most 10 | 0.086743 | % of step | ff_hot | 0.049995 | 0.086743 | met on the schematic |
-| Each of two events 60 ns apart, deviation from the nominal step (magnitude) | at most 10 | 3.7719 | % | ss_cold | 2.5244 | 3.7719 | met on the schematic |
-| Storage-node droop over 20 us at 85 C, in steps of that corner (magnitude) | at most 1 | 0.09627 | steps | ff_hot temp=85 | 0.015207 | 0.09627 | met on the schematic |
-| Pixel current at a 1 MHz event rate, reference current included, column load excluded | at most 2.5 | 1.6936 | uA | tt | 1.6936 | 1.6936 | met on the schematic |
+| Storage-node step, each of 48 counts, no trim | at least 7, at most 13 | 10.597 | mV | fs_hot | 9.646 | 10.597 | met on the schematic |
+| INL at the column output against a best-fit line, 48-count full scale | at most 2 | 0.47869 | % FS | ss_cold | 0.35862 | 0.47869 | met on the schematic |
+| Step sigma/mean over fixed-seed mismatch samples, typical corner | at most 0.08 | 0.035237 | ratio | tt, sigma/mean of 50 samples | 0.035237 | 0.035237 | met on the schematic |
+| Event 1 ns inside a 2 ns gate | at least 90 | 98.688 | % of step | ss_cold | 98.688 | 99.099 | met on the schematic |
+| Events 1 ns before and 1 ns after a 2 ns gate (magnitude) | at most 10 | 0.088718 | % of step | ff_hot | 0.0507 | 0.088718 | met on the schematic |
+| Each of two events 60 ns apart, deviation from the nominal step (magnitude) | at most 10 | 3.689 | % | ss_cold | 2.4627 | 3.689 | met on the schematic |
+| Storage-node droop over 20 us at 85 C, in steps of that corner (magnitude) | at most 1 | 0.094769 | steps | ff_hot temp=85 | 0.015485 | 0.094769 | met on the schematic |
+| Pixel current at a 1 MHz event rate, reference current included, column load excluded | at most 2.5 | 1.6976 | uA | tt | 1.6976 | 1.6976 | met on the schematic |
 | Behavioural model against the transistors, output against count, 48 counts | at most 5 |  | mV |  |  |  | not measured |
-| INL within 1% of full scale | at most 1 | 0.49064 | % FS | ss_cold | 0.37088 | 0.49064 | met on the schematic (stretch) |
-| Step sigma/mean at most 4% | at most 0.04 | 0.035581 | ratio | tt, sigma/mean of 50 samples | 0.035581 | 0.035581 | met on the schematic (stretch) |
+| INL within 1% of full scale | at most 1 | 0.47869 | % FS | ss_cold | 0.35862 | 0.47869 | met on the schematic (stretch) |
+| Step sigma/mean at most 4% | at most 0.04 | 0.035237 | ratio | tt, sigma/mean of 50 samples | 0.035237 | 0.035237 | met on the schematic (stretch) |
 | Events of the 48 that each take one packet (a STORE step of 5 to 15 mV) | at least 48, at most 48 | 48 | events | tt | 48 | 48 | met on the schematic |
-| Design review DR1: the starved ramp, not a gate edge, ends P; its share of T_W from T_W and I_STARVE at IREF 0.5 and 1.0 uA | at least 40 | 50.522 | % of T_W | fs_hot | 50.522 | 55.512 | met on the schematic |
+| Design review DR1: the starved ramp, not a gate edge, ends P; its share of T_W from T_W and I_STARVE at IREF 0.5 and 1.0 uA | at least 40 | 49.159 | % of T_W | fs_hot | 49.159 | 53.657 | met on the schematic |
 | Issue 4, case 2: RST low to reset complete (RST_N within 50 mV of VDD), within the frame's 1 us wait before GATE may open | at most 1000 | 190.15 | ns | ss_cold | 121.97 | 190.15 | met on the schematic |
 
 ![count bench at the five corners](docs/plots/count_corners.png)

@@ -43,8 +43,9 @@ the schematic, unless said otherwise.
    11) each gate is about 11 fF; through the plan's NOR3 and a minimum
    inverter and transmission gate, P/P_N skew rose to 65 to 115 ps and the
    step fell to 7.8 mV at ss_cold. Fix: a buffer on the NOR3 output and
-   output stages of W 2/1 (P inverter, P_N transmission gate); skew 25 to
-   59 ps.
+   output stages of W 2/1 (P inverter, P_N transmission gate): skew 25 to
+   59 ps; then a W 3 pull-up in the P inverter, as P_N still fell before P
+   rose at ss_cold: 21 to 35 ps.
 
 ## Core and readout
 
@@ -60,7 +61,7 @@ the schematic, unless said otherwise.
     W 0.42 L 0.7 switches the core bench (ideal pulses, 30 samples at tt)
     gave a step sigma/mean of 6.9%, and the pixel 7.4% (mismatch bench). A
     larger MDIS (W 2 L 8 units) made it worse (9%), through C_X. Fix: L 3
-    switches: 3.7% in the core bench, 3.6% for the pixel.
+    switches: 3.7% in the core bench, 3.5% for the pixel.
 12. **SEL jump.** With MSF at L 0.5, STORE jumped 33 to 48 mV at a SEL edge.
     Fix: L 0.15 (8 to 17 mV) with the same follower linearity.
 13. **Reading STORE too soon after a read.** STORE sampled 0.15 us after SEL

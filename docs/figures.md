@@ -7,35 +7,35 @@ limits are in `signoff/olacount.toml` and the locked limits file.
 
 | Figure | bench | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| DR2, DR5: first step on STORE (mV) | count.step_first_mv | 10.34 | 10.28 | 10.61 | 10.34 | 10.85 |
-| DR2, DR5: 48th step on STORE (mV) | count.step_last_mv | 9.84 | 9.777 | 10.11 | 9.893 | 10.31 |
-| DR2: X over the packet, first against last event (mV) | count.x_swing_mv | 0.8173 | 1.663 | 1.182 | 1.446 | 0.9131 |
-| DR2: X during the first packet (V) | count.x_packet_first_v | 0.8242 | 0.6293 | 1.021 | 1.026 | 0.9498 |
+| DR2, DR5: first step on STORE (mV) | count.step_first_mv | 10.12 | 10.13 | 10.37 | 10.11 | 10.6 |
+| DR2, DR5: 48th step on STORE (mV) | count.step_last_mv | 9.651 | 9.646 | 9.894 | 9.684 | 10.08 |
+| DR2: X over the packet, first against last event (mV) | count.x_swing_mv | 0.1383 | 2.389 | 0.374 | 1.406 | 1.252 |
+| DR2: X during the first packet (V) | count.x_packet_first_v | 0.825 | 0.6307 | 1.021 | 1.027 | 0.9506 |
 | DR4: STORE after reset (V) | count.reset_level_v | 1.804 | 1.623 | 1.985 | 1.984 | 1.984 |
-| DR4: reset level above VDD (mV) | count.pedestal_mv | 4.05 | 3.429 | 4.678 | 4.339 | 4.211 |
-| DR6: STORE with SEL high minus SEL low (mV) | count.sel_jump_mv | 10.94 | 7.292 | 15.79 | 13.55 | 11.98 |
-| INL at COL (% FS) | count.inl_pct | 0.4391 | 0.4906 | 0.4758 | 0.3709 | 0.4358 |
-| COL step, best-fit slope (mV) | count.col_step_mv | 9.08 | 8.841 | 9.572 | 9.205 | 9.506 |
-| DR2: VGS of SW1 in the last packet, needs >= 0.774 V | core.sw1_vgs_v | 0.9725 | 0.9852 | 0.9571 | 0.9504 | 1.027 |
-| DR2: VDS of SW1 in the last packet (V) | core.sw1_vds_last_v | 0.549 | 0.6243 | 0.4572 | 0.5198 | 0.6025 |
-| DR2: X swing with ideal pulses (mV) | core.x_swing_mv | 1.637 | 1.566 | 1.663 | 1.67 | 1.486 |
+| DR4: reset level above VDD (mV) | count.pedestal_mv | 3.956 | 3.355 | 4.573 | 4.24 | 4.123 |
+| DR6: STORE with SEL high minus SEL low (mV) | count.sel_jump_mv | 10.53 | 7.025 | 15.19 | 13.05 | 11.53 |
+| INL at COL (% FS) | count.inl_pct | 0.4274 | 0.4787 | 0.4621 | 0.3586 | 0.4284 |
+| COL step, best-fit slope (mV) | count.col_step_mv | 8.899 | 8.718 | 9.36 | 9.001 | 9.286 |
+| DR2: VGS of SW1 in the last packet, needs >= 0.774 V | core.sw1_vgs_v | 0.9725 | 0.9851 | 0.9571 | 0.9503 | 1.027 |
+| DR2: VDS of SW1 in the last packet (V) | core.sw1_vds_last_v | 0.5645 | 0.6373 | 0.4758 | 0.5355 | 0.618 |
+| DR2: X swing with ideal pulses (mV) | core.x_swing_mv | 1.577 | 1.508 | 1.661 | 1.576 | 1.431 |
 | issue 4 case 2: RST low to reset complete (ns) | core.rstn_done_ns | 141.6 | 190.1 | 122 | 133.6 | 123.1 |
-| DR4: droop at 0 counts, 85 C, ideal pulses (mV) | core.droop0_mv_20us | 0.781 | 0.618 | 0.99 | 0.848 | 0.858 |
-| T_W at IREF 0.5 uA (ns) | shaper.tw_ns | 0.5426 | 0.6152 | 0.4802 | 0.5371 | 0.5762 |
-| DR1: T_W(0.5 uA) / T_W(1.0 uA) | shaper.tw_ratio | 1.258 | 1.268 | 1.242 | 1.264 | 1.239 |
+| DR4: droop at 0 counts, 85 C, ideal pulses (mV) | core.droop0_mv_20us | 0.753 | 0.595 | 0.953 | 0.817 | 0.826 |
+| T_W at IREF 0.5 uA (ns) | shaper.tw_ns | 0.5624 | 0.645 | 0.4963 | 0.5556 | 0.5922 |
+| DR1: T_W(0.5 uA) / T_W(1.0 uA) | shaper.tw_ratio | 1.247 | 1.252 | 1.232 | 1.252 | 1.231 |
 | DR1: I_STARVE(1.0 uA) / I_STARVE(0.5 uA) | shaper.istarve_ratio | 1.6 | 1.617 | 1.594 | 1.602 | 1.617 |
-| DR1: starved ramp's share of T_W (%) | shaper.ramp_share_pct | 54.73 | 55.36 | 52.29 | 55.51 | 50.52 |
-| P/P_N crossing skew (ps) | shaper.skew_ps | 33.04 | 58.58 | 24.79 | 33.07 | 29.31 |
-| INVG against INV1 delay (ps) | shaper.gmatch_ps | 76.12 | 73.35 | 77.19 | 74.96 | 94.62 |
+| DR1: starved ramp's share of T_W (%) | shaper.ramp_share_pct | 52.81 | 52.81 | 50.6 | 53.66 | 49.16 |
+| P/P_N crossing skew (ps) | shaper.skew_ps | 20.85 | 34.99 | 24.28 | 22.65 | 32.53 |
+| INVG against INV1 delay (ps) | shaper.gmatch_ps | 76.12 | 73.35 | 77.19 | 74.95 | 94.62 |
 | dead time, anode edge to re-arm (ns) | shaper.deadtime_ns | 6.444 | 10.4 | 5.078 | 6.063 | 5.286 |
 | quench recharge current, peak (uA), budget 40 at ff_hot | shaper.quench_peak_ua | 10.91 | 9.366 | 11.95 | 11.09 | 10.63 |
-| event 1 ns inside a 2 ns gate (% of step) | aperture.inside_pct | 98.81 | 98.7 | 99.09 | 99.1 | 98.86 |
-| event 1 ns before the gate (% of step) | aperture.outside_pct | 0.05952 | 0.04999 | 0.08667 | 0.06911 | 0.06618 |
-| event 1 ns after the gate (% of step) | aperture.outside_pct | 0.05957 | 0.05003 | 0.08674 | 0.07903 | 0.06628 |
-| DR4: droop at 0 counts, 85 C (steps) | droop.droop_steps | 0.07352 | 0.05464 | 0.09627 | 0.08453 | 0.08209 |
-| DR4: droop at 48 counts, 85 C (steps) | droop.droop_steps | 0.02702 | 0.01521 | 0.04065 | 0.03828 | 0.02736 |
-| pair, first event (%), ss_cold only | pair.error_pct |  | 2.524 |  |  |  |
-| pair, second event (%), ss_cold only | pair.error_pct |  | 3.772 |  |  |  |
-| DR3: I_DIS deviation in the packet (%), budget 2 | pair.idis_dev_packet_pct |  | 3.247 |  |  |  |
-| DR3: I_DIS deviation 60 ns later (%), budget 1 | pair.idis_dev_60ns_pct |  | 0.005014 |  |  |  |
-| pixel current at 1 MHz (uA), tt only | power.ipix_ua | 1.694 |  |  |  |  |
+| event 1 ns inside a 2 ns gate (% of step) | aperture.inside_pct | 98.85 | 98.69 | 99.08 | 99.1 | 98.89 |
+| event 1 ns before the gate (% of step) | aperture.outside_pct | 0.06075 | 0.0507 | 0.07879 | 0.08079 | 0.06776 |
+| event 1 ns after the gate (% of step) | aperture.outside_pct | 0.06079 | 0.05073 | 0.08872 | 0.07073 | 0.06785 |
+| DR4: droop at 0 counts, 85 C (steps) | droop.droop_steps | 0.07243 | 0.05357 | 0.09477 | 0.08328 | 0.08087 |
+| DR4: droop at 48 counts, 85 C (steps) | droop.droop_steps | 0.02722 | 0.01549 | 0.04097 | 0.03843 | 0.02771 |
+| pair, first event (%), ss_cold only | pair.error_pct |  | 2.463 |  |  |  |
+| pair, second event (%), ss_cold only | pair.error_pct |  | 3.689 |  |  |  |
+| DR3: I_DIS deviation in the packet (%), budget 2 | pair.idis_dev_packet_pct |  | 2.746 |  |  |  |
+| DR3: I_DIS deviation 60 ns later (%), budget 1 | pair.idis_dev_60ns_pct |  | 0.00487 |  |  |  |
+| pixel current at 1 MHz (uA), tt only | power.ipix_ua | 1.698 |  |  |  |  |
