@@ -205,10 +205,17 @@ if tlast > 0
   let reset_done_ns = (tlast - 0.20005u) * 1e9
 end
 * RST_N within 50 mV of VDD: MRST off, the earliest time a gate is safe even
-* where STORE already sits within 1 mV of its final level
+* where STORE already sits within 1 mV of its final level. The search ends
+* 0.95 us after RST falls: RST_N still short of VDD - 50 mV there is an error,
+* not a figure, so that row reset_wait (at most 1000 ns) can never pass on a
+* reset that has not finished inside the window
 let rnchk = -999
 meas tran rnchk FIND v(xdut.rst_n) AT=1.15u
 if rnchk = -999
+  let bad = bad + 1
+end
+if rnchk < (vsup - 0.05)
+  echo "ERROR: RST_N has not reached VDD - 50 mV 0.95 us after RST fell"
   let bad = bad + 1
 end
 let rnlo = v(xdut.rst_n) lt (vsup - 0.05)

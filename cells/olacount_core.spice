@@ -7,7 +7,8 @@
 *   RST    reset, active high; RST_N is made here and released slowly
 .subckt olacount_core STORE P P_N IREF VB RST VDD VSS
 * C_S: 2 fF/um2 on (W+0.15)(L+0.15) = 5.25 x 5.25: 55 fF; the follower's
-* gate, the switches and the junctions bring the total to about 58 fF. Sized
+* gate, the switches and the junctions add an estimated 3 fF (not measured
+* apart), about 58 fF in all. Sized
 * last, to centre the step on the packet that the shaper gives: I_DIS x T_W,
 * about 1 uA x 0.56 ns (count bench over the five corners)
 XCS   STORE VSS sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1

@@ -91,3 +91,10 @@ the schematic, unless said otherwise.
     of "swing" over the range. Fix: the count bench averages X over the
     settled middle of each packet (0.15 ns after P rises to 0.1 ns before it
     falls): 0.8 to 1.7 mV.
+18. **A settling search that could pass an unsettled reset.** The core bench
+    found RST_N's last time below VDD - 50 mV inside a window that ends
+    0.95 us after RST falls; a reset that never finished would have read
+    about 950 ns and met row reset_wait (at most 1000 ns). Cause: the
+    window's end counted as a settling time. Fix: RST_N still short of
+    VDD - 50 mV at the window's end is a bench error. Tried on a copy with
+    400 fF on RST_N: the bench stops with that error and the row is unmet.
