@@ -1,34 +1,36 @@
-# OLACOUNT: the main job and the tests.
-#   make count   the count bench at tt: prints the 48 steps and writes
-#                docs/plots/count_tt.png
-#   make test    signoff run signoff/olacount.toml (exits non-zero on
-#                SIGNOFF FAIL or ERROR), then prints the design-review
-#                figures per corner and signoff/pending
-#   make corners-plot  docs/plots/count_corners.png from the last make test
-# signoff, ngspice and the sky130 kit are tools of the machine; deps installs
-# the Python package that the plot needs.
+# ----------------------------------------------------------------------------
+# Makefile    OLACOUNT main job, tests, layout and crossings
+# ----------------------------------------------------------------------------
+# signoff, ngspice, the sky130 kit and klayout ($PYTHON_EXE) are tools of the
+# machine; deps installs the one Python package that the plots need.
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/olacount.toml
 COUNT_RUN := build/signoff/olacount.sim.count/spec/count/tt
 
-.PHONY: count test deps pending bench clean corners-plot
+.PHONY: count test deps pending bench clean corners-plot layout crossings
 
 deps:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 
-count: deps
+count: deps layout
 	$(SIGNOFF) sim $(CONFIG) count --corner tt
 	grep '^step_mv' $(COUNT_RUN)/run.log
 	$(PYTHON) tools/plot_count.py docs/plots/count_tt.png "count bench, tt (make count)" \
 		$(COUNT_RUN)/count_samples.txt
 
+# the drawn core: build/gds/olacount_core.gds and docs/plots/core_layout.png
+# (klayout.db, which $PYTHON_EXE has)
+layout:
+	$(or $(PYTHON_EXE),python3) layout/olacount_core.py
+
 # one bench at one corner while designing: make bench B=pair C=ss_cold
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(or $(C),tt)
 
-test:
+test: layout
+	$(SIGNOFF) run signoff/olacount_core.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- design-review figures per corner (tools/figures.py) ----"
 	$(PYTHON) tools/figures.py
@@ -39,6 +41,30 @@ RUN := build/signoff/olacount/spec/count
 corners-plot: deps
 	$(PYTHON) tools/plot_count.py docs/plots/count_corners.png "count bench, five corners (make test)" \
 		$(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(RUN)/$(c)/count_samples.txt=$(c))
+
+# ---- crossings, once and outside CI ------------------------------------------
+# Six runs at once, each with its own folder build/crossings/CORNER/BENCH and
+# its output in BENCH.log beside it. Every run goes to its end before a failed
+# one fails the target.
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	date '+%Y-%m-%d %H:%M:%S %Z' > build/crossings/started
+	corners="ss_cold_mim_high ss_cold_mim_typical ff_hot_1v62_mim_low ff_hot_1v62_mim_high \
+	    ff_hot_1v62_mim_typical ff_hot_mim_low ss_hot_1v62 ff_cold_1v98"; \
+	for corner in $$corners; do mkdir -p build/crossings/$$corner; done; \
+	for bench in core count shaper pair aperture count_vex1; do \
+	  for corner in $$corners; do echo "$$bench $$corner"; done; \
+	done > build/crossings/jobs
+	xargs -P 6 -L 1 sh -c 'bench=$$0; at=; \
+	  if [ $$0 = count_vex1 ]; then bench=count; at="--at vex=1.0"; fi; \
+	  out=build/crossings/$$1/$$0; \
+	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$1 $$at -j 1 --out $$out > $$out.log 2>&1; \
+	  status=$$?; echo "$$0 at $$1: exit $$status"; exit $$status' < build/crossings/jobs; \
+	status=$$?; \
+	date '+%Y-%m-%d %H:%M:%S %Z' > build/crossings/finished; \
+	grep -h '^row ' build/crossings/*/*.log; \
+	exit $$status
 
 pending:
 	@echo "---- signoff/pending: open items ----"

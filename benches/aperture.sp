@@ -1,17 +1,9 @@
 OLACOUNT aperture bench: one event per gate window, windows 200 ns apart
-* Design review DR8: a single event per gate window, so no event falls in
-* another's dead time, and each test against the reference steps on either
-* side of it (the same STORE level within a step). Windows, from 1.0 us:
-*   w0 1.0 us  reference: 50 ns gate, event 20 ns in
-*   w1 1.2 us  inside:    2 ns gate, event 1 ns after it opens
-*   w2 1.4 us  reference
-*   w3 1.6 us  before:    2 ns gate, event 1 ns before it opens
-*   w4 1.8 us  reference
-*   w5 2.0 us  after:     2 ns gate, event 1 ns after it closes
-*   w6 2.2 us  reference
-* Gate times are the 50% points of its 100 ps edges; an event's time is its
-* photon trigger. STORE is read 150 ns into each window and before w0.
-* Prints inside_pct, and outside_pct twice (before, after) as magnitudes.
+* ----------------------------------------------------------------------------
+* aperture.sp              one event per 2 ns gate window
+* ----------------------------------------------------------------------------
+* Windows 200 ns apart keep each event out of the last one's dead time; each
+* test window sits between two reference windows at the same STORE level.
 .include cells/olacount_pixel.spice
 .include benches/lib/spad.spice
 .include benches/lib/sources.spice

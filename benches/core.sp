@@ -1,4 +1,7 @@
 OLACOUNT core bench: reset, 0-count hold, 48 ideal packets 1 us apart, reads
+* ----------------------------------------------------------------------------
+* core.sp                  core and readout with ideal P / P_N
+* ----------------------------------------------------------------------------
 * Block bench for olacount_core and olacount_readout with ideal P / P_N
 * (0.5 ns wide at half swing, 50 ps edges, P_N the exact complement so that
 * the two cross together at VDD/2). No SPAD, quench or shaper.
@@ -11,15 +14,17 @@ OLACOUNT core bench: reset, 0-count hold, 48 ideal packets 1 us apart, reads
 *                and STORE returns with it: MSF's gate charge follows COL)
 *   sample k     STORE 0.95 us after packet k (SEL low again), k = 0..48
 *   72-92 us     20 us hold at 48 counts (>= 1 us after the last SEL edge)
-* When the corner is below 85 C, a second transient at 85 C repeats the
-* deck for the droop figures (droop is judged at 85 C at every corner).
+* Droop is read at the temperature of the run. The droop row of the drawn
+* core sets 85 C at every corner; runs of the pixel configuration keep the
+* corner's own temperature here, since its droop row has the droop bench.
 * Prints (magnitudes): step_first_mv, step_last_mv, step_min_mv, step_max_mv,
 * inl_pct (STORE, best-fit line over 49 samples, % of the fitted 48-step full
 * scale), x_swing_mv (X during packet 1 vs packet 48), x_first_v, sw1_vgs_v
 * (VDD - X in the last packet; needs >= 48 x 13 mV + 0.15 V), sw1_vds_last_v,
 * reset_level_v, pedestal_mv (reset level above VDD), reset_done_ns,
 * rstn_done_ns (RST_N within 50 mV of VDD),
-* droop0_mv_20us, droop_mv_20us (at 0 and 48 counts, at 85 C), sel_jump_mv
+* droop0_mv_20us, droop_mv_20us (at 0 and 48 counts), droop_temp_c,
+* droop_steps (the same two droops over the run's mean step), sel_jump_mv
 * (STORE jump at the SEL rising edge, 0 counts), sel_jump48_mv, sel_resid_mv
 * (STORE after vs before a whole SEL pulse, worst), col_v_cK / store_rd_v_cK
 * (SF transfer with SEL high at K = 0, 16, 32, 48 counts), sf_gain,
@@ -32,9 +37,9 @@ OLACOUNT core bench: reset, 0-count hold, 48 ideal packets 1 us apart, reads
 .option reltol=1e-5
 
 VDD   vdd 0 {vdd}
-XDUT  store p p_n iref vb rst vdd 0 olacount_core
+XDUT  store p p_n vb rst vdd 0 olacount_core
 XRO   store sel col vdd 0 olacount_readout
-XIREF vdd iref olacount_iref
+XIREF vdd vb olacount_iref
 XLOAD col vdd 0 olacount_colload
 
 * ideal packet drive: 0.45 ns flat top + two 50 ps edges = 0.5 ns at half
@@ -118,7 +123,7 @@ VSEL  ssrc 0 PWL(0 0 22.1u 0 22.1001u {vdd} 22.4u {vdd} 22.4001u 0
 + 54.1u 0 54.1001u {vdd} 54.4u {vdd} 54.4001u 0
 + 70.1u 0 70.1001u {vdd} 70.4u {vdd} 70.4001u 0)
 RS    ssrc sel 1k
-* temperature sense (1 V at 27 C, +1%/K): decides the 85 C droop rerun
+* temperature sense (1 V at 27 C, +1%/K) for droop_temp_c
 ITS   0 tsense 1m
 RTS   tsense 0 1k tc1=0.01
 
@@ -250,12 +255,15 @@ let droop0_mv_20us = abs(h0a - h0b) * 1000
 let droop_mv_20us = abs(h48a - h48b) * 1000
 let droop0_signed_mv = (h0b - h0a) * 1000
 let droop_signed_mv = (h48b - h48a) * 1000
-let droop_c_run = tempc
-set d0 = "$&droop0_mv_20us"
-set d48 = "$&droop_mv_20us"
-set d0s = "$&droop0_signed_mv"
-set d48s = "$&droop_signed_mv"
-set dtc = "$&droop_c_run"
+* droop in steps of this run: the mean of its 48 steps
+let mean_step_mv = (st[0] - st[48]) / 48 * 1000
+if mean_step_mv < 1
+  echo "ERROR: mean step of $&mean_step_mv mV, no packets reached STORE"
+  let bad = bad + 1
+  let mean_step_mv = 1
+end
+let droop0_steps = droop0_mv_20us / mean_step_mv
+let droop48_steps = droop_mv_20us / mean_step_mv
 
 * ---- reads: SEL rising at tr, STORE and COL at the end of SEL high ----
 let rk = vector(4)
@@ -321,51 +329,6 @@ let col_v_c48 = colv[3]
 let store_rd_v_c0 = strd[0]
 let store_rd_v_c48 = strd[3]
 
-* ---- droop at 85 C when the corner is colder ----
-if tempc < 84
-  option temp=85
-  tran 1n 92.1u 0 50n
-  let bad2 = 0
-  let g0a = -999
-  let g0b = -999
-  let g48a = -999
-  let g48b = -999
-  let tsv2 = -999
-  meas tran g0a FIND v(store) AT=1.2u
-  meas tran g0b FIND v(store) AT=21.2u
-  meas tran g48a FIND v(store) AT=72u
-  meas tran g48b FIND v(store) AT=92u
-  meas tran tsv2 FIND v(tsense) AT=0.1u
-  if g0a = -999
-    let bad2 = bad2 + 1
-  end
-  if g0b = -999
-    let bad2 = bad2 + 1
-  end
-  if g48a = -999
-    let bad2 = bad2 + 1
-  end
-  if g48b = -999
-    let bad2 = bad2 + 1
-  end
-  if tsv2 = -999
-    let bad2 = bad2 + 1
-  end
-  let dc2 = 27 + (tsv2 - 1) * 100
-  let e0 = abs(g0a - g0b) * 1000
-  let e48 = abs(g48a - g48b) * 1000
-  let e0s = (g0b - g0a) * 1000
-  let e48s = (g48b - g48a) * 1000
-  set d0 = "$&e0"
-  set d48 = "$&e48"
-  set d0s = "$&e0s"
-  set d48s = "$&e48s"
-  set dtc = "$&dc2"
-  set b2 = "$&bad2"
-  setplot tran1
-  let bad = bad + $b2
-end
-
 if bad > 0
   echo "ERROR: $&bad measures failed"
   quit 1
@@ -383,9 +346,12 @@ echo "reset_level_v = $&reset_level_v"
 echo "pedestal_mv = $&pedestal_mv"
 echo "reset_done_ns = $&reset_done_ns"
 echo "rstn_done_ns = $&rstn_done_ns"
-echo "droop0_mv_20us = $d0"
-echo "droop_mv_20us = $d48"
-echo "droop_temp_c = $dtc"
+echo "droop0_mv_20us = $&droop0_mv_20us"
+echo "droop_mv_20us = $&droop_mv_20us"
+echo "droop_temp_c = $&tempc"
+echo "mean_step_mv = $&mean_step_mv"
+echo "droop_steps = $&droop0_steps"
+echo "droop_steps = $&droop48_steps"
 echo "sel_jump_mv = $&sel_jump_mv"
 echo "sel_jump48_mv = $&sel_jump48_mv"
 echo "sel_resid_mv = $&sel_resid_mv"
@@ -398,6 +364,6 @@ echo "store_rd_v_c48 = $&store_rd_v_c48"
 echo "sf_gain = $&sf_gain"
 echo "sf_nonlin_mv = $&sf_nonlin_mv"
 echo "col_settle_mv = $&col_settle_mv"
-echo "# signed: droop0 $d0s mV, droop48 $d48s mV, pedestal $&pedestal_signed_mv mV"
+echo "# signed: droop0 $&droop0_signed_mv mV, droop48 $&droop_signed_mv mV, pedestal $&pedestal_signed_mv mV"
 .endc
 .end

@@ -1,17 +1,9 @@
 OLACOUNT count bench: reset, 48 events 1 us apart, 49 samples
-* Frame order (design review DR6): the pixel counts with SEL low and is read
-* with SEL high. RST is high until 0.5 us. The first event comes 1 us after
-* RST falls, the frame's reset wait (issue 4, case 2: row reset_wait holds
-* the core's reset to it). Event j (1..48) comes at 0.5 + j us, gate open.
-* Sample k (0..48): STORE with SEL low at 0.95 + k us (0.45 us after event k,
-* 0.55 us after the last SEL pulse fell, once the column sink has emptied COL
-* and the follower's gate charge has returned to STORE), then COL at the end
-* of a SEL pulse from 1.0 + k to 1.4 + k us.
-* Prints: step_mv (48 values, STORE, each judged), inl_pct (COL against a
-* best-fit line, % of the 48-count full scale), counted (steps between 5 and
-* 15 mV), and for the design review: reset_level_v, pedestal_mv, sel_jump_mv,
-* x_packet_first_v and x_swing_mv (node X during the first and last packets),
-* step_first_mv, step_last_mv. Writes count_samples.txt in the run folder.
+* ----------------------------------------------------------------------------
+* count.sp                 48 events, 49 samples, in frame order
+* ----------------------------------------------------------------------------
+* STORE is read with SEL low, 0.55 us after the last SEL pulse, once the
+* column sink has emptied COL and the follower's gate charge is back on STORE.
 .include cells/olacount_pixel.spice
 .include benches/lib/spad.spice
 .include benches/lib/sources.spice
@@ -97,6 +89,13 @@ let xf48 = pr48 + 0.15n
 let xt48 = pf48 - 0.1n
 meas tran xa1 AVG v(xdut.xcore.x) FROM=$&xf1 TO=$&xt1
 meas tran xa48 AVG v(xdut.xcore.x) FROM=$&xf48 TO=$&xt48
+let xlo = -999
+let xdf = pr1 - 0.2n
+let xdt = pf1 + 0.5n
+meas tran xlo MIN v(xdut.xcore.x) FROM=$&xdf TO=$&xdt
+if xlo = -999
+  let bad = bad + 1
+end
 if xa1 = -999
   let bad = bad + 1
 end
@@ -147,5 +146,7 @@ echo "pedestal_mv = $&ped"
 echo "sel_jump_mv = $&seljump"
 echo "x_packet_first_v = $&xa1"
 echo "x_swing_mv = $&xsw"
+let xdip = 1000*abs(xa1 - xlo)
+echo "x_dip_mv = $&xdip"
 .endc
 .end

@@ -1,11 +1,8 @@
 OLACOUNT droop bench: 20 us holds at 0, 24 and 48 counts
-* The row runs it at 85 C at every corner. Gate closed and no photons during
-* each hold, which starts at least 1 us after the last edge (design review
-* DR4). Reset until 0.5 us; hold 0 from 1.5 to 21.5 us; gate open from
-* 21.6 to 24.1 us with 24 events 100 ns apart; hold 24 from 25.1 to 45.1 us;
-* gate open from 45.2 to 47.7 us with 24 more events; hold 48 from 48.7 to
-* 68.7 us. The step of the corner is the mean of the first 24 steps.
-* Prints droop_steps three times (magnitudes), with the droops in mV.
+* ----------------------------------------------------------------------------
+* droop.sp                 20 us holds at 0, 24 and 48 counts
+* ----------------------------------------------------------------------------
+* Each hold starts at least 1 us after the last edge, with the gate closed.
 .include cells/olacount_pixel.spice
 .include benches/lib/spad.spice
 .include benches/lib/sources.spice

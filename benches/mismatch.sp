@@ -1,8 +1,7 @@
 OLACOUNT mismatch bench: mean step of 16 events, one mismatch sample a run
-* signoff runs this deck once for each fixed-seed sample at the typical
-* corner. Reset until 0.5 us; 16 events 200 ns apart from 1.5 us (beyond the
-* dead time) with the gate open and SEL low; STORE is read before the first
-* event and 0.3 us after the last. Prints step_mv, the sample's mean step.
+* ----------------------------------------------------------------------------
+* mismatch.sp              mean step of 16 events, one sample a run
+* ----------------------------------------------------------------------------
 .include cells/olacount_pixel.spice
 .include benches/lib/spad.spice
 .include benches/lib/sources.spice

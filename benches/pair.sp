@@ -1,13 +1,7 @@
 OLACOUNT pair bench: a reference event, then two events 60 ns apart
-* The specification sets this row at ss_cold. Reset until 0.5 us; reference
-* event at 1.0 us; events A at 1.2 us and B at 1.26 us, gate open, SEL low.
-* STORE is read before the reference (0.95 us), after it (1.15 us), between
-* A and B (1.255 us, A's packet long over, B not yet) and after B (1.4 us).
-* Prints error_pct twice (A, B), each |step / reference step - 1| in %.
-* Design review DR3: VB's deviation from its level before A, the largest in
-* A's packet (first 3 ns) and 60 ns after A, and I_DIS's deviation that
-* follows from it through gm/ID of the replica, measured here from two
-* operating points at IREF 0.50 and 0.55 uA.
+* ----------------------------------------------------------------------------
+* pair.sp                  reference event, then two events 60 ns apart
+* ----------------------------------------------------------------------------
 .include cells/olacount_pixel.spice
 .include benches/lib/spad.spice
 .include benches/lib/sources.spice
@@ -29,16 +23,16 @@ IX    vdd iref {irefx}
 * gm/ID of the replica: VB at IREF 0.5 uA and at 0.55 uA (IX adds 0.05 uA)
 * (shell variables carry the values from one plot to the next)
 op
-let vba = v(xdut.vb)
+let vba = v(iref)
 set vbas = "$&vba"
 alterparam irefx = 0.05u
 reset
 op
-let gmidop = ln(1.1)/(v(xdut.vb) - $vbas)
+let gmidop = ln(1.1)/(v(iref) - $vbas)
 set gmids = "$&gmidop"
 alterparam irefx = 0
 reset
-save v(xdut.store) v(xdut.vb)
+save v(xdut.store) v(iref) v(xdut.xsh.vbs)
 tran 10p 1.4u 0 5n
 let bad = 0
 let s0 = -999
@@ -49,14 +43,22 @@ let vb0 = -999
 let vbmax = -999
 let vbmin = -999
 let vb60 = -999
+let vs0 = -999
+let vsdev = -999
+let vs60 = -999
 meas tran s0 FIND v(xdut.store) AT=0.95u
 meas tran s1 FIND v(xdut.store) AT=1.15u
 meas tran s2 FIND v(xdut.store) AT=1.255u
 meas tran s3 FIND v(xdut.store) AT=1.4u
-meas tran vb0 FIND v(xdut.vb) AT=1.199u
-meas tran vbmax MAX v(xdut.vb) FROM=1.2u TO=1.203u
-meas tran vbmin MIN v(xdut.vb) FROM=1.2u TO=1.203u
-meas tran vb60 FIND v(xdut.vb) AT=1.2599u
+meas tran vb0 FIND v(iref) AT=1.199u
+meas tran vbmax MAX v(iref) FROM=1.2u TO=1.203u
+meas tran vbmin MIN v(iref) FROM=1.2u TO=1.203u
+meas tran vb60 FIND v(iref) AT=1.2599u
+meas tran vs0 FIND v(xdut.xsh.vbs) AT=1.199u
+meas tran vsdev MAX v(xdut.xsh.vbs) FROM=1.2u TO=1.203u
+meas tran vs60 FIND v(xdut.xsh.vbs) AT=1.2599u
+let vsmin = -999
+meas tran vsmin MIN v(xdut.xsh.vbs) FROM=1.2u TO=1.203u
 if s0 = -999
   let bad = bad + 1
 end
@@ -79,6 +81,18 @@ if vbmin = -999
   let bad = bad + 1
 end
 if vb60 = -999
+  let bad = bad + 1
+end
+if vs0 = -999
+  let bad = bad + 1
+end
+if vsdev = -999
+  let bad = bad + 1
+end
+if vsmin = -999
+  let bad = bad + 1
+end
+if vs60 = -999
   let bad = bad + 1
 end
 if bad > 0
@@ -106,5 +120,9 @@ echo "vb_dev_packet_mv = $&dvbp"
 echo "vb_dev_60ns_mv = $&dvb60"
 echo "idis_dev_packet_pct = $&dip"
 echo "idis_dev_60ns_pct = $&di60"
+let dvs = 1000*max(abs(vsdev - vs0), abs(vsmin - vs0))
+let dvs60 = 1000*abs(vs60 - vs0)
+echo "vbs_dev_packet_mv = $&dvs"
+echo "vbs_dev_60ns_mv = $&dvs60"
 .endc
 .end

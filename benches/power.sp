@@ -1,8 +1,9 @@
 OLACOUNT power bench: pixel current at a 1 MHz event rate
-* Reset until 0.5 us; 20 events at 1 MHz from 1.5 us, gate open, SEL low.
-* I(VDD) carries the pixel and IREF (its source hangs on VDD); the column
-* load has its own supply and the cathode its own, so neither is counted.
-* Prints ipix_ua, the mean of I(VDD) over the 20 us from 1.0 us.
+* ----------------------------------------------------------------------------
+* power.sp                 pixel current at a 1 MHz event rate
+* ----------------------------------------------------------------------------
+* I(VDD) carries the pixel and IREF; the column load and the cathode have
+* supplies of their own.
 .include cells/olacount_pixel.spice
 .include benches/lib/spad.spice
 .include benches/lib/sources.spice

@@ -1,19 +1,7 @@
 OLACOUNT shaper bench: pulse width at two reference currents, P/P_N skew, dead time
-* One photon through the bench SPAD model and the quench cell into the shaper,
-* with GATE open. The reference current sets VB through a replica unit; the
-* event is run at IREF = 0.5 uA and again at 1.0 uA (alterparam/reset).
-* Design review DR1: the starved ramp, not an unstarved gate edge, must end
-* P, so T_W must fall as I_STARVE rises. The starving bank is LVT, not a copy
-* of the replica, so I_STARVE rises by less than 2 when IREF doubles; a copy
-* of one starving unit measures by how much, and the ramp's share of T_W
-* follows from the two ratios (row starved_edge).
-* Prints: tw_ns, tw2_ns, tw_ratio, istarve_ratio (one starving unit's current,
-* 1.0 over 0.5 uA), ramp_share_pct (the starved ramp's share of T_W),
-* skew_ps (P/P_N crossing), deadtime_ns (anode edge to A_N re-armed),
-* gmatch_ps (INVG against INV1 delay), quench_peak_ua (the quench's largest
-* recharge current; budget under 40 uA at ff_hot, below the SPAD's 100 uA
-* latching current), each checked before it is printed;
-* magnitudes only.
+* ----------------------------------------------------------------------------
+* shaper.sp                pulse width, skew and dead time of one event
+* ----------------------------------------------------------------------------
 .include benches/lib/spad.spice
 .include cells/olacount_quench.spice
 .include cells/olacount_shaper.spice
@@ -28,7 +16,7 @@ XS cath anode ph olacount_spad
 * the quench's VSS through a 0 V source measures its recharge current
 XQ anode qs vdd olacount_quench
 VQS qs 0 0
-XSH anode gate vb p p_n vdd 0 olacount_shaper
+XSH anode gate 0 vb p p_n vdd 0 olacount_shaper
 * VB as the core makes it: ideal IREF with 100 Mohm and 50 fF across it into
 * the diode-connected replica unit; the two MDIS units and about 100 fF of CB
 * load VB as in the core
@@ -45,7 +33,7 @@ CLN p_n 0 11f
 * a copy of one starving unit, gate on VB, drain held at 1 V: its current
 * shows how far I_STARVE follows IREF (it is not a copy of the replica)
 VIST ist 0 1.0
-XMSR ist vb 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSR ist vb 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.82 L=1 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
 .control
 save i(vist) i(vqs) v(vdd) v(anode) v(p) v(p_n) v(gate) v(xsh.a_n) v(xsh.gate_n) v(xsh.b) v(xsh.vbs) v(vb) v(xsh.a_dly)
 
@@ -95,6 +83,14 @@ if iqp le 0
   echo "ERROR: no quench current seen"
   quit 1
 end
+let bpk = -1
+meas tran bpk MAX v(xsh.b) FROM=15n TO=60n
+if bpk le 0
+  echo "ERROR: node B not seen"
+  quit 1
+end
+let b_peak_mv = 1000*(bpk - v(vdd)[0])
+set r_bpk = "$&b_peak_mv"
 let iqp_ua = iqp*1e6
 set r_iq = "$&iqp_ua"
 let ist1 = -1
@@ -136,5 +132,6 @@ echo "skew_ps = $r_skew"
 echo "deadtime_ns = $r_dead"
 echo "gmatch_ps = $r_gm"
 echo "quench_peak_ua = $r_iq"
+echo "b_over_vdd_mv = $r_bpk"
 .endc
 .end

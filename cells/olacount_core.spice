@@ -1,52 +1,37 @@
-* olacount_core: storage capacitor, reset, steering pair, discharge source
-* and its replica (the part of the pixel that is drawn).
-*   STORE  storage node (C_S top plate); counts down from the reset level
-*   P, P_N packet pulse and its complement (cross together)
-*   IREF   0.5 uA reference current into the pin; same net as VB
-*   VB     discharge bias, also a port for the shaper's starving device
-*   RST    reset, active high; RST_N is made here and released slowly
-.subckt olacount_core STORE P P_N IREF VB RST VDD VSS
-* C_S: 2 fF/um2 on (W+0.15)(L+0.15) = 5.25 x 5.25: 55 fF; the follower's
-* gate, the switches and the junctions add an estimated 3 fF (not measured
-* apart), about 58 fF in all. Sized
-* last, to centre the step on the packet that the shaper gives: I_DIS x T_W,
-* about 1 uA x 0.56 ns (count bench over the five corners)
-XCS   STORE VSS sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
-* reset PMOS: one device, L 0.5 (not 0.15): at fs_hot a 0.15 um PMOS leaks
-* about 2 nA at VDS 0.6 V, L 0.5 about 0.25 pA; its channel charge (2 fC)
-* is released slowly into VDD, not into STORE
-XMRST STORE RST_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* reset inverter: XRN minimum size, a fast pull-down (reset asserts at once);
-* XRPA + XRPB, two long PMOS in series (L 16 in all, under 1 uA), pull RST_N
-* up into CRN, so RST_N takes about 50 ns to cross MRST's threshold and
-* MRST's channel empties into VDD: pedestal about 4 mV (tt) instead of 14 mV
-* with a minimum inverter; STORE settles to 1 mV within 65 ns of release
-XRN   RST_N RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRPA  RST_N RST RPM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRPB  RPM RST VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* CRN: nMOS gate capacitor, about 30 fF once RST_N is above VT, slows the rise
-XCRN  VSS RST_N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* steering pair SW1 / SW2, matched, one shared X diffusion in layout.
-* L 3, not the plan's 0.5 to 1: X sits one VGS below the gate of whichever
-* switch conducts, so their VT mismatch moves X at every packet, and C_X x
-* dVT comes off it. At L 0.7 that was the largest mismatch term (step sigma
-* 6.9% with ideal pulses, core bench, 30 samples at tt); L 3 brings it to
-* 3.7%. Longer L also raises VGS(SW1, 1 uA) to about 0.97 V (SW1 saturated
-* to the last count) and lowers the DIBL swing of X. Narrow (0.42): each
-* gate is about 11 fF on P or P_N, which the shaper's drivers are sized for
-XSW1  STORE P X VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW2  VDD P_N X VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* MDIS: two units of the replica, never switched off (I_DIS = 2 x I_REF);
-* unit W 1 L 4: L >= 4 for output resistance, W x L = 4 um2 for matching,
-* W/L 1/4 keeps the unit's VGS (0.68 V) and so X's headroom moderate
-XMDA  X VB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB  X VB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MREP: one unit, same size as MDIS's, diode-connected, carries I_REF
-XMREP VB VB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* IREF and VB are one net with two pins: SPICE cannot join two ports without
-* an element, so a 1 ohm tie stands for the wire (the drawn core must carry
-* one net with both labels)
-RIV   IREF VB 1
-* CB: 100 fF on VB holds I_DIS through event kicks ((7+0.15)^2 x 2 fF)
-XCB   VB VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* ----------------------------------------------------------------------------
+* olacount_core.spice    storage node, reset, steering pair, discharge bias
+* ----------------------------------------------------------------------------
+.subckt olacount_core STORE P P_N VB RST VDD VSS
+
+* ---- storage capacitor -----------------------------------------------------
+* C_S is four MIM units of 3 x 3 um, each its own instance. The shaper's ramp
+* capacitor C_D is one more unit of the same geometry, so C_D / C_S stays 1/4
+* at every MIM corner (area and width bias alike) and the packet tracks C_S.
+* Unit 19.8 fF at typical; C_S 79.4 fF of MIM plus about 3 fF of follower
+* gate, switch and junctions (estimated).
+XCS0  STORE VSS  sky130_fd_pr__cap_mim_m3_1 W=3 L=3   $ C_S unit 1 of 4
+XCS1  STORE VSS  sky130_fd_pr__cap_mim_m3_1 W=3 L=3   $ C_S unit 2
+XCS2  STORE VSS  sky130_fd_pr__cap_mim_m3_1 W=3 L=3   $ C_S unit 3
+XCS3  STORE VSS  sky130_fd_pr__cap_mim_m3_1 W=3 L=3   $ C_S unit 4
+
+* ---- reset -----------------------------------------------------------------
+* RST_N rises slowly (two L 8 pull-ups into CRN, about 50 ns to MRST's
+* threshold), so MRST's channel charge empties into VDD and not onto STORE.
+XMRST STORE RST_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 0.5: 0.25 pA off at fs_hot (2 nA at L 0.15)
+XRN   RST_N RST VSS VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ asserts at once
+XRPA  RST_N RST RPM VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow release, L 16 in all
+XRPB  RPM RST VDD VDD     sky130_fd_pr__pfet_01v8 W=0.42 L=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow release
+XCRN  VSS RST_N VSS VSS   sky130_fd_pr__nfet_01v8 W=2    L=2    ad=0.58   as=0.58   pd=4.58 ps=4.58  $ about 30 fF on RST_N
+
+* ---- steering pair ---------------------------------------------------------
+* L 3, not 0.5 to 1: the switches' VT mismatch moves X at every packet and
+* C_X x dVT comes off it (step sigma 6.9% at L 0.7, 3.7% at L 3, core bench).
+XSW1  STORE P X VSS       sky130_fd_pr__nfet_01v8 W=0.42 L=3    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ VGS 0.97 V at 1 uA: saturated to count 48
+XSW2  VDD P_N X VSS       sky130_fd_pr__nfet_01v8 W=0.42 L=3    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matched to SW1, shares X
+
+* ---- discharge source and replica ------------------------------------------
+XMDA  X VB VSS VSS        sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29   as=0.29   pd=2.58 ps=2.58  $ MDIS unit 1: L 4 for rout, 4 um2 for matching
+XMDB  X VB VSS VSS        sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29   as=0.29   pd=2.58 ps=2.58  $ MDIS unit 2: I_DIS = 2 x I_REF
+XMREP VB VB VSS VSS       sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29   as=0.29   pd=2.58 ps=2.58  $ MREP: diode, carries I_REF
+XCB   VB VSS              sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                           $ CB about 100 fF: holds I_DIS through kicks
 .ends olacount_core

@@ -1,55 +1,60 @@
-"""Collect the design-review figures that the benches print, per corner,
-from the run logs of the last `signoff run signoff/olacount.toml` (or of
-`make test`), and print them as a Markdown table. With --write FILE the table
-also goes to FILE, marked as generated.
-
-Usage: python3 tools/figures.py [--write docs/figures.md]
-A figure that a run log lacks is shown as "missing", and the script then
-exits with status 1: a missing figure is never left blank.
-"""
+# ----------------------------------------------------------------------------
+# figures.py    design-review figures per corner, from run logs
+# ----------------------------------------------------------------------------
+# Reads the run logs of the last `make test`; a figure that a log lacks is
+# printed as "missing" and the script exits 1, so none is left blank.
+# Usage: python3 tools/figures.py [--write docs/figures.md]
 import os
 import re
 import sys
 
-RUN = "build/signoff/olacount/spec"
+RUN     = "build/signoff/olacount/spec"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
-# (bench, figure, which value when printed more than once, what it answers)
+LARGEST = "largest"
+
+# ---- rows: bench, figure, which value (index or LARGEST), label -----------
 ROWS = [
-    ("count", "step_first_mv", 0, "DR2, DR5: first step on STORE (mV)"),
-    ("count", "step_last_mv", 0, "DR2, DR5: 48th step on STORE (mV)"),
-    ("count", "x_swing_mv", 0, "DR2: X over the packet, first against last event (mV)"),
-    ("count", "x_packet_first_v", 0, "DR2: X during the first packet (V)"),
-    ("count", "reset_level_v", 0, "DR4: STORE after reset (V)"),
-    ("count", "pedestal_mv", 0, "DR4: reset level above VDD (mV)"),
-    ("count", "sel_jump_mv", 0, "DR6: STORE with SEL high minus SEL low (mV)"),
-    ("count", "inl_pct", 0, "INL at COL (% FS)"),
-    ("count", "col_step_mv", 0, "COL step, best-fit slope (mV)"),
-    ("core", "sw1_vgs_v", 0, "DR2: VGS of SW1 in the last packet, needs >= 0.774 V"),
-    ("core", "sw1_vds_last_v", 0, "DR2: VDS of SW1 in the last packet (V)"),
-    ("core", "x_swing_mv", 0, "DR2: X swing with ideal pulses (mV)"),
-    ("core", "rstn_done_ns", 0, "issue 4 case 2: RST low to reset complete (ns)"),
-    ("core", "droop0_mv_20us", 0, "DR4: droop at 0 counts, 85 C, ideal pulses (mV)"),
-    ("shaper", "tw_ns", 0, "T_W at IREF 0.5 uA (ns)"),
-    ("shaper", "tw_ratio", 0, "DR1: T_W(0.5 uA) / T_W(1.0 uA)"),
-    ("shaper", "istarve_ratio", 0, "DR1: I_STARVE(1.0 uA) / I_STARVE(0.5 uA)"),
-    ("shaper", "ramp_share_pct", 0, "DR1: starved ramp's share of T_W (%)"),
-    ("shaper", "skew_ps", 0, "P/P_N crossing skew (ps)"),
-    ("shaper", "gmatch_ps", 0, "INVG against INV1 delay (ps)"),
-    ("shaper", "deadtime_ns", 0, "dead time, anode edge to re-arm (ns)"),
-    ("shaper", "quench_peak_ua", 0, "quench recharge current, peak (uA), budget 40 at ff_hot"),
-    ("aperture", "inside_pct", 0, "event 1 ns inside a 2 ns gate (% of step)"),
-    ("aperture", "outside_pct", 0, "event 1 ns before the gate (% of step)"),
-    ("aperture", "outside_pct", 1, "event 1 ns after the gate (% of step)"),
-    ("droop", "droop_steps", 0, "DR4: droop at 0 counts, 85 C (steps)"),
-    ("droop", "droop_steps", 2, "DR4: droop at 48 counts, 85 C (steps)"),
-    ("pair", "error_pct", 0, "pair, first event (%), ss_cold only"),
-    ("pair", "error_pct", 1, "pair, second event (%), ss_cold only"),
-    ("pair", "idis_dev_packet_pct", 0, "DR3: I_DIS deviation in the packet (%), budget 2"),
-    ("pair", "idis_dev_60ns_pct", 0, "DR3: I_DIS deviation 60 ns later (%), budget 1"),
-    ("power", "ipix_ua", 0, "pixel current at 1 MHz (uA), tt only"),
+    ("count",    "step_first_mv",       0,       "DR2, DR9: first step on STORE (mV)"),
+    ("count",    "step_last_mv",        0,       "DR2, DR9: 48th step on STORE (mV)"),
+    ("count",    "x_swing_mv",          0,       "DR2: X over the packet, first against last event (mV)"),
+    ("count",    "x_dip_mv",            0,       "DR14: X's dip at the P/P_N crossing, first event (mV)"),
+    ("count",    "reset_level_v",       0,       "DR4: STORE after reset (V)"),
+    ("count",    "pedestal_mv",         0,       "DR4: reset level above VDD (mV)"),
+    ("count",    "sel_jump_mv",         0,       "DR6: STORE with SEL high minus SEL low (mV)"),
+    ("count",    "inl_pct",             0,       "INL at COL (% FS)"),
+    ("count",    "col_step_mv",         0,       "COL step, best-fit slope (mV)"),
+    ("core",     "sw1_vgs_v",           0,       "DR2: VGS of SW1 in the last packet, needs >= 0.774 V"),
+    ("core",     "sw1_vds_last_v",      0,       "DR2: VDS of SW1 in the last packet (V)"),
+    ("core",     "rstn_done_ns",        0,       "C2: RST low to reset complete (ns)"),
+    ("core",     "droop_steps",         0,       "DR4: droop at 0 counts, ideal pulses, corner's temperature (steps)"),
+    ("shaper",   "tw_ns",               0,       "T_W at IREF 0.5 uA (ns)"),
+    ("shaper",   "tw_ratio",            0,       "DR1: T_W(0.5 uA) / T_W(1.0 uA)"),
+    ("shaper",   "istarve_ratio",       0,       "DR1: I_STARVE(1.0 uA) / I_STARVE(0.5 uA)"),
+    ("shaper",   "ramp_share_pct",      0,       "DR1: starved ramp's share of T_W (%)"),
+    ("shaper",   "skew_ps",             0,       "P/P_N crossing skew (ps), budget 30"),
+    ("shaper",   "b_over_vdd_mv",       0,       "DR15: node B's peak above VDD (mV)"),
+    ("shaper",   "deadtime_ns",         0,       "dead time, anode edge to re-arm (ns)"),
+    ("shaper",   "quench_peak_ua",      0,       "quench recharge current, peak (uA), budget 40"),
+    ("aperture", "inside_pct",          0,       "event 1 ns inside a 2 ns gate (% of step)"),
+    ("aperture", "outside_pct",         LARGEST, "events 1 ns outside a 2 ns gate, larger (% of step)"),
+    ("edges",    "inside_pct",          LARGEST, "DR17: events 0.2 ns inside either edge, larger (% of step)"),
+    ("edges",    "outside_pct",         LARGEST, "DR17: events 0.2 ns outside either edge, larger (% of step)"),
+    ("interval", "deviation_pct",       LARGEST, "DR11: step 60 ns to 10 us after an event, worst (%)"),
+    ("interval", "deviation_20ns_pct",  LARGEST, "DR11: step 20 ns after an event, worst (%)"),
+    ("startup",  "settle_us",           0,       "DR13: step settled after power-up (us)"),
+    ("skew",     "skew_change_pct",     0,       "DR14: step change for P_N 20 ps early or late (%)"),
+    ("skew",     "x_dip_mv",            0,       "DR14: X's dip with ideal aligned pulses (mV)"),
+    ("droop",    "droop_steps",         0,       "DR4: droop at 0 counts, 85 C (steps)"),
+    ("droop",    "droop_steps",         2,       "DR4: droop at 48 counts, 85 C (steps)"),
+    ("pair",     "error_pct",           LARGEST, "pair, larger of the two events (%), ss_cold only"),
+    ("pair",     "idis_dev_packet_pct", 0,       "DR3: I_DIS deviation in the packet (%), budget 2"),
+    ("pair",     "idis_dev_60ns_pct",   0,       "DR3: I_DIS deviation 60 ns later (%), budget 1"),
+    ("pair",     "vbs_dev_packet_mv",   0,       "DR11: VBS deviation in the packet (mV)"),
+    ("pair",     "vbs_dev_60ns_mv",     0,       "DR11: VBS deviation 60 ns later (mV)"),
+    ("power",    "ipix_ua",             0,       "pixel current at 1 MHz (uA), tt only"),
 ]
 ONE_CORNER = {"pair": "ss_cold", "power": "tt"}
-# run folders of rows with `at` (droop runs at 85 C at every corner)
+# droop's row runs it at 85 C at every corner (its run folder says so)
 SUFFIX = {"droop": "_temp_85"}
 
 
@@ -57,38 +62,46 @@ def values(bench, corner, name):
     path = os.path.join(RUN, bench, corner + SUFFIX.get(bench, ""), "run.log")
     if not os.path.exists(path):
         return None
-    pat = re.compile(r"^" + re.escape(name) + r" = (\S+)\s*$")
+    pattern = re.compile(r"^" + re.escape(name) + r" = (\S+)\s*$")
     with open(path) as f:
-        return [float(m.group(1)) for m in map(pat.match, f) if m]
+        return [float(m.group(1)) for m in map(pattern.match, f) if m]
+
+
+def pick(vals, which):
+    if not vals:
+        return None
+    if which == LARGEST:
+        return max(vals, key=abs)
+    return vals[which] if len(vals) > which else None
 
 
 def main():
     missing = 0
     lines = ["| Figure | bench | " + " | ".join(CORNERS) + " |",
              "|---|---|" + "---|" * len(CORNERS)]
-    for bench, name, index, about in ROWS:
+    for bench, name, which, about in ROWS:
         cells = []
         for corner in CORNERS:
             only = ONE_CORNER.get(bench)
             if only and corner != only:
                 cells.append("")
                 continue
-            vals = values(bench, corner, name)
-            if not vals or len(vals) <= index:
+            value = pick(values(bench, corner, name), which)
+            if value is None:
                 cells.append("missing")
                 missing += 1
             else:
-                cells.append(f"{vals[index]:.4g}")
+                cells.append(f"{value:.4g}")
         lines.append(f"| {about} | {bench}.{name} | " + " | ".join(cells) + " |")
     table = "\n".join(lines) + "\n"
     print(table)
+
     if len(sys.argv) == 3 and sys.argv[1] == "--write":
         with open(sys.argv[2], "w") as f:
             f.write("# Design-review figures per corner\n\n"
                     "Generated by `tools/figures.py --write docs/figures.md` from the run logs\n"
-                    "of `make test` (`signoff run signoff/olacount.toml`), on the schematic;\n"
-                    "do not edit by hand. Bench decks in `benches/`; the rows and their\n"
-                    "limits are in `signoff/olacount.toml` and the locked limits file.\n\n")
+                    "of `make test`; not to be edited by hand. The core is the extracted\n"
+                    "layout, the other blocks are schematic with estimated wire loads.\n\n")
             f.write(table)
     if missing:
         print(f"figures: {missing} figures missing from the run logs", file=sys.stderr)

@@ -1,10 +1,8 @@
-* OLACOUNT bench frame shared by the pixel benches: supplies, SPAD, pixel,
-* reference current and column load. The bench itself drives the nodes
-*   gsrc, rsrc, ssrc  GATE, RST and SEL sources (0 to {vdd}, 100 ps edges),
-*                     each reaching the pixel through 1 kohm
-*   ph                photon triggers (short pulses above 0.5 V)
-* The column load has its own supply VCOL so that I(VDD) is the pixel's
-* current with IREF included and the column load excluded.
+* ----------------------------------------------------------------------------
+* frame.spice              supplies, SPAD, pixel, IREF and column load
+* ----------------------------------------------------------------------------
+* The bench drives gsrc, rsrc and ssrc (GATE, RST, SEL through 1 kohm) and ph.
+* The column load has its own supply, so I(VDD) is the pixel's with IREF.
 VDD   vdd  0 {vdd}
 VCOL  vcol 0 {vdd}
 VK    cath 0 {12 + vex}

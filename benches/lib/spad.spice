@@ -1,12 +1,10 @@
-* OLACOUNT bench part: SPAD model (bench only, never part of the pixel).
-* Junction Cj = 40 fF anode to cathode, 20 fF anode to ground, series
-* resistance Rs = 1.5 kohm, breakdown VBD = 12 V. A latching switch closes at
-* each photon (PH above 0.5 V) and opens once the avalanche current falls
-* below ILATCH = 100 uA, that is once the excess across the junction falls
-* below Rs x ILATCH = 0.15 V. The cathode bias {vbd + vex} comes from the bench.
-*   CATH  cathode, from the bench supply
-*   ANODE to the pixel
-*   PH    photon trigger, a short pulse per photon from the bench
+* ----------------------------------------------------------------------------
+* spad.spice               SPAD model for the benches
+* ----------------------------------------------------------------------------
+* Cj 40 fF to the cathode and 20 fF to ground, Rs 1.5 kohm, breakdown 12 V.
+* A photon (PH above 0.5 V) closes the switch; it opens once the avalanche
+* current falls below ILATCH, i.e. the excess across the junction below
+* rs x ilatch.
 .subckt olacount_spad CATH ANODE PH vbd=12 rs=1.5k ilatch=100u
 Cj   CATH ANODE 40f
 Cag  ANODE 0 20f

@@ -1,0 +1,251 @@
+OLACOUNT interval bench: step against the time since the previous event
+* ----------------------------------------------------------------------------
+* interval.sp              step against the time since the previous event
+* ----------------------------------------------------------------------------
+.include cells/olacount_pixel.spice
+.include benches/lib/spad.spice
+.include benches/lib/sources.spice
+.include benches/lib/frame.spice
+
+* ---- schedule --------------------------------------------------------------
+* Every pair (a, b) follows 20 us without an event, and b follows a by d1 to
+* d5. In pairs 1, 3, 5, 7 and 9 both events are in the gate; in pairs 2, 4,
+* 6, 8 and 10 event a is outside it. Event last is a lone event.
+.param idle = 20u
+.param d1 = 20n
+.param d2 = 60n
+.param d3 = 200n
+.param d4 = 1u
+.param d5 = 10u
+.param a1 = {0.5u + idle}
+.param b1 = {a1 + d1}
+.param a2 = {b1 + idle}
+.param b2 = {a2 + d1}
+.param a3 = {b2 + idle}
+.param b3 = {a3 + d2}
+.param a4 = {b3 + idle}
+.param b4 = {a4 + d2}
+.param a5 = {b4 + idle}
+.param b5 = {a5 + d3}
+.param a6 = {b5 + idle}
+.param b6 = {a6 + d3}
+.param a7 = {b6 + idle}
+.param b7 = {a7 + d4}
+.param a8 = {b7 + idle}
+.param b8 = {a8 + d4}
+.param a9 = {b8 + idle}
+.param b9 = {a9 + d5}
+.param a10 = {b9 + idle}
+.param b10 = {a10 + d5}
+.param last = {b10 + idle}
+
+* ---- gate ------------------------------------------------------------------
+.param e = 50p
+.param g = 10n
+VGATE gsrc 0 PWL(0 0
++ {a1-g-e} 0 {a1-g+e} {vdd} {b1+g-e} {vdd} {b1+g+e} 0
++ {b2-g-e} 0 {b2-g+e} {vdd} {b2+g-e} {vdd} {b2+g+e} 0
++ {a3-g-e} 0 {a3-g+e} {vdd} {b3+g-e} {vdd} {b3+g+e} 0
++ {b4-g-e} 0 {b4-g+e} {vdd} {b4+g-e} {vdd} {b4+g+e} 0
++ {a5-g-e} 0 {a5-g+e} {vdd} {b5+g-e} {vdd} {b5+g+e} 0
++ {b6-g-e} 0 {b6-g+e} {vdd} {b6+g-e} {vdd} {b6+g+e} 0
++ {a7-g-e} 0 {a7-g+e} {vdd} {b7+g-e} {vdd} {b7+g+e} 0
++ {b8-g-e} 0 {b8-g+e} {vdd} {b8+g-e} {vdd} {b8+g+e} 0
++ {a9-g-e} 0 {a9-g+e} {vdd} {b9+g-e} {vdd} {b9+g+e} 0
++ {b10-g-e} 0 {b10-g+e} {vdd} {b10+g-e} {vdd} {b10+g+e} 0
++ {last-g-e} 0 {last-g+e} {vdd} {last+g-e} {vdd} {last+g+e} 0)
+VRST  rsrc 0 PWL(0 {vdd} 0.5u {vdd} 0.5001u 0)
+VSEL  ssrc 0 0
+
+* ---- photons ---------------------------------------------------------------
+.param p = 10p
+.param w = 50p
+VPH   ph   0 PWL(0 0
++ {a1-p} 0 {a1+p} 1 {a1+w} 1 {a1+w+2*p} 0 {b1-p} 0 {b1+p} 1 {b1+w} 1 {b1+w+2*p} 0
++ {a2-p} 0 {a2+p} 1 {a2+w} 1 {a2+w+2*p} 0 {b2-p} 0 {b2+p} 1 {b2+w} 1 {b2+w+2*p} 0
++ {a3-p} 0 {a3+p} 1 {a3+w} 1 {a3+w+2*p} 0 {b3-p} 0 {b3+p} 1 {b3+w} 1 {b3+w+2*p} 0
++ {a4-p} 0 {a4+p} 1 {a4+w} 1 {a4+w+2*p} 0 {b4-p} 0 {b4+p} 1 {b4+w} 1 {b4+w+2*p} 0
++ {a5-p} 0 {a5+p} 1 {a5+w} 1 {a5+w+2*p} 0 {b5-p} 0 {b5+p} 1 {b5+w} 1 {b5+w+2*p} 0
++ {a6-p} 0 {a6+p} 1 {a6+w} 1 {a6+w+2*p} 0 {b6-p} 0 {b6+p} 1 {b6+w} 1 {b6+w+2*p} 0
++ {a7-p} 0 {a7+p} 1 {a7+w} 1 {a7+w+2*p} 0 {b7-p} 0 {b7+p} 1 {b7+w} 1 {b7+w+2*p} 0
++ {a8-p} 0 {a8+p} 1 {a8+w} 1 {a8+w+2*p} 0 {b8-p} 0 {b8+p} 1 {b8+w} 1 {b8+w+2*p} 0
++ {a9-p} 0 {a9+p} 1 {a9+w} 1 {a9+w+2*p} 0 {b9-p} 0 {b9+p} 1 {b9+w} 1 {b9+w+2*p} 0
++ {a10-p} 0 {a10+p} 1 {a10+w} 1 {a10+w+2*p} 0 {b10-p} 0 {b10+p} 1 {b10+w} 1 {b10+w+2*p} 0
++ {last-p} 0 {last+p} 1 {last+w} 1 {last+w+2*p} 0)
+
+.control
+save v(xdut.store) v(ph) v(anode) v(gate) v(vdd)
+tran 10p 243.2u 0 20n
+
+* ---- events ----------------------------------------------------------------
+* Event times come from the photon source itself, so the schedule is written
+* once. STORE is read 5 ns before and 15 ns after each photon, which keeps
+* droop out of the steps and still fits between events 20 ns apart.
+let nev = 21
+let tph = vector(21)
+let sb = vector(21)
+let sa = vector(21)
+let gst = vector(21)
+let bad = 0
+let vsup = -999
+meas tran vsup FIND v(vdd) AT=0.1u
+if vsup = -999
+  let bad = bad + 1
+end
+let k = 0
+while k < nev
+  let kk = k + 1
+  let tk = -999
+  meas tran tk WHEN v(ph)=0.5 RISE=$&kk
+  if tk = -999
+    echo "ERROR: photon $&kk not found"
+    quit 1
+  end
+  let tb = tk - 5n
+  let ta = tk + 15n
+  let tp = tk + 2n
+  let mb = -999
+  let ma = -999
+  let mg = -999
+  let mp = -999
+  meas tran mb FIND v(xdut.store) AT=$&tb
+  meas tran ma FIND v(xdut.store) AT=$&ta
+  meas tran mg FIND v(gate) AT=$&tk
+  meas tran mp MAX v(anode) FROM=$&tk TO=$&tp
+  if mb = -999
+    let bad = bad + 1
+  end
+  if ma = -999
+    let bad = bad + 1
+  end
+  if mg = -999
+    let bad = bad + 1
+  end
+  if mp = -999
+    let bad = bad + 1
+  end
+  if mp < 0.5
+    echo "ERROR: no avalanche at photon $&kk (anode peak $&mp V)"
+    let bad = bad + 1
+  end
+  let tph[k] = tk
+  let sb[k] = mb
+  let sa[k] = ma
+  let gst[k] = mg
+  let k = k + 1
+end
+let tx = tph[20] + 1n
+let phx = -999
+meas tran phx MAX v(ph) FROM=$&tx TO=243.2u
+if phx = -999
+  let bad = bad + 1
+end
+if phx > 0.5
+  echo "ERROR: more than 21 photons in the run"
+  let bad = bad + 1
+end
+if bad > 0
+  echo "ERROR: $&bad measures of the interval bench failed"
+  quit 1
+end
+
+* ---- gate state at each photon ---------------------------------------------
+* Events 2j and 2j+1 are a and b of pair j+1; only a of an even pair may see
+* GATE closed.
+let ghalf = vsup/2
+let k = 0
+while k < nev
+  let expect = 1
+  let pair = floor(k/2)
+  if (pair - 2*floor(pair/2)) = 1
+    if (k - 2*pair) = 0
+      let expect = 0
+    end
+  end
+  let isopen = gst[k] gt ghalf
+  if isopen ne expect
+    echo "ERROR: GATE is not as scheduled at event $&k"
+    quit 1
+  end
+  let k = k + 1
+end
+
+* ---- lone references -------------------------------------------------------
+* The step falls by about 0.1% a count, so each tested step is compared with
+* a line fitted through the six lone steps against STORE before the event.
+let step = sb - sa
+let lone = vector(6)
+let lone[0] = 0
+let lone[1] = 4
+let lone[2] = 8
+let lone[3] = 12
+let lone[4] = 16
+let lone[5] = 20
+let lx = vector(6)
+let ly = vector(6)
+let j = 0
+while j < 6
+  let lx[j] = sb[lone[j]]
+  let ly[j] = step[lone[j]]
+  let j = j + 1
+end
+if vecmin(ly) < 1m
+  echo "ERROR: a lone event took no packet"
+  quit 1
+end
+let xm = mean(lx)
+let ym = mean(ly)
+let slope = mean((lx - xm)*(ly - ym))/mean((lx - xm)*(lx - xm))
+let lres = ly - (ym + slope*(lx - xm))
+let resid = 100*vecmax(abs(lres))/ym
+if resid > 0.5
+  echo "ERROR: the lone steps lie $&resid % off their line: no common reference"
+  quit 1
+end
+
+* ---- deviations ------------------------------------------------------------
+let dev = vector(10)
+let out = vector(5)
+let j = 0
+while j < 10
+  let kt = 2*j + 1
+  let ref = ym + slope*(sb[kt] - xm)
+  let dev[j] = 100*(step[kt]/ref - 1)
+  let j = j + 1
+end
+* events outside the gate
+let j = 0
+while j < 5
+  let ko = 4*j + 2
+  let ref = ym + slope*(sb[ko] - xm)
+  let out[j] = 100*step[ko]/ref
+  let j = j + 1
+end
+
+let dev20in = abs(dev[0])
+let dev20out = abs(dev[1])
+let lonemv = ly[0]*1000
+let slopepct = 100*slope
+let outmax = vecmax(abs(out))
+echo "# signed deviation (%), previous event in the gate / outside it"
+let j = 0
+foreach gap 20ns 60ns 200ns 1us 10us
+  let din = dev[2*j]
+  let dout = dev[2*j + 1]
+  echo "# $gap $&din / $&dout"
+  let j = j + 1
+end
+let j = 2
+while j < 10
+  let dj = abs(dev[j])
+  echo "deviation_pct = $&dj"
+  let j = j + 1
+end
+echo "deviation_20ns_pct = $&dev20in"
+echo "deviation_20ns_pct = $&dev20out"
+echo "lone_step_mv = $&lonemv"
+echo "lone_slope_pct = $&slopepct"
+echo "lone_resid_pct = $&resid"
+echo "outside_step_pct = $&outmax"
+.endc
+.end

@@ -1,7 +1,7 @@
 # Design failures
 
-Each design failure met while building OLACOUNT's first cut (issue 2): what
-failed, its cause and its fix. Runs are `signoff sim` of the bench named, on
+Each design failure met while building OLACOUNT (items 1 to 18 in the first
+cut, items 19 on in the corners issue): what failed, its cause and its fix. Runs are `signoff sim` of the bench named, on
 the schematic, unless said otherwise.
 
 ## Shaper
@@ -98,3 +98,41 @@ the schematic, unless said otherwise.
     window's end counted as a settling time. Fix: RST_N still short of
     VDD - 50 mV at the window's end is a bench error. Tried on a copy with
     400 fF on RST_N: the bench stops with that error and the row is unmet.
+
+## Corners issue: the ratiometric shaper
+
+Items 19 to 23 were run with a scratch deck of six events 200 ns apart
+(`signoff sim` at the five corners, not kept in the project); the figures
+are its first-step values on the schematic.
+
+19. **The MIM on B alone did not make the packet track C_S.** With one C_S
+    unit on B, eight LVT starving units and the first cut's detector (an LVT
+    PMOS on VDD), the step ran from 4.67 mV (ff_hot) to 8.98 mV (ss_cold),
+    a ratio of 1.92. The detector fired 0.74 V (ff_hot) to 1.06 V (ss_cold)
+    below VDD, as |Vtp| and the temperature moved it, and T_W was mostly
+    gate delay. Fix: an inverter detector, whose swing does not follow one
+    device's threshold (item 21).
+20. **A standard-VT inverter detector tripped near ground.** pfet_01v8 with
+    |Vtp| near 0.9 V let B fall to 0.3 to 0.5 V before A_DLY rose; T_W was
+    1.10 to 1.19 ns and the step 12.8 to 18.2 mV. Fix: an LVT pull-up.
+21. **A weak switch below B starved the bank at ss_cold.** The drain-side
+    switch at W 0.42 L 0.5 works as a cascode; at 1.62 V and -20 C it held
+    the bank out of saturation, and with two C_D units and sixteen bank units
+    the step at ss_cold was 1.36 times the one at tt. Fix: W 1 L 0.15, one
+    C_D unit, eight bank units. The charge that B shares with the bank's drain
+    at the switch's edge is then about a fifth of the ramp.
+22. **A weak detector pull-up lengthened the gate-delay share.** LVT PMOS
+    W 0.42 against an nfet W 1 L 0.35 put the trip so low that the step at
+    ss_cold rose to 1.24 times tt. Fix: LVT on both sides (pull-up W 1
+    L 0.5, pull-down W 0.42 L 0.5), bank units W 0.88 to centre the step:
+    9.1 (ff_hot) to 11.3 mV (ss_cold).
+23. **The pixel is blind below about 0.9 V of excess bias.** The anode peaks
+    at 0.76 V at vex 0.9 V; at ss_cold and fs_hot no packet was taken, and at
+    ff_hot at vex 0.8 V a partial packet (2.9 mV). An LVT pull-down in INV1
+    did not reach 0.9 V at every corner, nor did a longer pull-up (L 1). The
+    least excess bias is stated as 1.0 V, where the count bench meets the
+    step and function rows at the five corners (rows step_least_vex and
+    function_least_vex).
+24. **A probe lost with the VB port.** With IREF and VB one net (DR16), the
+    pixel has no inner net `vb` and the pair bench stopped with "no such
+    vector as v(xdut.vb)". Fix: the probe is v(iref), the pixel's pin.
