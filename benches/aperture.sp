@@ -18,7 +18,8 @@ VGATE gsrc 0 PWL(0 0
 + {1.8u-e} 0 {1.8u+e} {vdd} {1.85u-e} {vdd} {1.85u+e} 0
 + {2.0u-e} 0 {2.0u+e} {vdd} {2.002u-e} {vdd} {2.002u+e} 0
 + {2.2u-e} 0 {2.2u+e} {vdd} {2.25u-e} {vdd} {2.25u+e} 0)
-VRST  rsrc 0 PWL(0 {vdd} 0.5u {vdd} 0.5001u 0)
+* RST falls 1 us before the first event: the frame's reset wait
+VRST  rsrc 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
 VSEL  ssrc 0 0
 .param p = 10p
 .param w = 50p

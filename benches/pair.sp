@@ -8,7 +8,8 @@ OLACOUNT pair bench: a reference event, then two events 60 ns apart
 .include benches/lib/frame.spice
 
 VGATE gsrc 0 {vdd}
-VRST  rsrc 0 PWL(0 {vdd} 0.5u {vdd} 0.5001u 0)
+* RST falls 1 us before the first event: the frame's reset wait
+VRST  rsrc 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
 VSEL  ssrc 0 0
 .param p = 10p
 .param w = 50p
