@@ -19,7 +19,7 @@ VSEL  ssrc 0 PWL(0 0 {0.5u-50p} 0 {0.5u+50p} {vdd} {0.9u-50p} {vdd} {0.9u+50p} 0
 VPH   ph   0 PWL(0 0 {0.5u-p} 0 {0.5u+p} 1 {0.5u+w} 1 {0.5u+w+2*p} 0 1u 0 r=0 td=1u)
 
 .control
-save v(xdut.store) v(col) v(xdut.xcore.x) v(xdut.p) v(vdd)
+save v(xdut.store) v(col) v(xdut.xcore.x) v(xdut.p) v(vdd) v(anode)
 tran 100p 49.5u 0 20n
 let nsamp = 49
 let st = vector(49)
@@ -89,6 +89,11 @@ let xf48 = pr48 + 0.15n
 let xt48 = pf48 - 0.1n
 meas tran xa1 AVG v(xdut.xcore.x) FROM=$&xf1 TO=$&xt1
 meas tran xa48 AVG v(xdut.xcore.x) FROM=$&xf48 TO=$&xt48
+let apk = -999
+meas tran apk MAX v(anode) FROM=1.4u TO=1.6u
+if apk = -999
+  let bad = bad + 1
+end
 let xlo = -999
 let xdf = pr1 - 0.2n
 let xdt = pf1 + 0.5n
@@ -148,5 +153,6 @@ echo "x_packet_first_v = $&xa1"
 echo "x_swing_mv = $&xsw"
 let xdip = 1000*abs(xa1 - xlo)
 echo "x_dip_mv = $&xdip"
+echo "anode_peak_v = $&apk"
 .endc
 .end

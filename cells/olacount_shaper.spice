@@ -4,10 +4,10 @@
 .subckt olacount_shaper ANODE GATE RST VB P P_N VDD VSS
 
 * ---- input inverter (INV1) --------------------------------------------------
-* Trips near 0.45 V (LVT pull-down against a weak long pull-up), well below
-* the anode's peak at the least excess bias.
+* LVT pull-down against a weak pull-up: the trip point lies under the anode's
+* peak at the least excess bias of 1.0 V (count bench, anode_peak_v).
 XMP1  A_N ANODE VDD VDD     sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up: low threshold
-XMN1  A_N ANODE VSS VSS     sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ LVT: trips below 0.5 V
+XMN1  A_N ANODE VSS VSS     sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ LVT: low threshold
 
 * ---- gate inverter (INVG) --------------------------------------------------
 * Balanced, not a copy of INV1: the gate closes on GATE_N's rising edge, which

@@ -13,11 +13,15 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
 LARGEST = "largest"
 
 # ---- rows: bench, figure, which value (index or LARGEST), label -----------
+# A bench written BENCH:SUFFIX reads the run folder of a row with `at`.
 ROWS = [
     ("count",    "step_first_mv",       0,       "DR2, DR9: first step on STORE (mV)"),
     ("count",    "step_last_mv",        0,       "DR2, DR9: 48th step on STORE (mV)"),
     ("count",    "x_swing_mv",          0,       "DR2: X over the packet, first against last event (mV)"),
     ("count",    "x_dip_mv",            0,       "DR14: X's dip at the P/P_N crossing, first event (mV)"),
+    ("count",    "anode_peak_v",        0,       "DR12: anode peak at vex 1.5 V (V)"),
+    ("count:_vex_1.0", "anode_peak_v",  0,       "DR12: anode peak at vex 1.0 V (V)"),
+    ("count:_vex_1.0", "step_last_mv",  0,       "DR12: 48th step at vex 1.0 V (mV)"),
     ("count",    "reset_level_v",       0,       "DR4: STORE after reset (V)"),
     ("count",    "pedestal_mv",         0,       "DR4: reset level above VDD (mV)"),
     ("count",    "sel_jump_mv",         0,       "DR6: STORE with SEL high minus SEL low (mV)"),
@@ -59,7 +63,9 @@ SUFFIX = {"droop": "_temp_85"}
 
 
 def values(bench, corner, name):
-    path = os.path.join(RUN, bench, corner + SUFFIX.get(bench, ""), "run.log")
+    bench, _, suffix = bench.partition(":")
+    suffix = suffix or SUFFIX.get(bench, "")
+    path = os.path.join(RUN, bench, corner + suffix, "run.log")
     if not os.path.exists(path):
         return None
     pattern = re.compile(r"^" + re.escape(name) + r" = (\S+)\s*$")
@@ -82,7 +88,7 @@ def main():
     for bench, name, which, about in ROWS:
         cells = []
         for corner in CORNERS:
-            only = ONE_CORNER.get(bench)
+            only = ONE_CORNER.get(bench.partition(":")[0])
             if only and corner != only:
                 cells.append("")
                 continue
