@@ -1,17 +1,20 @@
-# OLACOUNT at the crossings of its ranges (schematic)
+# OLACOUNT at the crossings of its ranges
 
 The five locked corners pair the transistor corner, the supply and the
-temperature in fixed ways: slow transistors with 1.62 V, -20 C and the MIM
+temperature in fixed ways. Slow transistors go with 1.62 V, -20 C and the MIM
 low (ss_cold), fast ones with 1.98 V, 85 C and the MIM high (ff_hot), and the
-skewed corners at 1.98 V, 85 C with the MIM typical. The specification's
-ranges (supply 1.62 to 1.98 V, temperature -20 to 85 C, excess bias up to
-1.5 V, the MIM corner independent of the transistors) also allow crossings
-that none of the five covers. This record holds every block bench at each of
-those crossings, run once outside CI.
+skewed corners run at 1.98 V and 85 C with the MIM typical. The
+specification's ranges (supply 1.62 to 1.98 V, temperature -20 to 85 C, excess
+bias up to 1.5 V, the MIM corner independent of the transistors) also allow
+crossings that none of the five covers. This record holds every block bench at
+each of those crossings, run once outside CI.
 
 Every figure below was produced by `make crossings` on 2026-12-20, started
-18:45:45 UTC and finished 18:48:50 UTC, and is read from that run's logs in
-`build/crossings/CORNER/BENCH`. Every block is simulated as its schematic.
+19:13:50 UTC and finished 19:17:33 UTC on the tree of commit 66594ad, and is
+read from that run's logs in `build/crossings/CORNER/BENCH`. The pixel core
+(olacount_core) is simulated as the netlist extracted from its drawn layout
+(build/gds/olacount_core.gds, written by `make layout`). The quench, the
+shaper and the readout are simulated as their schematics (cells/CELL.spice).
 
 ## 1. Crossings
 
@@ -35,42 +38,60 @@ the count bench runs a second time at each with vex = 1.0 V.
 `make crossings` runs `signoff sim signoff/crossings.toml BENCH --corner C`
 for each bench of the following table at each crossing, six runs at once,
 each with its own output folder. The configuration includes the locked
-limits, so signoff judges the locked rows (step, INL, function, aperture,
-pair) at each crossing. Dead time, skew and droop are held to their limits
-in this record.
+limits, so signoff judges the locked rows (step, INL and its stretch row,
+function, aperture, pair) at each crossing. The other figures are held in
+this record to the locked droop row and to the design budgets.
 
-| Bench | Deck | Figures taken here |
-|---|---|---|
-| count    | benches/count.sp    | step_mv (each of 48), counted, inl_pct |
-| shaper   | benches/shaper.sp   | tw_ns, tw2_ns, skew_ps, deadtime_ns |
-| pair     | benches/pair.sp     | error_pct (events A and B) |
-| aperture | benches/aperture.sp | inside_pct, outside_pct (before and after) |
-| core     | benches/core.sp     | step_min_mv, step_max_mv, inl_pct, droop0_mv_20us, droop_mv_20us, droop_steps, droop_temp_c |
+| Bench | Deck | Blocks as extracted | Figures taken here |
+|---|---|---|---|
+| count    | benches/count.sp    | core | step_mv (each of 48), counted, inl_pct, x_dip_mv |
+| shaper   | benches/shaper.sp   | none | tw_ns, tw2_ns, skew_ps, deadtime_ns, ramp_share_pct, gmatch_ps, quench_peak_ua |
+| pair     | benches/pair.sp     | core | error_pct (events A and B), idis_dev_packet_pct, idis_dev_60ns_pct |
+| aperture | benches/aperture.sp | core | inside_pct, outside_pct (before and after) |
+| core     | benches/core.sp     | core | step_min_mv, step_max_mv, inl_pct, droop0_mv_20us, droop_mv_20us, droop_steps, droop_temp_c, rstn_done_ns, sw1_vgs_v, col_settle_mv |
 
 All 48 runs (40 benches and 8 count runs at vex = 1.0 V) ended with exit
-status 0. No run crashed and no measure failed. The whole target took
-3 min 6 s on a shared 8-core machine.
+status 0. No run crashed and no measure failed. Each of the 104 locked-row
+verdicts that signoff printed is met. The whole target took 3 min 43 s on a
+shared 8-core machine.
 
 ## 3. Step, function and INL
 
 The count bench gives 48 events 1 us apart through the whole pixel. Its
 figures at both excess biases are listed in the following table, against a
-step of 7 to 13 mV, 48 events counted and an INL of at most 2% of full
-scale.
+step of 7 to 13 mV, 48 events counted and an INL of at most 2% of full scale
+(1% for the stretch row). The design budget for the step is 8.5 to 11.5 mV.
 
 | Crossing | Step least (mV) | Step greatest (mV) | Counted | INL (% FS) | Step least, vex 1.0 (mV) | Step greatest, vex 1.0 (mV) | Counted, vex 1.0 | INL, vex 1.0 (% FS) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_mim_high        | 9.952  | 10.241 | 48 | 0.432 | 9.988  | 10.276 | 48 | 0.431 |
-| ss_cold_mim_typical     | 10.345 | 10.681 | 48 | 0.473 | 10.383 | 10.722 | 48 | 0.475 |
-| ff_hot_1v62_mim_low     | 8.756  | 9.024  | 48 | 0.393 | 8.788  | 9.056  | 48 | 0.396 |
-| ff_hot_1v62_mim_high    | 8.160  | 8.361  | 48 | 0.337 | 8.183  | 8.385  | 48 | 0.339 |
-| ff_hot_1v62_mim_typical | 8.430  | 8.663  | 48 | 0.368 | 8.458  | 8.691  | 48 | 0.367 |
-| ff_hot_mim_low          | 9.273  | 9.575  | 48 | 0.382 | 9.254  | 9.555  | 48 | 0.382 |
-| ss_hot_1v62             | 10.925 | 11.352 | 48 | 0.487 | 10.967 | 11.400 | 48 | 0.490 |
-| ff_cold_1v98            | 8.159  | 8.327  | 48 | 0.312 | 8.134  | 8.300  | 48 | 0.311 |
+| ss_cold_mim_high        | 9.951  | 10.244 | 48 | 0.434 | 9.993  | 10.288 | 48 | 0.436 |
+| ss_cold_mim_typical     | 10.235 | 10.568 | 48 | 0.469 | 10.281 | 10.616 | 48 | 0.472 |
+| ff_hot_1v62_mim_low     | 8.503  | 8.761  | 48 | 0.384 | 8.531  | 8.790  | 48 | 0.384 |
+| ff_hot_1v62_mim_high    | 8.113  | 8.318  | 48 | 0.339 | 8.134  | 8.339  | 48 | 0.340 |
+| ff_hot_1v62_mim_typical | 8.292  | 8.521  | 48 | 0.360 | 8.316  | 8.546  | 48 | 0.361 |
+| ff_hot_mim_low          | 9.071  | 9.373  | 48 | 0.388 | 9.053  | 9.353  | 48 | 0.387 |
+| ss_hot_1v62             | 10.759 | 11.173 | 48 | 0.477 | 10.798 | 11.217 | 48 | 0.478 |
+| ff_cold_1v98            | 8.094  | 8.257  | 48 | 0.318 | 8.074  | 8.236  | 48 | 0.314 |
 
-The step spans 8.134 to 11.400 mV over all crossings and both biases. The
-excess bias moves the step by less than 0.05 mV at any crossing.
+The step spans 8.074 to 11.217 mV over all crossings and both biases, so
+every step meets the locked row. The excess bias moves the step by less than
+0.05 mV at any crossing. The steps at ff_hot_1v62_mim_high and ff_cold_1v98,
+and the least steps at ff_hot_1v62_mim_typical, lie under the 8.5 mV budget.
+
+Node X dips at the P/P_N crossing of the first event, as the count bench
+measures it. The dip is given in the following table, against a design budget
+of under 50 mV.
+
+| Crossing | X dip (mV) | X dip, vex 1.0 (mV) |
+|---|---|---|
+| ss_cold_mim_high        | 372.9 | 375.7 |
+| ss_cold_mim_typical     | 375.0 | 374.4 |
+| ff_hot_1v62_mim_low     | 320.1 | 318.8 |
+| ff_hot_1v62_mim_high    | 320.1 | 320.4 |
+| ff_hot_1v62_mim_typical | 319.6 | 319.9 |
+| ff_hot_mim_low          | 437.7 | 438.8 |
+| ss_hot_1v62             | 311.2 | 311.0 |
+| ff_cold_1v98            | 470.3 | 467.2 |
 
 ## 4. Shaper
 
@@ -83,37 +104,43 @@ A_N re-armed. The last column is 0.9 x T_W + skew, computed from T_W at
 
 | Crossing | T_W at 0.5 uA (ns) | T_W at 1.0 uA (ns) | Skew (ps) | Dead time (ns) | 0.9 x T_W + skew (ns) |
 |---|---|---|---|---|---|
-| ss_cold_mim_high        | 0.948 | 0.697 | 40.7 | 11.02 | 0.894 |
-| ss_cold_mim_typical     | 0.842 | 0.627 | 40.7 | 11.02 | 0.799 |
-| ff_hot_1v62_mim_low     | 0.619 | 0.474 | 29.4 | 9.93  | 0.586 |
-| ff_hot_1v62_mim_high    | 0.790 | 0.588 | 29.4 | 9.93  | 0.741 |
-| ff_hot_1v62_mim_typical | 0.700 | 0.528 | 29.4 | 9.93  | 0.659 |
-| ff_hot_mim_low          | 0.636 | 0.471 | 27.8 | 6.09  | 0.601 |
-| ss_hot_1v62             | 0.914 | 0.700 | 36.7 | 12.67 | 0.860 |
-| ff_cold_1v98            | 0.649 | 0.473 | 19.1 | 4.22  | 0.604 |
+| ss_cold_mim_high        | 1.003 | 0.731 | 27.42 | 14.74 | 0.930 |
+| ss_cold_mim_typical     | 0.889 | 0.656 | 27.41 | 14.74 | 0.828 |
+| ff_hot_1v62_mim_low     | 0.649 | 0.493 | 11.90 | 13.68 | 0.596 |
+| ff_hot_1v62_mim_high    | 0.831 | 0.613 | 11.92 | 13.68 | 0.760 |
+| ff_hot_1v62_mim_typical | 0.735 | 0.550 | 11.90 | 13.68 | 0.673 |
+| ff_hot_mim_low          | 0.675 | 0.496 | 15.15 | 8.46  | 0.622 |
+| ss_hot_1v62             | 0.954 | 0.721 | 9.85  | 17.27 | 0.869 |
+| ff_cold_1v98            | 0.690 | 0.499 | 9.54  | 5.67  | 0.631 |
 
-The design budgets hold the dead time between 5 and 40 ns and the P/P_N
-crossing within 30 ps. Note that ss_cold_mim_high leaves 6 ps of the aperture
-budget, the least of any crossing.
+The P/P_N skew is within its 30 ps row (pn_skew) and the dead time within
+its 5 to 40 ns budget at every crossing. With the MIM and poly resistors high,
+T_W at ss_cold_mim_high grows to 1.003 ns, and 0.9 x T_W + skew exceeds the
+aperture budget by 30 ps. The aperture rows are met there (section 5).
 
 ## 5. Pair and aperture
 
 The pair bench gives a reference event and then two events (A, B) 60 ns
-apart. The aperture bench gives one event 1 ns inside a 2 ns gate and one
+apart, and reads the deviation of the discharge current I_DIS during the
+packet. The aperture bench gives one event 1 ns inside a 2 ns gate and one
 1 ns before and 1 ns after such a gate. Their figures are listed in the
 following table, against a pair error of at most 10%, at least 90% of a step
-inside the gate and at most 10% outside it.
+inside the gate and at most 10% outside it. The design budget for I_DIS is a
+deviation of at most 2% during the packet.
 
-| Crossing | Pair A (%) | Pair B (%) | Inside (% of step) | Before (% of step) | After (% of step) |
-|---|---|---|---|---|---|
-| ss_cold_mim_high        | 0.039 | 0.000 | 100.0 | 0.029 | 0.029 |
-| ss_cold_mim_typical     | 0.019 | 0.009 | 99.97 | 0.038 | 0.038 |
-| ff_hot_1v62_mim_low     | 0.011 | 0.011 | 99.94 | 0.056 | 0.056 |
-| ff_hot_1v62_mim_high    | 0.024 | 0.012 | 99.97 | 0.048 | 0.048 |
-| ff_hot_1v62_mim_typical | 0.012 | 0.035 | 100.0 | 0.058 | 0.046 |
-| ff_hot_mim_low          | 0.073 | 0.084 | 100.0 | 0.063 | 0.063 |
-| ss_hot_1v62             | 0.000 | 0.062 | 99.94 | 0.035 | 0.035 |
-| ff_cold_1v98            | 0.036 | 0.084 | 100.0 | 0.060 | 0.060 |
+| Crossing | Pair A (%) | Pair B (%) | I_DIS during the packet (%) | Inside (% of step) | Before (% of step) | After (% of step) |
+|---|---|---|---|---|---|---|
+| ss_cold_mim_high        | 0.020 | 0.020 | 2.64 | 99.96 | 0.029 | 0.029 |
+| ss_cold_mim_typical     | 0.000 | 0.057 | 2.79 | 99.92 | 0.028 | 0.029 |
+| ff_hot_1v62_mim_low     | 0.080 | 0.080 | 1.79 | 99.90 | 0.057 | 0.046 |
+| ff_hot_1v62_mim_high    | 0.048 | 0.036 | 1.59 | 99.92 | 0.048 | 0.036 |
+| ff_hot_1v62_mim_typical | 0.047 | 0.059 | 1.69 | 99.91 | 0.047 | 0.047 |
+| ff_hot_mim_low          | 0.117 | 0.107 | 2.20 | 99.97 | 0.064 | 0.053 |
+| ss_hot_1v62             | 0.018 | 0.045 | 1.76 | 99.95 | 0.036 | 0.036 |
+| ff_cold_1v98            | 0.061 | 0.073 | 2.74 | 99.98 | 0.049 | 0.049 |
+
+Sixty nanoseconds after an event, I_DIS deviates by at most 0.004% (budget
+1%).
 
 ## 6. Core and readout
 
@@ -128,27 +155,58 @@ over 20 us. The core's figures are given in the following table.
 
 | Crossing | Step least (mV) | Step greatest (mV) | INL on STORE (% FS) | Droop temperature (C) | Droop, 0 counts (mV) | Droop, 0 counts (steps) | Droop, 48 counts (mV) | Droop, 48 counts (steps) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_mim_high        | 5.021 | 5.108 | 0.143 | -20 | 0.338 | 0.067 | 0.239 | 0.047 |
-| ss_cold_mim_typical     | 5.901 | 6.022 | 0.170 | -20 | 0.399 | 0.067 | 0.260 | 0.044 |
-| ff_hot_1v62_mim_low     | 7.115 | 7.259 | 0.167 | 85  | 0.566 | 0.079 | 0.266 | 0.037 |
-| ff_hot_1v62_mim_high    | 5.108 | 5.177 | 0.113 | 85  | 0.402 | 0.078 | 0.231 | 0.045 |
-| ff_hot_1v62_mim_typical | 6.003 | 6.104 | 0.137 | 85  | 0.474 | 0.078 | 0.250 | 0.041 |
-| ff_hot_mim_low          | 7.256 | 7.398 | 0.161 | 85  | 0.673 | 0.092 | 0.366 | 0.050 |
-| ss_hot_1v62             | 5.923 | 6.036 | 0.157 | 85  | 0.474 | 0.079 | 0.257 | 0.043 |
-| ff_cold_1v98            | 6.131 | 6.233 | 0.138 | -20 | 0.489 | 0.079 | 0.343 | 0.055 |
+| ss_cold_mim_high        | 4.732 | 4.810 | 0.138 | -20 | 0.321 | 0.067 | 0.233 | 0.049 |
+| ss_cold_mim_typical     | 5.510 | 5.618 | 0.162 | -20 | 0.376 | 0.068 | 0.254 | 0.046 |
+| ff_hot_1v62_mim_low     | 6.560 | 6.686 | 0.155 | 85  | 0.531 | 0.080 | 0.262 | 0.040 |
+| ff_hot_1v62_mim_high    | 4.801 | 4.872 | 0.111 | 85  | 0.384 | 0.079 | 0.224 | 0.046 |
+| ff_hot_1v62_mim_typical | 5.602 | 5.690 | 0.128 | 85  | 0.451 | 0.080 | 0.245 | 0.043 |
+| ff_hot_mim_low          | 6.686 | 6.813 | 0.150 | 85  | 0.631 | 0.093 | 0.355 | 0.053 |
+| ss_hot_1v62             | 5.531 | 5.632 | 0.150 | 85  | 0.450 | 0.081 | 0.251 | 0.045 |
+| ff_cold_1v98            | 5.716 | 5.809 | 0.133 | -20 | 0.459 | 0.080 | 0.331 | 0.057 |
 
-## 7. Misses
+## 7. Other budgets
 
-Every locked row judged here (step, INL, function, aperture in and out,
-pair) is met at every crossing, at vex = 1.5 V and at vex = 1.0 V. Droop is
-at most 0.092 step at the hot crossings.
+The remaining figures of the shaper and core benches are summarized in the
+following table as their range over the eight crossings. Every one is within
+its row or budget.
 
-The cases that miss a limit are listed in the following table. Both limits
-are design budgets, not locked rows.
-
-| Crossing | Figure | Result | Limit |
+| Figure | Bench.figure | Range | Row or budget |
 |---|---|---|---|
-| ff_cold_1v98        | dead time            | 4.22 ns | 5 to 40 ns |
-| ss_cold_mim_high    | P/P_N crossing skew  | 40.7 ps | within 30 ps |
-| ss_cold_mim_typical | P/P_N crossing skew  | 40.7 ps | within 30 ps |
-| ss_hot_1v62         | P/P_N crossing skew  | 36.7 ps | within 30 ps |
+| starved ramp's share of T_W (%)              | shaper.ramp_share_pct | 63.5 to 76.2    | at least 40 (row starved_edge) |
+| INVG against INV1 delay (ps)                 | shaper.gmatch_ps      | 32.9 to 51.4    | at most 100 |
+| quench recharge current, peak (uA)           | shaper.quench_peak_ua | 7.76 to 12.70   | under 40 |
+| RST low to RST_N within 50 mV of VDD (ns)    | core.rstn_done_ns     | 105.2 to 230.2  | at most 1000 (row reset_wait) |
+| VGS of SW1 in the last packet (V)            | core.sw1_vgs_v        | 0.903 to 0.985  | at least 0.774 |
+| COL's movement, last 40 ns of a read (mV)    | core.col_settle_mv    | 0.0007 to 0.002 | at most 0.1 |
+
+## 8. Misses
+
+Every locked row judged here (step, INL, INL stretch, function, aperture in
+and out, pair) is met at every crossing, at vex = 1.5 V and at vex = 1.0 V.
+Droop is at most 0.093 step at the hot crossings.
+
+The cases that miss a budget are listed in the following table. All are
+design budgets, not locked rows. Figures at vex = 1.0 V are given where the
+count bench was run at both biases.
+
+| Crossing | Figure | Result | Budget |
+|---|---|---|---|
+| ss_cold_mim_high        | 0.9 x T_W + skew             | 0.930 ns                                    | at most 0.9 ns |
+| ff_hot_1v62_mim_high    | step                         | 8.113 to 8.318 mV (vex 1.0: 8.134 to 8.339) | 8.5 to 11.5 mV |
+| ff_hot_1v62_mim_typical | step                         | 8.292 to 8.521 mV (vex 1.0: 8.316 to 8.546) | 8.5 to 11.5 mV |
+| ff_cold_1v98            | step                         | 8.094 to 8.257 mV (vex 1.0: 8.074 to 8.236) | 8.5 to 11.5 mV |
+| ss_cold_mim_high        | I_DIS during the packet      | 2.64%                                       | at most 2% |
+| ss_cold_mim_typical     | I_DIS during the packet      | 2.79%                                       | at most 2% |
+| ff_hot_mim_low          | I_DIS during the packet      | 2.20%                                       | at most 2% |
+| ff_cold_1v98            | I_DIS during the packet      | 2.74%                                       | at most 2% |
+| ss_cold_mim_high        | X dip at the P/P_N crossing  | 372.9 mV (vex 1.0: 375.7)                   | under 50 mV |
+| ss_cold_mim_typical     | X dip at the P/P_N crossing  | 375.0 mV (vex 1.0: 374.4)                   | under 50 mV |
+| ff_hot_1v62_mim_low     | X dip at the P/P_N crossing  | 320.1 mV (vex 1.0: 318.8)                   | under 50 mV |
+| ff_hot_1v62_mim_high    | X dip at the P/P_N crossing  | 320.1 mV (vex 1.0: 320.4)                   | under 50 mV |
+| ff_hot_1v62_mim_typical | X dip at the P/P_N crossing  | 319.6 mV (vex 1.0: 319.9)                   | under 50 mV |
+| ff_hot_mim_low          | X dip at the P/P_N crossing  | 437.7 mV (vex 1.0: 438.8)                   | under 50 mV |
+| ss_hot_1v62             | X dip at the P/P_N crossing  | 311.2 mV (vex 1.0: 311.0)                   | under 50 mV |
+| ff_cold_1v98            | X dip at the P/P_N crossing  | 470.3 mV (vex 1.0: 467.2)                   | under 50 mV |
+
+The X dip's effect on the step is bounded instead by the row crossing_skew
+(skew bench), which is not run at the crossings.

@@ -136,3 +136,51 @@ are its first-step values on the schematic.
 24. **A probe lost with the VB port.** With IREF and VB one net (DR16), the
     pixel has no inner net `vb` and the pair bench stopped with "no such
     vector as v(xdut.vb)". Fix: the probe is v(iref), the pixel's pin.
+25. **The gate closed 0.2 to 0.4 ns late.** INVG was a copy of INV1, whose
+    weak pull-up gives the low trip point; the gate closes on GATE_N's rising
+    edge, which that pull-up slowed, so an event 0.2 ns after the gate closed
+    took 97.3% of a step (edges bench, tt). Fix: a balanced INVG (pull-up
+    W 1 L 0.15); the opening edge is GATE_N's fall, already fast. The
+    edges bench now gives at most 0.01% outside and at least 99.9% inside.
+26. **Dead time under 5 ns fast and cold.** At ff, 1.98 V, -20 C the quench
+    (L 6) re-armed the shaper after 4.22 ns (`make crossings`). Fix: L 8.5,
+    5.67 ns there and 14.7 ns at ss_cold.
+27. **P fell after P_N rose.** With the wire loads and a W 4 pull-up on P the
+    crossing skew reached 40.7 ps at ss_cold at the pulse's end. Fix: the P
+    driver's pull-down W 1.5: 11 to 27 ps (row pn_skew).
+
+## Core layout
+
+28. **A long X wire.** With the steering pair beside the MDIS row, X ran about
+    10 um in metal 1 along SW2's gate: 2.3 fF of wiring on X, coupled three
+    times more to P_N than to P, and the ideal-pulse step at ff_hot and 85 C
+    rose from 5.24 to 5.59 mV. Fix: the pair is placed over MREP with X in its
+    middle (1.0 fF, equal coupling to P and P_N).
+29. **RST_N beside STORE.** The RST_N bar ran parallel to STORE: 0.34 fF
+    between them and a 6.1 mV reset pedestal at ff_hot (3.1 mV on the
+    schematic). Fix: RST_N brought down 2.6 um from STORE: 0.25 fF, 5.2 mV.
+30. **MIM top plates counted twice.** Magic counts metal 4 over the bottom
+    plate as wiring even where the MIM lies between them: full metal 4 top
+    plates gave STORE 6.48 fF of wiring to VSS. The top plates are narrow
+    metal 4 bars over rows of via3: 3.62 fF. This is in the kit's Magic
+    technology, not in the design.
+
+## Benches (control language)
+
+31. **Comparisons in ngspice's control language.** In a `let`, `>` redirects
+    to a file and `!=` is no operator; `echo "$&v[k]"` does not expand; and
+    vectors made with `let` belong to the current plot, so after a second
+    `tran` a counter such as `bad` is gone and `if bad > 0` only warns. Fix:
+    `gt`, `lt` and `ne`, an element copied to a scalar before `echo`, and
+    values carried across analyses with `set`.
+32. **Measure windows at the run's end.** `meas ... FIND AT=` at the stop time
+    failed, a `MAX` window starting past the stop time returned 0 at t = 0,
+    and a `WHEN ... RISE=N+1` that finds nothing voids the run. Fix: windows
+    inside the run, and a photon count taken from the source's maximum after
+    the last photon.
+33. **A settled but wrong start-up.** Without the VBS tie (DR13) every frame
+    of the startup bench took 125 mV (tt) and 175 mV (ss_cold) an event, and
+    yet its last frames agreed within 0.5%, so a settling test alone would
+    have passed at 1.55 us. Fix: the bench also runs four frames from the
+    operating point and stops with an error when the settled step differs
+    from them by more than 1%.

@@ -1,6 +1,9 @@
 # Deliberate-bug patches
 
-Each patch here plants one bug in a copy of the project for a `[[fault]]` of
-`signoff/olacount.toml`; its first lines say that it is a deliberate test bug.
-None is written yet: each comes with the part that it guards (see
-`signoff/pending`, key `faults`).
+Each patch plants one bug in a copy of the project for a `[[fault]]` entry;
+its first lines say that it is a deliberate test bug.
+
+| Patch | Configuration | Bug | Caught by |
+|---|---|---|---|
+| gate_sense_inverted.patch | signoff/olacount.toml | the gate latch samples GATE instead of GATE_N | row aperture_out |
+| mdis_unit_width.patch | signoff/olacount_core.toml | one MDIS unit drawn 0.9 um wide instead of 1 um | lvs |
