@@ -2,39 +2,11 @@ OLACOUNT core bench: reset, 0-count hold, 48 ideal packets 1 us apart, reads
 * ----------------------------------------------------------------------------
 * core.sp                  core and readout with ideal P / P_N
 * ----------------------------------------------------------------------------
-* Block bench for olacount_core and olacount_readout with ideal P / P_N
-* (0.5 ns wide at half swing, 50 ps edges, P_N the exact complement so that
-* the two cross together at VDD/2). No SPAD, quench or shaper.
-* Frame order (DR6): count with SEL low, read with SEL high.
-*   0.2 us       RST falls (high from t = 0), through 1 kohm, 100 ps edge
-*   1.2-21.2 us  20 us hold at the reset level (0 counts)
-*   23 us + k-1  packet k, k = 1..48 (the last at 70 us)
-*   SEL high 0.1 to 0.4 us after packets 0 (i.e. at 22.1 us), 16, 32 and 48
-*                (after SEL falls, the 2 uA sink takes ~0.3 us to empty COL,
-*                and STORE returns with it: MSF's gate charge follows COL)
-*   sample k     STORE 0.95 us after packet k (SEL low again), k = 0..48
-*   72-92 us     20 us hold at 48 counts (>= 1 us after the last SEL edge)
-* Droop is read at the temperature of the run. The droop row of the drawn
-* core sets 85 C at every corner; runs of the pixel configuration keep the
-* corner's own temperature here, since its droop row has the droop bench.
-* Prints (magnitudes): step_first_mv, step_last_mv, step_min_mv, step_max_mv,
-* inl_pct (STORE, best-fit line over 49 samples, % of the fitted 48-step full
-* scale), x_swing_mv (X during packet 1 vs packet 48), x_first_v, sw1_vgs_v
-* (VDD - X in the last packet; needs >= 48 x 13 mV + 0.15 V), sw1_vds_last_v,
-* reset_level_v, pedestal_mv (reset level above VDD), reset_done_ns,
-* rstn_done_ns (RST_N within 50 mV of VDD),
-* droop0_mv_20us, droop_mv_20us (at 0 and 48 counts), droop_temp_c,
-* droop_steps (the same two droops over the run's mean step), sel_jump_mv
-* (STORE jump at the SEL rising edge, 0 counts), sel_jump48_mv, sel_resid_mv
-* (STORE after vs before a whole SEL pulse, worst), col_v_cK / store_rd_v_cK
-* (SF transfer with SEL high at K = 0, 16, 32, 48 counts), sf_gain,
-* col_settle_mv (COL's last 40 ns of a 0.3 us read, worst).
+* Droop is read at the run's temperature: the drawn core's own row sets
+* 85 C at every corner, the pixel configuration keeps each corner's own.
 .include cells/olacount_core.spice
 .include cells/olacount_readout.spice
 .include benches/lib/sources.spice
-* default reltol (1e-3) left 0.2 to 0.6 mV of charge error on STORE across a
-* SEL pulse (a 35 mV round trip) at fs_hot; 1e-5 brings it under 0.05 mV
-.option reltol=1e-5
 
 VDD   vdd 0 {vdd}
 XDUT  store p p_n vb rst vdd 0 olacount_core
