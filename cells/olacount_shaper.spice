@@ -36,10 +36,10 @@ XMFN1 FN GLB VSS VSS        sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 
 * every MIM corner. The bank is switched on its drain side: its drain D2 rests
 * at VSS through the bank itself and never floats between events.
 XMP2  B A VDD VDD           sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ recharges B at re-arm
-XCD0  B VSS                 sky130_fd_pr__cap_mim_m3_1  W=3    L=3                                           $ C_D unit 1 of 2
-XMSW  B A D2 VSS            sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ drain-side switch
-XMS0  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.82 L=1    ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ bank unit 1 of 8
-XMS1  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.82 L=1    ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ bank unit 2
+XCD0  B VSS                 sky130_fd_pr__cap_mim_m3_1  W=3    L=3                                           $ C_D: one C_S unit
+XMSW  B A D2 VSS            sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ drain-side switch; W 1 keeps the bank saturated at 1.62 V
+XMS0  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.82 L=1    ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ bank unit 1 of 8: W 0.82 centres the step
+XMS1  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.82 L=1    ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ bank unit 2: 6.6 um2 in all for matching
 XMS2  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.82 L=1    ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ bank unit 3
 XMS3  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.82 L=1    ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ bank unit 4
 XMS4  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.82 L=1    ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ bank unit 5
@@ -48,10 +48,10 @@ XMS6  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.82 L=1    ad=0.2378 
 XMS7  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.82 L=1    ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ bank unit 8
 
 * ---- detector --------------------------------------------------------------
-* An inverter that trips near VDD/2: the ramp's swing grows with VDD, which
-* offsets the faster gates at high supply and the slower ones at low supply.
-XMDP  A_DLY B VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=1    L=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58  $ trip near VDD/2
-XMDN  A_DLY B VSS VSS       sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ W x L 0.25 um2: trip mismatch
+* LVT on both sides: of the detectors tried, this pair moved the swing that
+* ends the ramp least over the corners (failure notes, items 19 to 22).
+XMDP  A_DLY B VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=1    L=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58  $ LVT pull-up
+XMDN  A_DLY B VSS VSS       sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ W x L 0.21 um2: trip mismatch
 
 * ---- NOR3 and output stage -------------------------------------------------
 XMPN1 N1 GL VDD VDD         sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ series stack
@@ -65,7 +65,7 @@ XMNB  XN X VSS VSS          sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29   
 * P from an inverter on XN, P_N = XN through an always-on transmission gate
 * of the same delay, so that P and P_N cross together at both edges.
 XMPO  P XN VDD VDD          sky130_fd_pr__pfet_01v8     W=4    L=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ W 4: P rises with P_N at ss_cold
-XMNO  P XN VSS VSS          sky130_fd_pr__nfet_01v8     W=1.5  L=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
+XMNO  P XN VSS VSS          sky130_fd_pr__nfet_01v8     W=1.5  L=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58  $ W 1.5: P falls with P_N's rise
 XMTN  P_N VDD XN VSS        sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ always-on gate
 XMTP  P_N VSS XN VDD        sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ always-on gate
 
