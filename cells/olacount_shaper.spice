@@ -54,13 +54,13 @@ XMDP  A_DLY B VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=1    L=0.5  ad=0.29   
 XMDN  A_DLY B VSS VSS       sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ W x L 0.21 um2: trip mismatch
 
 * ---- NOR3 and output stage -------------------------------------------------
-XMPN1 N1 GL VDD VDD         sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ series stack
-XMPN2 N2 A_DLY N1 VDD       sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ series stack
+XMPN1 N1 GL VDD VDD         sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ W 2: three in series pull X up
+XMPN2 N2 A_DLY N1 VDD       sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ W 2: three in series pull X up
 XMPN3 X A_N N2 VDD          sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ event edge, next to X
 XMNN1 X GL VSS VSS          sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNN2 X A_DLY VSS VSS       sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ends P
 XMNN3 X A_N VSS VSS         sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPB  XN X VDD VDD          sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ buffer
+XMPB  XN X VDD VDD          sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ buffer, 2:1 for equal edges
 XMNB  XN X VSS VSS          sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ buffer
 * P from an inverter on XN, P_N = XN through an always-on transmission gate
 * of the same delay, so that P and P_N cross together at both edges.

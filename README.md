@@ -44,9 +44,9 @@ than 1 us after RST falls. The SPAD's excess bias may be 1.0 to 1.5 V.
 
 ## 2. Results
 
-The tables below are `spec/table.md` of `make test` on 2026-12-20, run on the
-tree of this commit: first the pixel (`signoff run signoff/olacount.toml`,
-last line `SIGNOFF OPEN`: not signed off, the model and logic rows are not
+The tables below are `spec/table.md` of `make test` on 2026-12-20; the
+clean-clone run of `.ci/run` on the final tree gave the same tables. First
+the pixel (`signoff run signoff/olacount.toml`, last line `SIGNOFF OPEN`: not signed off, the model and logic rows are not
 measured), then the drawn core alone (`signoff run
 signoff/olacount_core.toml`, `SIGNOFF PASS`: DRC and LVS clean, droop met).
 In every pixel run the core is the netlist extracted from its layout and the

@@ -8,9 +8,9 @@ Each row gives the failing case, its severity (high: a locked row or the
 counting function fails; medium: a budget or a corner case fails; low: a
 margin), the fix, the run that covers it and its result.
 
-Every figure is from `make test` on 2026-12-20 (the commit that carries this
-table), read from `docs/figures.md` and the run's `spec/table.md`, unless
-another run is named. The core is the netlist extracted from its drawn
+Every figure is from `make test` on 2026-12-20, read from `docs/figures.md`
+and the run's `spec/table.md`, unless another run is named. The clean-clone
+run of `.ci/run` on the final tree gave the same tables. The core is the netlist extracted from its drawn
 layout; the quench, shaper and readout are schematics with estimated wire
 loads.
 
