@@ -9,14 +9,14 @@ PYTHON  ?= python3
 CONFIG  := signoff/olacount.toml
 COUNT_RUN := build/signoff/olacount.sim.count/spec/count/tt
 
-.PHONY: count test deps pending bench clean corners-plot layout crossings
+.PHONY: count test unit deps pending bench clean corners-plot layout crossings
 
 deps:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 
 count: deps layout
 	$(SIGNOFF) sim $(CONFIG) count --corner tt
-	grep '^step_mv' $(COUNT_RUN)/run.log
+	grep '^step_mv' $(COUNT_RUN)/post.log
 	$(PYTHON) tools/plot_count.py docs/plots/count_tt.png "count bench, tt (make count)" \
 		$(COUNT_RUN)/count_samples.txt
 
@@ -29,7 +29,11 @@ layout:
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(or $(C),tt)
 
-test: layout
+# unit tests of the tools, before any simulation
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+test: unit layout
 	$(SIGNOFF) run signoff/olacount_core.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- design-review figures per corner (tools/figures.py) ----"

@@ -52,23 +52,13 @@ if bad > 0
   echo "ERROR: $&bad STORE reads of the aperture bench failed"
   quit 1
 end
-* steps d(i) of window i, from the reads before and after it
-let d = vector(7)
-let k = 0
-while k < 7
-  let d[k] = sv[k] - sv[k+1]
-  let k = k + 1
-end
-let r01 = (d[0] + d[2])/2
-let r23 = (d[2] + d[4])/2
-let r45 = (d[4] + d[6])/2
-let inside = 100*d[1]/r01
-let before = 100*abs(d[3])/r23
-let after = 100*abs(d[5])/r45
-let refmv = r23*1000
-echo "inside_pct = $&inside"
-echo "outside_pct = $&before"
-echo "outside_pct = $&after"
-echo "ref_step_mv = $&refmv"
+
+* ---- samples for the post script (tools/measure.py) ------------------------
+let read = vector(8)
+setscale read
+set wr_singlescale
+set appendwrite
+echo "# read store_v" > aperture_samples.txt
+wrdata aperture_samples.txt sv
 .endc
 .end

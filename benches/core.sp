@@ -128,24 +128,6 @@ while k < 49
   let st[k] = ms
   let k = k + 1
 end
-let nn = vector(49)
-let sm = mean(st)
-let dn = nn - 24
-let slope = mean(dn * (st - sm)) / mean(dn * dn)
-let res = st - sm - slope * dn
-let inl_pct = vecmax(abs(res)) / abs(slope * 48) * 100
-let d = st[0] - st[1]
-let step_first_mv = abs(d) * 1000
-let d = st[47] - st[48]
-let step_last_mv = abs(d) * 1000
-let steps = vector(48)
-let k = 0
-while k < 48
-  let steps[k] = st[k] - st[k + 1]
-  let k = k + 1
-end
-let step_min_mv = vecmin(steps) * 1000
-let step_max_mv = vecmax(steps) * 1000
 
 * ---- node X near the end of packets 1 and 48 ----
 let x1 = -999
@@ -305,11 +287,15 @@ if bad > 0
   echo "ERROR: $&bad measures failed"
   quit 1
 end
-echo "step_first_mv = $&step_first_mv"
-echo "step_last_mv = $&step_last_mv"
-echo "step_min_mv = $&step_min_mv"
-echo "step_max_mv = $&step_max_mv"
-echo "inl_pct = $&inl_pct"
+
+* ---- samples for the post script (tools/measure.py) ----
+let count = vector(49)
+setscale count
+set wr_singlescale
+set appendwrite
+echo "# count store_v" > core_samples.txt
+wrdata core_samples.txt st
+
 echo "x_swing_mv = $&x_swing_mv"
 echo "x_first_v = $&x_first_v"
 echo "sw1_vgs_v = $&sw1_vgs_v"

@@ -26,7 +26,6 @@ let st = vector(49)
 let cl = vector(49)
 let bad = 0
 let k = 0
-echo "# count store_v col_v" > count_samples.txt
 while k < nsamp
   let ts = 0.95u + k*1u
   let tc = 1.38u + k*1u
@@ -42,7 +41,6 @@ while k < nsamp
   end
   let st[k] = ms
   let cl[k] = mc
-  echo "$&k $&ms $&mc" >> count_samples.txt
   let k = k + 1
 end
 * STORE with SEL high (1.35 us) against STORE with SEL low (sample 0)
@@ -111,41 +109,22 @@ if bad > 0
   echo "ERROR: $&bad measures of the count bench failed"
   quit 1
 end
-* steps on STORE, each judged, and the count of one-packet steps
-let counted = 0
-let k = 1
-while k < nsamp
-  let stepk = (st[k-1] - st[k])*1000
-  echo "step_mv = $&stepk"
-  if stepk > 5
-    if stepk < 15
-      let counted = counted + 1
-    end
-  end
-  let k = k + 1
-end
-* INL of COL against its least-squares line over the 49 samples
-let n = vector(49)
-let nbar = mean(n)
-let ybar = mean(cl)
-let sxy = mean((n - nbar)*(cl - ybar))
-let sxx = mean((n - nbar)*(n - nbar))
-let slope = sxy/sxx
-let resid = cl - (ybar + slope*(n - nbar))
-let fs = abs(slope*48)
-let inl = 100*maximum(abs(resid))/fs
-let step1 = (st[0] - st[1])*1000
-let step48 = (st[47] - st[48])*1000
+
+* ---- samples for the post script (tools/measure.py) ------------------------
+* Written by wrdata, not echo: echo rounds STORE to six digits (10 uV), a
+* tenth of a percent of a step.
+let count = vector(49)
+setscale count
+set wr_singlescale
+set appendwrite
+echo "# count store_v col_v" > count_samples.txt
+wrdata count_samples.txt st cl
+
+* ---- reset level, SEL jump, node X -----------------------------------------
 let rstlev = st[0]
 let ped = (st[0] - vsup)*1000
 let seljump = (mj - st[0])*1000
 let xsw = abs(xa1 - xa48)*1000
-let colstep = fs*1000/48
-echo "inl_pct = $&inl"
-echo "counted = $&counted"
-echo "col_step_mv = $&colstep"
-echo "step_first_mv = $&step1"
-echo "step_last_mv = $&step48"
 echo "reset_level_v = $&rstlev"
 echo "pedestal_mv = $&ped"
 echo "sel_jump_mv = $&seljump"

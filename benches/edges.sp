@@ -173,42 +173,19 @@ if vecmax(abs(offs - 0.2n)) > 20p
   quit 1
 end
 
-* ---- steps against the references ------------------------------------------
-let step = sb - sa
-let refs = vector(5)
-let j = 0
-while j < 5
-  let refs[j] = step[2*j + 1]
-  let j = j + 1
-end
-if vecmin(refs) < 0.95*vecmax(refs)
-  echo "ERROR: the reference steps differ by more than 5%"
-  quit 1
-end
-let frac = vector(4)
-let j = 0
-while j < 4
-  let refm = (refs[j] + refs[j + 1])/2
-  let frac[j] = 100*step[2*j + 2]/refm
-  let j = j + 1
-end
+* ---- samples for the post script (tools/measure.py) ------------------------
+let event = vector(10)
+setscale event
+set wr_singlescale
+set appendwrite
+echo "# event store_before_v store_after_v" > edges_samples.txt
+wrdata edges_samples.txt sb sa
 
-let inopen = frac[0]
-let inclose = frac[1]
-let outbefore = abs(frac[2])
-let outafter = abs(frac[3])
-let refmv = 1000*mean(refs)
 let offps = 1e12*offs
 let o0 = offps[0]
 let o1 = offps[1]
 let o2 = offps[2]
 let o3 = offps[3]
-echo "# order: inside opening, inside closing; before opening, after closing"
 echo "# offsets from the gate pin's edges (ps): $&o0 $&o1 $&o2 $&o3"
-echo "inside_pct = $&inopen"
-echo "inside_pct = $&inclose"
-echo "outside_pct = $&outbefore"
-echo "outside_pct = $&outafter"
-echo "ref_step_mv = $&refmv"
 .endc
 .end

@@ -170,82 +170,12 @@ while k < nev
   let k = k + 1
 end
 
-* ---- lone references -------------------------------------------------------
-* The step falls by about 0.1% a count, so each tested step is compared with
-* a line fitted through the six lone steps against STORE before the event.
-let step = sb - sa
-let lone = vector(6)
-let lone[0] = 0
-let lone[1] = 4
-let lone[2] = 8
-let lone[3] = 12
-let lone[4] = 16
-let lone[5] = 20
-let lx = vector(6)
-let ly = vector(6)
-let j = 0
-while j < 6
-  let lx[j] = sb[lone[j]]
-  let ly[j] = step[lone[j]]
-  let j = j + 1
-end
-if vecmin(ly) < 1m
-  echo "ERROR: a lone event took no packet"
-  quit 1
-end
-let xm = mean(lx)
-let ym = mean(ly)
-let slope = mean((lx - xm)*(ly - ym))/mean((lx - xm)*(lx - xm))
-let lres = ly - (ym + slope*(lx - xm))
-let resid = 100*vecmax(abs(lres))/ym
-if resid > 0.5
-  echo "ERROR: the lone steps lie $&resid % off their line: no common reference"
-  quit 1
-end
-
-* ---- deviations ------------------------------------------------------------
-let dev = vector(10)
-let out = vector(5)
-let j = 0
-while j < 10
-  let kt = 2*j + 1
-  let ref = ym + slope*(sb[kt] - xm)
-  let dev[j] = 100*(step[kt]/ref - 1)
-  let j = j + 1
-end
-* events outside the gate
-let j = 0
-while j < 5
-  let ko = 4*j + 2
-  let ref = ym + slope*(sb[ko] - xm)
-  let out[j] = 100*step[ko]/ref
-  let j = j + 1
-end
-
-let dev20in = abs(dev[0])
-let dev20out = abs(dev[1])
-let lonemv = ly[0]*1000
-let slopepct = 100*slope
-let outmax = vecmax(abs(out))
-echo "# signed deviation (%), previous event in the gate / outside it"
-let j = 0
-foreach gap 20ns 60ns 200ns 1us 10us
-  let din = dev[2*j]
-  let dout = dev[2*j + 1]
-  echo "# $gap $&din / $&dout"
-  let j = j + 1
-end
-let j = 2
-while j < 10
-  let dj = abs(dev[j])
-  echo "deviation_pct = $&dj"
-  let j = j + 1
-end
-echo "deviation_20ns_pct = $&dev20in"
-echo "deviation_20ns_pct = $&dev20out"
-echo "lone_step_mv = $&lonemv"
-echo "lone_slope_pct = $&slopepct"
-echo "lone_resid_pct = $&resid"
-echo "outside_step_pct = $&outmax"
+* ---- samples for the post script (tools/measure.py) ------------------------
+let event = vector(21)
+setscale event
+set wr_singlescale
+set appendwrite
+echo "# event store_before_v store_after_v" > interval_samples.txt
+wrdata interval_samples.txt sb sa
 .endc
 .end

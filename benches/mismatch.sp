@@ -34,7 +34,17 @@ if s16 = -999
   echo "ERROR: mismatch bench: STORE not read after the events"
   quit 1
 end
-let stepm = (s0 - s16)*1000/16
-echo "step_mv = $&stepm"
+
+* ---- samples for the post script (tools/measure.py) ------------------------
+let events = vector(2)
+let events[1] = 16
+let sv = vector(2)
+let sv[0] = s0
+let sv[1] = s16
+setscale events
+set wr_singlescale
+set appendwrite
+echo "# events store_v" > mismatch_samples.txt
+wrdata mismatch_samples.txt sv
 .endc
 .end

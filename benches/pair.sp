@@ -100,10 +100,22 @@ if bad > 0
   echo "ERROR: $&bad measures of the pair bench failed"
   quit 1
 end
-let ref = s0 - s1
+
+* ---- samples for the post script (tools/measure.py) ------------------------
+let read = vector(4)
+let sv = vector(4)
+let sv[0] = s0
+let sv[1] = s1
+let sv[2] = s2
+let sv[3] = s3
+setscale read
+set wr_singlescale
+set appendwrite
+echo "# read store_v" > pair_samples.txt
+wrdata pair_samples.txt sv
+
+* ---- VB and VBS deviations -------------------------------------------------
 let gmid = $gmids
-let ea = 100*abs((s1 - s2)/ref - 1)
-let eb = 100*abs((s2 - s3)/ref - 1)
 let dvbp = 1000*abs(vbmax - vb0)
 let dvbn = 1000*abs(vbmin - vb0)
 if dvbn > dvbp
@@ -112,10 +124,6 @@ end
 let dvb60 = 1000*abs(vb60 - vb0)
 let dip = 100*gmid*dvbp/1000
 let di60 = 100*gmid*dvb60/1000
-let refmv = ref*1000
-echo "error_pct = $&ea"
-echo "error_pct = $&eb"
-echo "ref_step_mv = $&refmv"
 echo "gm_id_per_v = $&gmid"
 echo "vb_dev_packet_mv = $&dvbp"
 echo "vb_dev_60ns_mv = $&dvb60"

@@ -65,12 +65,17 @@ SUFFIX = {"droop": "_temp_85"}
 def values(bench, corner, name):
     bench, _, suffix = bench.partition(":")
     suffix = suffix or SUFFIX.get(bench, "")
-    path = os.path.join(RUN, bench, corner + suffix, "run.log")
-    if not os.path.exists(path):
+    folder = os.path.join(RUN, bench, corner + suffix)
+    if not os.path.exists(os.path.join(folder, "run.log")):
         return None
     pattern = re.compile(r"^" + re.escape(name) + r" = (\S+)\s*$")
-    with open(path) as f:
-        return [float(m.group(1)) for m in map(pattern.match, f) if m]
+    found = []
+    # figures of a post script (tools/measure.py) are in post.log
+    for log in ("run.log", "post.log"):
+        if os.path.exists(os.path.join(folder, log)):
+            with open(os.path.join(folder, log)) as f:
+                found += [float(m.group(1)) for m in map(pattern.match, f) if m]
+    return found
 
 
 def pick(vals, which):
