@@ -73,7 +73,18 @@ XMTP  P_N VSS XN VDD        sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58   
 * The pseudo-resistor takes milliseconds to charge CV from zero, so VBS is
 * tied to VB while RST is high and every frame starts settled.
 XMPR  VBS VSS VB VB         sky130_fd_pr__pfet_01v8     W=0.42 L=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pseudo-resistor, tens of Mohm
-XMTIE VBS RST VB VSS        sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie during reset
+XMTIE VBS TIE VB VSS        sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tie during reset
+
+* ---- tie release -----------------------------------------------------------
+* TIE falls on a ramp of about 0.5 us, its current a mirror of VB, so that
+* XMTIE's channel charge drains into VB. A plain RST edge left 2 mV on CV,
+* which leaked away over some 100 us and moved the step by 1% in a frame.
+XMTAP RSTB RST VDD VDD      sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTAN RSTB RST VSS VSS      sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTBP TIE RSTB VDD VDD      sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties at once
+XMTBN TIE RSTB TS VSS       sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTBS TS VB VSS VSS         sky130_fd_pr__nfet_01v8     W=0.42 L=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 8: a fifth of IREF
+XCT   VSS TIE VSS VSS       sky130_fd_pr__nfet_01v8     W=2    L=2    ad=0.58   as=0.58   pd=4.58 ps=4.58  $ about 30 fF on TIE
 XCV   VBS VSS               sky130_fd_pr__cap_mim_m3_1  W=14   L=14                                          $ about 400 fF: absorbs the bank's kick
 
 * ---- wire loads ------------------------------------------------------------
@@ -91,6 +102,9 @@ CWXN   XN    VSS 1.0f   $ 5 um
 CWP    P     VSS 2.5f   $ 20 um, to the core
 CWPN   P_N   VSS 2.5f   $ 20 um, to the core
 CWVBS  VBS   VSS 1.0f   $ 5 um
+CWTIE  TIE   VSS 0.8f   $ 3 um
+CWRSTB RSTB  VSS 0.7f   $ 2 um
+CWTS   TS    VSS 0.6f   $ 1 um
 CWG    GATE  VSS 1.5f   $ 10 um, from the row line
 CWAN   ANODE VSS 1.5f   $ 10 um, from the SPAD
 .ends olacount_shaper
