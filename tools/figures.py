@@ -10,7 +10,9 @@ import sys
 
 RUN     = "build/signoff/olacount/spec"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
-LARGEST = "largest"
+LARGEST  = "largest"
+SMALLEST = "smallest"
+RANGE    = "range"
 
 # ---- rows: bench, figure, which value (index or LARGEST), label -----------
 # A bench written BENCH:SUFFIX reads the run folder of a row with `at`.
@@ -56,6 +58,41 @@ ROWS = [
     ("pair",     "vbs_dev_packet_mv",   0,       "DR11: VBS deviation in the packet (mV)"),
     ("pair",     "vbs_dev_60ns_mv",     0,       "DR11: VBS deviation 60 ns later (mV)"),
     ("power",    "ipix_ua",             0,       "pixel current at 1 MHz (uA), tt only"),
+    ("model",    "error_mv",            LARGEST, "DR7: model against transistors, COL over 48 counts (mV)"),
+    ("model",    "step_residual_pct",   0,       "DR7: model's COL step against transistors', worst (%)"),
+    ("model",    "dead_time_ns",        0,       "C1: dead time, pair at half a packet (ns)"),
+    ("model",    "an_low_ns",           0,       "C1: A_N low for one event (ns)"),
+    ("model",    "burst_drop_transistor_mv", 0,  "C1: burst at n x tau = 1, STORE drop on transistors (mV)"),
+    ("model",    "burst_error_mv",      0,       "C1: burst, model against transistors (mV)"),
+    ("model",    "poisson_departure_pct", LARGEST, "model's Poisson trains against exp(-n tau), worst (%)"),
+]
+
+# ---- rows per corner: bench, figure, which value, label, limit -------------
+SPEC_ROWS = [
+    ("count",          "step_mv",         RANGE,    "step on STORE, each of 48 counts (mV)",       "7 to 13"),
+    ("count:_vex_1.0", "step_mv",         RANGE,    "step at an excess bias of 1.0 V (mV)",        "7 to 13"),
+    ("count",          "counted",         SMALLEST, "events counted of 48",                        "48"),
+    ("count:_vex_1.0", "counted",         SMALLEST, "events counted of 48 at 1.0 V",               "48"),
+    ("count",          "inl_pct",         0,        "INL at COL (% FS)",                           "2 (stretch 1)"),
+    ("aperture",       "inside_pct",      SMALLEST, "event 1 ns inside a 2 ns gate (% of step)",   "90 min"),
+    ("aperture",       "outside_pct",     LARGEST,  "events 1 ns outside, larger (% of step)",     "10"),
+    ("edges",          "inside_pct",      SMALLEST, "events 0.2 ns inside an edge (% of step)",    "90 min"),
+    ("edges",          "outside_pct",     LARGEST,  "events 0.2 ns outside an edge (% of step)",   "10"),
+    ("pair",           "error_pct",       LARGEST,  "two events 60 ns apart (%)",                  "10"),
+    ("interval",       "deviation_pct",   LARGEST,  "step 60 ns to 10 us after an event (%)",      "2"),
+    ("droop",          "droop_steps",     LARGEST,  "droop over 20 us at 85 C (steps)",            "1"),
+    ("power",          "ipix_ua",         0,        "pixel current at 1 MHz (uA)",                 "2.5"),
+    ("startup",        "settle_us",       0,        "step settled after power-up (us)",            "100"),
+    ("core",           "rstn_done_ns",    0,        "RST low to reset complete (ns)",              "1000"),
+    ("shaper",         "ramp_share_pct",  0,        "starved ramp's share of T_W (%)",             "40 min"),
+    ("shaper",         "skew_ps",         0,        "P/P_N crossing skew (ps)",                    "30"),
+    ("skew",           "skew_change_pct", 0,        "step change for 20 ps of P/P_N skew (%)",     "2"),
+    ("model",          "error_mv",        LARGEST,  "model against transistors, COL (mV)",         "5"),
+    ("model",          "step_residual_pct", 0,      "model's COL step against transistors' (%)",   "1"),
+    ("model",          "burst_error_mv",  0,        "model against transistors, burst (mV)",       "5"),
+    ("model",          "dead_time_ns",    0,        "dead time (ns)",                              "5 to 40"),
+    ("model",          "poisson_departure_pct", LARGEST, "model against exp(-n tau), worst (%)",   "5"),
+    ("model",          "simulators_differ_mv", 0,   "model, Icarus against Verilator (mV)",        "0.001"),
 ]
 ONE_CORNER = {"pair": "ss_cold", "power": "tt"}
 # droop's row runs it at 85 C at every corner (its run folder says so)
@@ -66,12 +103,15 @@ def values(bench, corner, name):
     bench, _, suffix = bench.partition(":")
     suffix = suffix or SUFFIX.get(bench, "")
     folder = os.path.join(RUN, bench, corner + suffix)
-    if not os.path.exists(os.path.join(folder, "run.log")):
+    # a deck's figures are in run.log, its post script's (tools/measure.py)
+    # in post.log, a command bench's (the model) in command.log
+    logs = [log for log in ("run.log", "post.log", "command.log")
+            if os.path.exists(os.path.join(folder, log))]
+    if not logs:
         return None
     pattern = re.compile(r"^" + re.escape(name) + r" = (\S+)\s*$")
     found = []
-    # figures of a post script (tools/measure.py) are in post.log
-    for log in ("run.log", "post.log"):
+    for log in logs:
         if os.path.exists(os.path.join(folder, log)):
             with open(os.path.join(folder, log)) as f:
                 found += [float(m.group(1)) for m in map(pattern.match, f) if m]
@@ -83,6 +123,10 @@ def pick(vals, which):
         return None
     if which == LARGEST:
         return max(vals, key=abs)
+    if which == SMALLEST:
+        return min(vals)
+    if which == RANGE:
+        return (min(vals), max(vals))
     return vals[which] if len(vals) > which else None
 
 
@@ -107,6 +151,27 @@ def main():
     table = "\n".join(lines) + "\n"
     print(table)
 
+    lines = ["| Row | limit | bench | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|" + "---|" * len(CORNERS)]
+    for bench, name, which, about, limit in SPEC_ROWS:
+        cells = []
+        for corner in CORNERS:
+            only = ONE_CORNER.get(bench.partition(":")[0])
+            if only and corner != only:
+                cells.append("")
+                continue
+            value = pick(values(bench, corner, name), which)
+            if value is None:
+                cells.append("missing")
+                missing += 1
+            elif which == RANGE:
+                cells.append(f"{value[0]:.4g} to {value[1]:.4g}")
+            else:
+                cells.append(f"{value:.4g}")
+        lines.append(f"| {about} | {limit} | {bench}.{name} | " + " | ".join(cells) + " |")
+    rows_table = "\n".join(lines) + "\n"
+    print(rows_table)
+
     if len(sys.argv) == 3 and sys.argv[1] == "--write":
         with open(sys.argv[2], "w") as f:
             f.write("# Design-review figures per corner\n\n"
@@ -114,6 +179,10 @@ def main():
                     "of `make test`; not to be edited by hand. The core is the extracted\n"
                     "layout, the other blocks are schematic with estimated wire loads.\n\n")
             f.write(table)
+            f.write("\n## Rows per corner\n\n"
+                    "The figure of each row at each corner, from the same run. The mismatch\n"
+                    "rows are statistics over 50 samples, given in signoff's own table.\n\n")
+            f.write(rows_table)
     if missing:
         print(f"figures: {missing} figures missing from the run logs", file=sys.stderr)
         sys.exit(1)

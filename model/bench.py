@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# bench.py    model bench: tables, model runs, comparison
+# ----------------------------------------------------------------------------
+# A command bench of signoff: run from the project's root once per corner,
+# with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set.
+import math
+import os
+import random
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import characterise  # noqa: E402
+
+MODEL = [os.path.join(ROOT, "model", "olacount_pixel.sv"),
+         os.path.join(ROOT, "model", "olacount_pixel_tb.sv")]
+PINS = {"rst": 0, "gate": 1, "sel": 2, "photon": 3, "read": 4}
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---- stimulus -----------------------------------------------------------------
+# The count frame of benches/count.sp, with a gate window around each event,
+# a photon in the dead time of every eighth event and one outside the gate
+# after every eighth.
+def count_frame(counts=48):
+    items = [("rst", 0.0, 500.0)]
+    for k in range(counts + 1):
+        items.append(("sel", 1000.0 + 1000.0 * k, 1400.0 + 1000.0 * k))
+        items.append(("read", 1380.0 + 1000.0 * k, 0.0))
+    for k in range(1, counts + 1):
+        t = 500.0 + 1000.0 * k
+        items.append(("gate", t - 5.0, t + 15.0))
+        items.append(("photon", t, 0.0))
+        if k % 8 == 4:
+            items.append(("photon", t + 3.0, 0.0))
+        if k % 8 == 0:
+            items.append(("photon", t + 200.0, 0.0))
+    items.append(("end", 500.0 + 1000.0 * (counts + 1), 0.0))
+    return sorted(items, key=lambda item: item[1])
+
+
+def write_stimulus(path, items):
+    with open(path, "w") as out:
+        for kind, t1, t2 in items:
+            out.write(f"{kind} {t1:.4f} {t2:.4f}\n")
+
+
+# Level changes for the model's testbench. A photon is a 2 ps pulse; one
+# within 4 ps of the last is the same avalanche and is dropped.
+def write_changes(path, items):
+    changes = []
+    photons = []
+    for kind, t1, t2 in items:
+        if kind in ("rst", "gate", "sel"):
+            changes += [(t1, PINS[kind], 1), (t2, PINS[kind], 0)]
+        elif kind == "photon":
+            if photons and t1 - photons[-1] < 0.004:
+                continue
+            photons.append(t1)
+            changes += [(t1, PINS[kind], 1), (t1 + 0.002, PINS[kind], 0)]
+        elif kind == "read":
+            changes.append((t1, PINS[kind], 0))
+    changes.sort(key=lambda change: (change[0], change[1]))
+    with open(path, "w") as out:
+        for t, pin, value in changes:
+            out.write(f"{t:.3f} {pin} {value}\n")
+
+
+# ---- model runs ------------------------------------------------------------------
+def run(command, log_path):
+    with open(log_path, "w") as log:
+        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BenchError(f"{' '.join(command[:2])} failed, see {log_path}")
+
+
+def build(run_dir):
+    icarus = os.path.join(run_dir, "model.vvp")
+    run(["iverilog", "-g2012", "-o", icarus] + MODEL, os.path.join(run_dir, "icarus_build.log"))
+    obj = os.path.join(run_dir, "verilator")
+    run(["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1",
+         "--top-module", "olacount_pixel_tb", "-Mdir", obj] + MODEL,
+        os.path.join(run_dir, "verilator_build.log"))
+    return {"icarus": ["vvp", "-n", icarus],
+            "verilator": [os.path.join(obj, "Volacount_pixel_tb")]}
+
+
+def simulate(command, run_dir, name, tables, changes):
+    out = os.path.join(run_dir, f"{name}.txt")
+    log = os.path.join(run_dir, f"{name}.log")
+    run(command + [f"+tables={tables}", f"+changes={changes}", f"+out={out}"], log)
+    packets = None
+    with open(log) as text:
+        for line in text:
+            if line.startswith("packets = "):
+                packets = int(line.split()[2])
+    if packets is None:
+        raise BenchError(f"{log} has no packets line")
+    return read_columns(out, 3), packets
+
+
+def read_columns(path, columns):
+    if not os.path.exists(path):
+        raise BenchError(f"{path} is missing")
+    rows = []
+    with open(path) as text:
+        for number, line in enumerate(text, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            try:
+                values = [float(field) for field in fields[:columns]]
+            except ValueError:
+                raise BenchError(f"{path}:{number}: not a number: {line.strip()}")
+            if len(values) != columns or not all(math.isfinite(v) for v in values):
+                raise BenchError(f"{path}:{number}: needs {columns} numbers: {line.strip()}")
+            rows.append(values)
+    return rows
+
+
+def read_dead_ns(tables):
+    with open(tables) as text:
+        for line in text:
+            fields = line.split()
+            if fields and fields[0] == "dead_ns":
+                return float(fields[1])
+    raise BenchError(f"{tables} has no dead_ns")
+
+
+# ---- Poisson trains ---------------------------------------------------------------
+# Gate open throughout; every photon found in recovery restarts it, so the
+# counted rate should follow m = n exp(-n tau).
+def poisson_train(rate_per_ns, arrivals, seed):
+    draw = random.Random(seed)
+    items = [("gate", 100.0, 0.0)]
+    t = 200.0
+    for _ in range(arrivals):
+        t += draw.expovariate(rate_per_ns)
+        items.append(("photon", t, 0.0))
+    items[0] = ("gate", 100.0, t + 100.0)
+    items.append(("read", t + 50.0, 0.0))
+    return items
+
+
+# A fixed-seed burst at n x tau = 1 in one long gate, on the transistors and
+# on the model: STORE's drop shows whether arrivals in recovery restart it.
+def burst(dead_ns, arrivals=60, seed=3):
+    draw = random.Random(seed)
+    t = 1520.0
+    photons = []
+    for _ in range(arrivals):
+        # two photons closer than the bench's photon pulse are one avalanche
+        if not photons or t - photons[-1][1] >= 0.1:
+            photons.append(("photon", t, 0.0))
+        t += draw.expovariate(1.0 / dead_ns)
+    items = [("rst", 0.0, 500.0), ("read", 1450.0, 0.0), ("gate", 1500.0, t + 20.0)]
+    items += photons
+    items += [("read", t + 500.0, 0.0), ("end", t + 520.0, 0.0)]
+    return sorted(items, key=lambda item: item[1])
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (run_dir and header and netlist):
+        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+
+    # transistor tables
+    characterise.characterise(run_dir, header, netlist)
+    tables = os.path.join(run_dir, "tables.txt")
+    dead_ns = read_dead_ns(tables)
+
+    # independent count on transistors
+    frame = count_frame()
+    stimulus = os.path.join(run_dir, "stimulus.txt")
+    write_stimulus(stimulus, frame)
+    characterise.replay(run_dir, header, netlist, stimulus)
+    transistor = read_columns(os.path.join(run_dir, "transistor_col.txt"), 3)
+
+    # the model on the same frame, in both simulators
+    changes = os.path.join(run_dir, "count_changes.txt")
+    write_changes(changes, frame)
+    sims = build(run_dir)
+    results = {name: simulate(command, run_dir, f"model_col_{name}", tables, changes)
+               for name, command in sims.items()}
+
+    for name, (rows, packets) in results.items():
+        if len(rows) != len(transistor):
+            raise BenchError(f"{name}: {len(rows)} reads against {len(transistor)} on transistors")
+        with open(os.path.join(run_dir, f"compare_{name}.txt"), "w") as out:
+            out.write("# count col_transistor_v col_model_v error_mv\n")
+            for count, (tr, md) in enumerate(zip(transistor, rows)):
+                out.write(f"{count} {tr[1]:.6f} {md[1]:.6f} {1000 * (md[1] - tr[1]):.3f}\n")
+        error = max(abs(md[1] - tr[1]) for tr, md in zip(transistor, rows))
+        print(f"error_mv = {1000 * error:.4g}")
+        residual = max(abs((md0[1] - md1[1]) - (tr0[1] - tr1[1])) / abs(tr0[1] - tr1[1])
+                       for tr0, tr1, md0, md1 in zip(transistor, transistor[1:], rows, rows[1:])
+                       if tr0[2] - tr1[2] > 0.005)
+        print(f"step_residual_pct = {100 * residual:.4g}")
+        print(f"packets_{name} = {packets}")
+
+    differ = max(abs(a[1] - b[1]) + abs(a[2] - b[2])
+                 for a, b in zip(results["icarus"][0], results["verilator"][0]))
+    print(f"simulators_differ_mv = {1000 * differ:.4g}")
+    print(f"dead_time_ns = {dead_ns:.4g}")
+    with open(os.path.join(run_dir, "an_low_ns.txt")) as note:
+        print(f"an_low_ns = {float(note.read()):.4g}")
+
+    # burst on both
+    items = burst(dead_ns)
+    burst_dir = os.path.join(run_dir, "burst")
+    os.makedirs(burst_dir, exist_ok=True)
+    write_stimulus(os.path.join(burst_dir, "stimulus.txt"), items)
+    characterise.replay(burst_dir, header, netlist, os.path.join(burst_dir, "stimulus.txt"))
+    on_transistors = read_columns(os.path.join(burst_dir, "transistor_col.txt"), 3)
+    write_changes(os.path.join(burst_dir, "changes.txt"), items)
+    on_model, packets = simulate(sims["icarus"], burst_dir, "model", tables,
+                                 os.path.join(burst_dir, "changes.txt"))
+    drop_transistor = on_transistors[0][2] - on_transistors[-1][2]
+    drop_model = on_model[0][2] - on_model[-1][2]
+    print(f"burst_drop_transistor_mv = {1000 * drop_transistor:.4g}")
+    print(f"burst_drop_model_mv = {1000 * drop_model:.4g}")
+    print(f"burst_packets_model = {packets}")
+    print(f"burst_error_mv = {1000 * abs(drop_model - drop_transistor):.4g}")
+
+    # Poisson trains, fixed seeds
+    for index, load in enumerate((0.5, 1.0, 2.0)):
+        arrivals = 200000
+        items = poisson_train(load / dead_ns, arrivals, seed=7 + index)
+        path = os.path.join(run_dir, f"poisson_{index}_changes.txt")
+        write_changes(path, items)
+        _, packets = simulate(sims["verilator"], run_dir, f"poisson_{index}", tables, path)
+        expected = arrivals * math.exp(-load)
+        departure = 100 * (packets - expected) / expected
+        print(f"poisson_departure_pct = {abs(departure):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, RuntimeError, ValueError, OSError) as error:
+        print(f"ERROR: model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,589 @@
+# ----------------------------------------------------------------------------
+# characterise.py          transistor tables and replay for the model bench
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import measure
+
+BENCH_PARTS = [
+    "cells/olacount_pixel.spice",
+    "benches/lib/spad.spice",
+    "benches/lib/sources.spice",
+    "benches/lib/frame.spice",
+]
+
+# The same init lines as signoff's own runs.
+SPICEINIT = [
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+]
+
+MAX_PARALLEL  = 2
+SENTINEL      = -999
+NS_PER_US     = 1000.0
+
+# meas cannot find a value at the stop time itself, so the replay runs a
+# little past its last read.
+END_MARGIN_NS = 1.0
+
+# ---- source shapes (ns) ----------------------------------------------------
+EDGE_NS         = 0.1
+PHOTON_RISE_NS  = 0.02
+PHOTON_WIDTH_NS = 0.05
+
+# ---- level runs (ns) -------------------------------------------------------
+# One run per STORE level: reset (or .ic), a 2 us hold, a SEL pulse, then one
+# event in a reference gate. Every read is made with SEL low.
+LEVEL_COUNT     = 8
+LEVEL_SPAN_V    = 1.2
+RESET_FALL_NS   = 500.0
+HOLD_START_NS   = 1500.0
+HOLD_END_NS     = 3500.0
+SEL_ON_NS       = 3600.0
+SEL_OFF_NS      = 4000.0
+COL_READ_NS     = 3980.0
+SEL_SETTLED_NS  = 4550.0
+STEP_BEFORE_NS  = 4590.0
+GATE_ON_NS      = 4600.0
+PHOTON_NS       = 4620.0
+GATE_OFF_NS     = 4650.0
+STEP_AFTER_NS   = 5000.0
+LEVEL_STOP_NS   = 5010.0
+
+# ---- aperture runs (ns) ----------------------------------------------------
+# Windows 200 ns apart keep each event out of the last one's dead time. The
+# first window only primes the pixel; references then alternate with tests,
+# so every test sits between two references at its own STORE level.
+APERTURE_OFFSETS_NS = [-1.0, -0.5, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.5, 1.0]
+FIRST_WINDOW_NS     = 1500.0
+WINDOW_NS           = 200.0
+READ_LEAD_NS        = 50.0
+REFERENCE_GATE_NS   = 50.0
+REFERENCE_PHOTON_NS = 20.0
+TEST_GATE_NS        = 20.0
+
+
+# ============================================================================
+# Decks and runs
+# ============================================================================
+
+def _deck(run_dir, name, header, netlist, title, body):
+    includes = [os.path.abspath(header), os.path.abspath(netlist)]
+    includes += [os.path.join(ROOT, part) for part in BENCH_PARTS]
+    lines = [f"OLACOUNT model bench: {title}"]
+    lines += [f".include {path}" for path in includes]
+    lines += body + [".end", ""]
+    path = os.path.join(run_dir, name + ".sp")
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines))
+    return name
+
+
+def _check_log(run_dir, name, returncode):
+    log_path = os.path.join(run_dir, name + ".log")
+    with open(log_path) as log:
+        text = log.read()
+    if returncode != 0:
+        raise RuntimeError(f"ngspice failed on {name}.sp (exit {returncode}), see {log_path}")
+    for marker in ("simulation(s) aborted", "Timestep too small", "no such vector",
+                   "doAnalyses", "could not find a valid modelname"):
+        if marker in text:
+            raise RuntimeError(f"ngspice on {name}.sp: '{marker}', see {log_path}")
+    return text
+
+
+def _run(run_dir, names):
+    """Run the decks, at most two ngspice processes at once; return their logs."""
+    with open(os.path.join(run_dir, ".spiceinit"), "w") as init:
+        init.write("\n".join(SPICEINIT) + "\n")
+    pending = list(names)
+    active = {}
+    logs = {}
+    try:
+        while pending or active:
+            while pending and len(active) < MAX_PARALLEL:
+                name = pending.pop(0)
+                with open(os.path.join(run_dir, name + ".log"), "w") as log:
+                    active[name] = subprocess.Popen(
+                        ["ngspice", "-b", name + ".sp"], cwd=run_dir,
+                        stdout=log, stderr=subprocess.STDOUT)
+            for name, process in list(active.items()):
+                if process.poll() is not None:
+                    del active[name]
+                    logs[name] = _check_log(run_dir, name, process.returncode)
+            time.sleep(0.1)
+    finally:
+        for process in active.values():
+            process.kill()
+            process.wait()
+    return logs
+
+
+def _results(log, name, expected):
+    """Values printed as r_* by the deck; every expected one must be there and measured."""
+    values = {}
+    for match in re.finditer(r"^(r_\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+        values[match.group(1)] = float(match.group(2))
+    for key in expected:
+        if key not in values:
+            raise RuntimeError(f"{name}.sp: result {key} was not printed")
+        value = values[key]
+        if value == SENTINEL or not math.isfinite(value):
+            raise RuntimeError(f"{name}.sp: measure {key} failed")
+    return values
+
+
+def _find(key, vector, t_ns):
+    return [f"let {key} = {SENTINEL}",
+            f"meas tran {key} FIND {vector} AT={t_ns:.6f}n",
+            f"print {key}"]
+
+
+def _store_base(key, t_ns):
+    """STORE reads as offsets from a base: meas keeps only 7 digits of a value."""
+    return [f"let {key} = {SENTINEL}",
+            f"meas tran {key} FIND v(xdut.store) AT={t_ns:.6f}n",
+            f"print {key}",
+            f"let store_offset = v(xdut.store) - {key}"]
+
+
+def _peak(key, vector, from_ns, to_ns):
+    return [f"let {key} = {SENTINEL}",
+            f"meas tran {key} MAX {vector} FROM={from_ns:.6f}n TO={to_ns:.6f}n",
+            f"print {key}"]
+
+
+# ---- PWL sources -----------------------------------------------------------
+
+def _pwl(source, node, points):
+    previous = None
+    for t_ns, _ in points:
+        if previous is not None and t_ns <= previous:
+            raise ValueError(f"{source}: PWL point at {t_ns:g} ns does not follow "
+                             f"{previous:g} ns (items overlap or lie closer than an edge)")
+        previous = t_ns
+    lines = [f"{source} {node} 0 PWL("]
+    for t_ns, value in points:
+        lines.append(f"+ {t_ns:.6f}n {value}")
+    lines.append("+ )")
+    return lines
+
+
+def _pulse_points(intervals, high):
+    """0/high levels with 100 ps edges centred on each (on, off) pair."""
+    half = EDGE_NS / 2
+    points = [(0.0, "0")]
+    for on_ns, off_ns in sorted(intervals):
+        if off_ns <= on_ns:
+            raise ValueError(f"pulse from {on_ns:g} to {off_ns:g} ns ends before it starts")
+        if on_ns <= half and len(points) == 1:
+            points = [(0.0, high)]
+        else:
+            points += [(on_ns - half, "0"), (on_ns + half, high)]
+        points += [(off_ns - half, high), (off_ns + half, "0")]
+    return points
+
+
+def _reset_points(high):
+    """RST released as the count bench releases it."""
+    return [(0.0, high), (RESET_FALL_NS, high), (RESET_FALL_NS + EDGE_NS, "0")]
+
+
+def _photon_points(times_ns):
+    rise = PHOTON_RISE_NS / 2
+    points = [(0.0, "0")]
+    for t_ns in sorted(times_ns):
+        points += [(t_ns - rise, "0"), (t_ns + rise, "1"),
+                   (t_ns + PHOTON_WIDTH_NS, "1"), (t_ns + PHOTON_WIDTH_NS + 2 * rise, "0")]
+    return points
+
+
+# ============================================================================
+# Level runs: reset level, step, droop, source follower
+# ============================================================================
+
+def _level_deck(run_dir, header, netlist):
+    body = [".param store_level = {vdd}",
+            ".param reset_high  = {vdd}",
+            ".ic v(xdut.store)={store_level}",
+            "",
+            "* ---- sources"]
+    body += _pwl("VRST", "rsrc", _reset_points("{reset_high}"))
+    body += _pwl("VGATE", "gsrc", _pulse_points([(GATE_ON_NS, GATE_OFF_NS)], "{vdd}"))
+    body += _pwl("VSEL", "ssrc", _pulse_points([(SEL_ON_NS, SEL_OFF_NS)], "{vdd}"))
+    body += _pwl("VPH", "ph", _photon_points([PHOTON_NS]))
+    body += ["", ".control"]
+
+    reads = {
+        "hold_start": ("store_offset", HOLD_START_NS),
+        "hold_end":   ("store_offset", HOLD_END_NS),
+        "col":        ("v(col)",       COL_READ_NS),
+        "sel_after":  ("store_offset", SEL_SETTLED_NS),
+        "before":     ("store_offset", STEP_BEFORE_NS),
+        "after":      ("store_offset", STEP_AFTER_NS),
+    }
+    level_step = LEVEL_SPAN_V / (LEVEL_COUNT - 1)
+    expected = ["r_anode_rise", "r_an_rise"]
+    for level in range(LEVEL_COUNT):
+        body += ["", f"* ---- level {level}"]
+        if level > 0:
+            body += [f"alterparam store_level = $store_level_{level}",
+                     "alterparam reset_high = 0",
+                     "reset"]
+        body += ["save v(xdut.store) v(col) v(anode) v(xdut.xsh.a_n) v(vdd)",
+                 f"tran 100p {LEVEL_STOP_NS:.6f}n 0 10n"]
+        body += _store_base(f"r_base_{level}", HOLD_START_NS)
+        for key, (vector, t_ns) in reads.items():
+            body += _find(f"r_{key}_{level}", vector, t_ns)
+        body += _peak(f"r_peak_{level}", "v(anode)", PHOTON_NS, PHOTON_NS + 10)
+        expected += [f"r_{key}_{level}" for key in ["base", "peak", *reads]]
+
+        if level == 0:
+            # Levels below the reset level follow the measured reset level.
+            for lower in range(1, LEVEL_COUNT):
+                body += [f"let store_level = r_base_0 + r_hold_start_0 - {lower * level_step:.9g}",
+                         f"set store_level_{lower} = \"$&store_level\""]
+
+            # dead time as the shaper bench takes it
+            body += ["let half_vdd = v(vdd)[0]/2",
+                     f"let r_anode_rise = {SENTINEL}",
+                     f"meas tran r_anode_rise WHEN v(anode)=0.5 RISE=1 TD={GATE_ON_NS:.6f}n",
+                     f"let r_an_rise = {SENTINEL}",
+                     f"meas tran r_an_rise WHEN v(xdut.xsh.a_n)=$&half_vdd RISE=1 TD={PHOTON_NS:.6f}n",
+                     "print r_anode_rise r_an_rise"]
+        body.append("destroy all")
+    body += [".endc"]
+    return _deck(run_dir, "levels", header, netlist, "STORE levels", body), expected
+
+
+def _level_tables(values):
+    hold_us = (HOLD_END_NS - HOLD_START_NS) / NS_PER_US
+    step, droop, follower = [], [], []
+    for level in range(LEVEL_COUNT):
+        peak = values[f"r_peak_{level}"]
+        if peak < 0.5:
+            raise RuntimeError(f"levels.sp: no avalanche at level {level} (anode peak {peak:g} V)")
+        base = values[f"r_base_{level}"]
+        store = {key: base + values[f"r_{key}_{level}"]
+                 for key in ("hold_start", "hold_end", "sel_after", "before", "after")}
+
+        slope = (store["hold_end"] - store["hold_start"]) / hold_us
+        droop.append(((store["hold_start"] + store["hold_end"]) / 2, slope))
+
+        residue = (store["sel_after"] - store["hold_end"]
+                   - slope * (SEL_SETTLED_NS - HOLD_END_NS) / NS_PER_US)
+        follower.append((store["hold_end"], values[f"r_col_{level}"], residue))
+
+        # STORE droops between the two reads too: keep that out of the step
+        size = (store["before"] - store["after"]
+                + slope * (STEP_AFTER_NS - STEP_BEFORE_NS) / NS_PER_US)
+        step.append((store["before"], size))
+
+    reset_v = values["r_base_0"] + values["r_hold_start_0"]
+    dead_ns = (values["r_an_rise"] - values["r_anode_rise"]) * 1e9
+    return reset_v, dead_ns, step, droop, follower
+
+
+# ============================================================================
+# Aperture runs: events about the opening and the closing gate edge
+# ============================================================================
+
+def _aperture_deck(run_dir, header, netlist, edge):
+    gates, photons = [], []
+    windows = 2 * len(APERTURE_OFFSETS_NS) + 2
+    for window in range(windows):
+        start = FIRST_WINDOW_NS + window * WINDOW_NS
+        test = window >= 2 and window % 2 == 0
+        if not test:
+            gates.append((start, start + REFERENCE_GATE_NS))
+            photons.append(start + REFERENCE_PHOTON_NS)
+            continue
+        offset = APERTURE_OFFSETS_NS[window // 2 - 1]
+        if edge == "open":
+            gates.append((start + REFERENCE_PHOTON_NS,
+                          start + REFERENCE_PHOTON_NS + TEST_GATE_NS))
+        else:
+            gates.append((start + REFERENCE_PHOTON_NS - TEST_GATE_NS,
+                          start + REFERENCE_PHOTON_NS))
+        photons.append(start + REFERENCE_PHOTON_NS + offset)
+    stop_ns = FIRST_WINDOW_NS + windows * WINDOW_NS - READ_LEAD_NS
+
+    body = ["* ---- sources",
+            "VSEL  ssrc 0 0"]
+    body += _pwl("VRST", "rsrc", _reset_points("{vdd}"))
+    body += _pwl("VGATE", "gsrc", _pulse_points(gates, "{vdd}"))
+    body += _pwl("VPH", "ph", _photon_points(photons))
+    body += ["", ".control",
+             "save v(xdut.store) v(anode)",
+             f"tran 10p {stop_ns + 10:.6f}n 0 5n"]
+    body += _store_base("r_base", FIRST_WINDOW_NS - READ_LEAD_NS)
+    expected = ["r_base"]
+    for window in range(windows + 1):
+        key = f"r_read_{window}"
+        body += _find(key, "store_offset",
+                      FIRST_WINDOW_NS + window * WINDOW_NS - READ_LEAD_NS)
+        expected.append(key)
+    for index, t_ns in enumerate(photons):
+        key = f"r_peak_{index}"
+        body += _peak(key, "v(anode)", t_ns, t_ns + 2)
+        expected.append(key)
+    body += [".endc"]
+    name = _deck(run_dir, f"aperture_{edge}", header, netlist,
+                 f"events about the {edge} edge", body)
+    return name, expected
+
+
+def _aperture_table(values, name):
+    windows = 2 * len(APERTURE_OFFSETS_NS) + 2
+    for index in range(windows):
+        peak = values[f"r_peak_{index}"]
+        if peak < 0.5:
+            raise RuntimeError(f"{name}.sp: no avalanche in window {index} "
+                               f"(anode peak {peak:g} V)")
+    reads = [values["r_base"] + values[f"r_read_{window}"] for window in range(windows + 1)]
+    steps = measure.steps_mv(reads)
+    table = []
+    for index, offset in enumerate(APERTURE_OFFSETS_NS):
+        window = 2 * index + 2
+        reference = (steps[window - 1] + steps[window + 1]) / 2
+        table.append((offset, measure.aperture_pct(steps[window], reference) / 100))
+    return table
+
+
+# ============================================================================
+# Pair runs: dead time as counting sees it
+# ============================================================================
+# A second photon counts only once the anode is back below INV1's threshold
+# and the shaper has re-armed, about 0.7 ns after A_N's own rise. Its share
+# of a packet climbs from none to whole within a few tenths of a ns, so a
+# coarse sweep about A_N's low time finds the climb and a fine one resolves
+# it. The dead time is the interval at which the second photon takes half a
+# packet. Each pair sits between two lone references, so that its share is
+# taken at its own STORE level.
+PAIR_OFFSETS_NS = [-6.0, -3.0, -1.0, 0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 3.0, 5.0]
+FINE_STEP_NS    = 0.025
+FINE_MARGIN_NS  = 0.05
+PAIR_WINDOW_NS  = 300.0
+# a lone event takes a whole packet by definition
+LONE_INTERVAL_NS = 1000.0
+
+
+def _pair_shares(pair_dir, header, netlist, intervals):
+    os.makedirs(pair_dir, exist_ok=True)
+    lines = ["rst 0 500", f"read {FIRST_WINDOW_NS - READ_LEAD_NS} 0"]
+    windows = 2 * len(intervals) + 1
+    for window in range(windows):
+        start = FIRST_WINDOW_NS + window * PAIR_WINDOW_NS
+        second = intervals[window // 2] if window % 2 else None
+        stop = start + (second or 0.0) + 20.0
+        lines += [f"gate {start - 10.0} {stop}", f"photon {start} 0"]
+        if second is not None:
+            lines.append(f"photon {start + second} 0")
+        lines.append(f"read {start + PAIR_WINDOW_NS - READ_LEAD_NS} 0")
+    lines.append(f"end {FIRST_WINDOW_NS + windows * PAIR_WINDOW_NS} 0")
+    stimulus = os.path.join(pair_dir, "stimulus.txt")
+    with open(stimulus, "w") as text:
+        text.write("\n".join(lines) + "\n")
+
+    replay(pair_dir, header, netlist, stimulus)
+    with open(os.path.join(pair_dir, "transistor_col.txt")) as reads:
+        store = [float(line.split()[2]) for line in reads if line.strip()]
+    steps = measure.steps_mv(store)
+    shares = []
+    for k in range(len(intervals)):
+        reference = (steps[2 * k] + steps[2 * k + 2]) / 2
+        shares.append(measure.aperture_pct(steps[2 * k + 1] - reference, reference) / 100)
+    return shares
+
+
+def _half_packet(table):
+    for (t0, x0), (t1, x1) in zip(table, table[1:]):
+        if x0 < 0.5 <= x1:
+            return t0, t1, t0 + (0.5 - x0) * (t1 - t0) / (x1 - x0)
+    return None
+
+
+def dead_time(run_dir, header, netlist, an_low_ns):
+    """Sweep photon pairs about A_N's low time; return the counting dead time
+    (ns) and the second photon's share of a packet against the interval."""
+    coarse = [an_low_ns + offset for offset in PAIR_OFFSETS_NS]
+    table = list(zip(coarse, _pair_shares(os.path.join(run_dir, "pairs"),
+                                          header, netlist, coarse)))
+    found = _half_packet(table)
+    if found is None:
+        raise RuntimeError(f"pairs: the second photon never crosses half a packet between "
+                           f"{coarse[0]:g} and {coarse[-1]:g} ns, see {run_dir}/pairs")
+
+    low, high, _ = found
+    count = int(round((high - low + 2 * FINE_MARGIN_NS) / FINE_STEP_NS)) + 1
+    fine = [low - FINE_MARGIN_NS + k * FINE_STEP_NS for k in range(count)]
+    fine = [t for t in fine if min(abs(t - c) for c in coarse) > FINE_STEP_NS / 5]
+    table += zip(fine, _pair_shares(os.path.join(run_dir, "pairs_fine"), header, netlist, fine))
+    table.sort()
+    with open(os.path.join(run_dir, "pair_shares.txt"), "w") as text:
+        text.write("# interval_ns second_share\n")
+        text.writelines(f"{_number(t)} {_number(x)}\n" for t, x in table)
+
+    found = _half_packet(table)
+    if found is None:
+        raise RuntimeError(f"pairs: no half-packet crossing after the fine sweep, see {run_dir}")
+    return found[2], table + [(LONE_INTERVAL_NS, 1.0)]
+
+
+# ---- restarts ----------------------------------------------------------------
+# A photon in recovery (B, at some age after A) starts the recovery again,
+# but not from the very start: the next photon (C) takes half a packet
+# sooner after B than after a lone event, by an offset that grows the earlier
+# B came. The offset is tabled against B's age.
+RESTART_AGES    = [0.15, 0.35, 0.55, 0.75, 0.95]
+RESTART_SWEEP_NS = [-0.40, -0.30, -0.25, -0.20, -0.15, -0.10, -0.05, 0.0, 0.05]
+
+
+def _restart_offset(restart_dir, header, netlist, age_ns, dead_ns):
+    os.makedirs(restart_dir, exist_ok=True)
+    intervals = [dead_ns + offset for offset in RESTART_SWEEP_NS]
+    lines = ["rst 0 500", f"read {FIRST_WINDOW_NS - READ_LEAD_NS} 0"]
+    windows = 2 * len(intervals) + 1
+    for window in range(windows):
+        start = FIRST_WINDOW_NS + window * PAIR_WINDOW_NS
+        lines.append(f"photon {start} 0")
+        if window % 2:
+            second = start + age_ns
+            third = second + intervals[window // 2]
+            lines += [f"gate {start - 10.0} {third + 20.0}",
+                      f"photon {second} 0", f"photon {third} 0"]
+        else:
+            lines.append(f"gate {start - 10.0} {start + 20.0}")
+        lines.append(f"read {start + PAIR_WINDOW_NS - READ_LEAD_NS} 0")
+    lines.append(f"end {FIRST_WINDOW_NS + windows * PAIR_WINDOW_NS} 0")
+    stimulus = os.path.join(restart_dir, "stimulus.txt")
+    with open(stimulus, "w") as text:
+        text.write("\n".join(sorted(lines, key=lambda line: float(line.split()[1]))) + "\n")
+
+    replay(restart_dir, header, netlist, stimulus)
+    with open(os.path.join(restart_dir, "transistor_col.txt")) as reads:
+        store = [float(line.split()[2]) for line in reads if line.strip()]
+    steps = measure.steps_mv(store)
+    table = []
+    for k, interval in enumerate(intervals):
+        reference = (steps[2 * k] + steps[2 * k + 2]) / 2
+        table.append((interval, measure.aperture_pct(steps[2 * k + 1] - reference,
+                                                     reference) / 100))
+    with open(os.path.join(restart_dir, "shares.txt"), "w") as text:
+        text.write(f"# third photon after a second at {age_ns:g} ns: interval_ns share\n")
+        text.writelines(f"{_number(t)} {_number(x)}\n" for t, x in table)
+    found = _half_packet(table)
+    if found is None:
+        raise RuntimeError(f"restart at {age_ns:g} ns: no half-packet crossing from "
+                           f"{intervals[0]:g} to {intervals[-1]:g} ns, see {restart_dir}")
+    return dead_ns - found[2]
+
+
+def restarts(run_dir, header, netlist, an_low_ns, dead_ns):
+    """The recovery offset of a restart against the age at which it came."""
+    ages = [fraction * an_low_ns for fraction in RESTART_AGES]
+    with ThreadPoolExecutor(MAX_PARALLEL) as pool:
+        offsets = pool.map(lambda item: _restart_offset(
+            os.path.join(run_dir, f"restart_{item[0]}"), header, netlist, item[1], dead_ns),
+            enumerate(ages))
+        return list(zip(ages, offsets))
+
+
+# ============================================================================
+# Entry points
+# ============================================================================
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+def characterise(run_dir, header, netlist):
+    """Measure the pixel at the corner of header and netlist; write run_dir/tables.txt."""
+    os.makedirs(run_dir, exist_ok=True)
+    level_name, level_keys = _level_deck(run_dir, header, netlist)
+    open_name, open_keys = _aperture_deck(run_dir, header, netlist, "open")
+    close_name, close_keys = _aperture_deck(run_dir, header, netlist, "close")
+    logs = _run(run_dir, [level_name, open_name, close_name])
+
+    reset_v, dead_ns, step, droop, follower = _level_tables(
+        _results(logs[level_name], level_name, level_keys))
+    opening = _aperture_table(_results(logs[open_name], open_name, open_keys), open_name)
+    closing = _aperture_table(_results(logs[close_name], close_name, close_keys), close_name)
+
+    an_low_ns = dead_ns
+    dead_ns, rearm = dead_time(run_dir, header, netlist, an_low_ns)
+    restart = restarts(run_dir, header, netlist, an_low_ns, dead_ns)
+    with open(os.path.join(run_dir, "an_low_ns.txt"), "w") as note:
+        note.write(f"{_number(an_low_ns)}\n")
+
+    lines = [f"reset_v {_number(reset_v)}", f"dead_ns {_number(dead_ns)}"]
+    for label, rows in (("step", step), ("droop", droop), ("sf", follower),
+                        ("open", opening), ("close", closing), ("rearm", rearm),
+                        ("restart", restart)):
+        lines.append(f"{label} {len(rows)}")
+        lines += [" ".join(_number(value) for value in row) for row in rows]
+    with open(os.path.join(run_dir, "tables.txt"), "w") as tables:
+        tables.write("\n".join(lines) + "\n")
+
+
+def _stimulus(stimulus_path):
+    items = {"rst": [], "gate": [], "sel": [], "photon": [], "read": [], "end": []}
+    with open(stimulus_path) as stimulus:
+        for number, line in enumerate(stimulus, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3 or fields[0] not in items:
+                raise ValueError(f"{stimulus_path}:{number}: cannot read '{line.strip()}'")
+            try:
+                times = (float(fields[1]), float(fields[2]))
+            except ValueError:
+                raise ValueError(f"{stimulus_path}:{number}: bad time in '{line.strip()}'")
+            items[fields[0]].append(times)
+    if len(items["end"]) != 1:
+        raise ValueError(f"{stimulus_path}: needs exactly one 'end' line")
+    end_ns = items["end"][0][0]
+    late = [t for t, _ in items["read"] if t > end_ns]
+    if late:
+        raise ValueError(f"{stimulus_path}: read at {late[0]:g} ns after the end at {end_ns:g} ns")
+    return items, end_ns
+
+
+def replay(run_dir, header, netlist, stimulus_path):
+    """Run the stimulus on the pixel; write run_dir/transistor_col.txt."""
+    os.makedirs(run_dir, exist_ok=True)
+    items, end_ns = _stimulus(stimulus_path)
+    reads = sorted(t for t, _ in items["read"])
+
+    body = ["* ---- sources"]
+    body += _pwl("VRST", "rsrc", _pulse_points(items["rst"], "{vdd}"))
+    body += _pwl("VGATE", "gsrc", _pulse_points(items["gate"], "{vdd}"))
+    body += _pwl("VSEL", "ssrc", _pulse_points(items["sel"], "{vdd}"))
+    body += _pwl("VPH", "ph", _photon_points([t for t, _ in items["photon"]]))
+    body += ["", ".control",
+             "save v(xdut.store) v(col)",
+             f"tran 100p {end_ns + END_MARGIN_NS:.6f}n 0 10n"]
+    expected = []
+    for index, t_ns in enumerate(reads):
+        body += _find(f"r_col_{index}", "v(col)", t_ns)
+        body += _find(f"r_store_{index}", "v(xdut.store)", t_ns)
+        expected += [f"r_col_{index}", f"r_store_{index}"]
+    body += [".endc"]
+    name = _deck(run_dir, "replay", header, netlist, "replay of the model stimulus", body)
+    values = _results(_run(run_dir, [name])[name], name, expected)
+
+    with open(os.path.join(run_dir, "transistor_col.txt"), "w") as output:
+        for index, t_ns in enumerate(reads):
+            output.write(f"{_number(t_ns)} {_number(values[f'r_col_{index}'])} "
+                         f"{_number(values[f'r_store_{index}'])}\n")
