@@ -9,7 +9,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/olacount.toml
 COUNT_RUN := build/signoff/olacount.sim.count/spec/count/tt
 
-.PHONY: count test unit deps pending bench clean corners-plot layout crossings
+.PHONY: count test unit deps pending bench clean corners-plot layout crossings records flow
 
 deps:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
@@ -24,6 +24,10 @@ count: deps layout
 # (klayout.db, which $PYTHON_EXE has)
 layout:
 	$(or $(PYTHON_EXE),python3) layout/olacount_core.py
+
+# the sequencer through the stock flow on sky130hd, in build/flow
+flow:
+	bash flow/run_flow.sh
 
 # one bench at one corner while designing: make bench B=pair C=ss_cold
 bench:
@@ -40,11 +44,14 @@ test: unit layout
 	$(PYTHON) tools/figures.py
 	@$(MAKE) --no-print-directory pending
 
-# the count bench at the five corners, from the last `make test`
-RUN := build/signoff/olacount/spec/count
+# the count bench and the model bench's aperture tables at the five corners,
+# from the last `make test`
+RUN := build/signoff/olacount/spec
 corners-plot: deps
 	$(PYTHON) tools/plot_count.py docs/plots/count_corners.png "count bench, five corners (make test)" \
-		$(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(RUN)/$(c)/count_samples.txt=$(c))
+		$(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(RUN)/count/$(c)/count_samples.txt=$(c))
+	$(PYTHON) tools/plot_aperture.py docs/plots/aperture.png \
+		"model bench, transistors with the core extracted, five corners (make test)" $(RUN)/model
 
 # ---- crossings, once and outside CI ------------------------------------------
 # Six runs at once, each with its own folder build/crossings/CORNER/BENCH and
@@ -69,6 +76,19 @@ crossings:
 	date '+%Y-%m-%d %H:%M:%S %Z' > build/crossings/finished; \
 	grep -h '^row ' build/crossings/*/*.log; \
 	exit $$status
+
+# ---- long records on the model, outside CI -------------------------------------
+# The model bench at the five corners (three at once), then full-range
+# linearity and Poisson trains on the model with each corner's tables:
+# docs/records.md, docs/plots/linearity.png and docs/plots/count_loss.png.
+RECORDS := build/records
+records: deps
+	rm -rf $(RECORDS)
+	mkdir -p $(RECORDS)
+	printf '%s\n' tt ss_cold ff_hot sf_hot fs_hot | xargs -P 3 -I{} sh -c \
+	  '$(SIGNOFF) sim $(CONFIG) model --corner {} --out $(RECORDS)/{} > $(RECORDS)/{}.log 2>&1; \
+	   status=$$?; echo "model bench at {}: exit $$status"; exit $$status'
+	$(PYTHON) model/records.py $(RECORDS)
 
 pending:
 	@echo "---- signoff/pending: open items ----"
