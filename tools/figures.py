@@ -130,45 +130,43 @@ def pick(vals, which):
     return vals[which] if len(vals) > which else None
 
 
+# One cell a corner; a figure that a log lacks reads "missing".
+def corner_cells(bench, name, which):
+    cells, missing = [], 0
+    only = ONE_CORNER.get(bench.partition(":")[0])
+    for corner in CORNERS:
+        if only and corner != only:
+            cells.append("")
+            continue
+        value = pick(values(bench, corner, name), which)
+        if value is None:
+            cells.append("missing")
+            missing += 1
+        elif which == RANGE:
+            cells.append(f"{value[0]:.4g} to {value[1]:.4g}")
+        else:
+            cells.append(f"{value:.4g}")
+    return cells, missing
+
+
 def main():
     missing = 0
     lines = ["| Figure | bench | " + " | ".join(CORNERS) + " |",
              "|---|---|" + "---|" * len(CORNERS)]
     for bench, name, which, about in ROWS:
-        cells = []
-        for corner in CORNERS:
-            only = ONE_CORNER.get(bench.partition(":")[0])
-            if only and corner != only:
-                cells.append("")
-                continue
-            value = pick(values(bench, corner, name), which)
-            if value is None:
-                cells.append("missing")
-                missing += 1
-            else:
-                cells.append(f"{value:.4g}")
+        cells, lacking = corner_cells(bench, name, which)
+        missing += lacking
         lines.append(f"| {about} | {bench}.{name} | " + " | ".join(cells) + " |")
     table = "\n".join(lines) + "\n"
     print(table)
 
-    lines = ["| Row | limit | bench | " + " | ".join(CORNERS) + " |",
-             "|---|---|---|" + "---|" * len(CORNERS)]
+    lines = ["| Row | limit | bench | source | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|---|" + "---|" * len(CORNERS)]
     for bench, name, which, about, limit in SPEC_ROWS:
-        cells = []
-        for corner in CORNERS:
-            only = ONE_CORNER.get(bench.partition(":")[0])
-            if only and corner != only:
-                cells.append("")
-                continue
-            value = pick(values(bench, corner, name), which)
-            if value is None:
-                cells.append("missing")
-                missing += 1
-            elif which == RANGE:
-                cells.append(f"{value[0]:.4g} to {value[1]:.4g}")
-            else:
-                cells.append(f"{value:.4g}")
-        lines.append(f"| {about} | {limit} | {bench}.{name} | " + " | ".join(cells) + " |")
+        cells, lacking = corner_cells(bench, name, which)
+        missing += lacking
+        source = "model" if bench == "model" else "extracted"
+        lines.append(f"| {about} | {limit} | {bench}.{name} | {source} | " + " | ".join(cells) + " |")
     rows_table = "\n".join(lines) + "\n"
     print(rows_table)
 
