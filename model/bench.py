@@ -133,8 +133,9 @@ def read_dead_ns(tables):
 
 
 # ---- Poisson trains ---------------------------------------------------------------
-# Gate open throughout; every photon found in recovery restarts it, so the
-# counted rate should follow m = n exp(-n tau).
+# Gate open throughout. Every photon found in recovery restarts it, a little
+# short of a full restart, so the counted rate lies slightly above
+# m = n exp(-n tau).
 def poisson_train(rate_per_ns, arrivals, seed):
     draw = random.Random(seed)
     items = [("gate", 100.0, 0.0)]
@@ -236,6 +237,7 @@ def main():
         path = os.path.join(run_dir, f"poisson_{index}_changes.txt")
         write_changes(path, items)
         _, packets = simulate(sims["verilator"], run_dir, f"poisson_{index}", tables, path)
+        os.remove(path)
         expected = arrivals * math.exp(-load)
         departure = 100 * (packets - expected) / expected
         print(f"poisson_departure_pct = {abs(departure):.4g}")

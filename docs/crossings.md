@@ -9,8 +9,9 @@ bias up to 1.5 V, the MIM corner independent of the transistors) also allow
 crossings that none of the five covers. This record holds every block bench at
 each of those crossings, run once outside CI.
 
-Every figure below was produced by `make crossings` on 2026-12-20, started
-19:13:50 UTC and finished 19:17:33 UTC on the tree of commit 66594ad, and is
+Every figure below was produced on 2026-12-20 by the recipe of
+`make crossings` with two simulations at once in place of its six, started
+21:54:13 UTC and finished 21:59:59 UTC on the tree of commit fee960a, and is
 read from that run's logs in `build/crossings/CORNER/BENCH`. The pixel core
 (olacount_core) is simulated as the netlist extracted from its drawn layout
 (build/gds/olacount_core.gds, written by `make layout`). The quench, the
@@ -52,7 +53,7 @@ this record to the locked droop row and to the design budgets.
 
 All 48 runs (40 benches and 8 count runs at vex = 1.0 V) ended with exit
 status 0. No run crashed and no measure failed. Each of the 104 locked-row
-verdicts that signoff printed is met. The whole target took 3 min 43 s on a
+verdicts that signoff printed is met. The whole run took 5 min 46 s on a
 shared 8-core machine.
 
 ## 3. Step, function and INL
@@ -64,19 +65,20 @@ step of 7 to 13 mV, 48 events counted and an INL of at most 2% of full scale
 
 | Crossing | Step least (mV) | Step greatest (mV) | Counted | INL (% FS) | Step least, vex 1.0 (mV) | Step greatest, vex 1.0 (mV) | Counted, vex 1.0 | INL, vex 1.0 (% FS) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_mim_high        | 9.951  | 10.244 | 48 | 0.434 | 9.993  | 10.288 | 48 | 0.436 |
-| ss_cold_mim_typical     | 10.235 | 10.568 | 48 | 0.469 | 10.281 | 10.616 | 48 | 0.472 |
-| ff_hot_1v62_mim_low     | 8.503  | 8.761  | 48 | 0.384 | 8.531  | 8.790  | 48 | 0.384 |
-| ff_hot_1v62_mim_high    | 8.113  | 8.318  | 48 | 0.339 | 8.134  | 8.339  | 48 | 0.340 |
-| ff_hot_1v62_mim_typical | 8.292  | 8.521  | 48 | 0.360 | 8.316  | 8.546  | 48 | 0.361 |
-| ff_hot_mim_low          | 9.071  | 9.373  | 48 | 0.388 | 9.053  | 9.353  | 48 | 0.387 |
-| ss_hot_1v62             | 10.759 | 11.173 | 48 | 0.477 | 10.798 | 11.217 | 48 | 0.478 |
-| ff_cold_1v98            | 8.094  | 8.257  | 48 | 0.318 | 8.074  | 8.236  | 48 | 0.314 |
+| ss_cold_mim_high        | 9.922  | 10.204 | 48 | 0.425 | 9.965  | 10.248 | 48 | 0.427 |
+| ss_cold_mim_typical     | 10.203 | 10.522 | 48 | 0.458 | 10.251 | 10.571 | 48 | 0.460 |
+| ff_hot_1v62_mim_low     | 8.495  | 8.677  | 48 | 0.330 | 8.524  | 8.708  | 48 | 0.332 |
+| ff_hot_1v62_mim_high    | 8.102  | 8.243  | 48 | 0.289 | 8.123  | 8.265  | 48 | 0.289 |
+| ff_hot_1v62_mim_typical | 8.283  | 8.442  | 48 | 0.308 | 8.307  | 8.468  | 48 | 0.310 |
+| ff_hot_mim_low          | 9.065  | 9.305  | 48 | 0.336 | 9.046  | 9.286  | 48 | 0.337 |
+| ss_hot_1v62             | 10.749 | 11.082 | 48 | 0.427 | 10.788 | 11.123 | 48 | 0.429 |
+| ff_cold_1v98            | 8.040  | 8.195  | 48 | 0.306 | 8.020  | 8.174  | 48 | 0.303 |
 
-The step spans 8.074 to 11.217 mV over all crossings and both biases, so
-every step meets the locked row. The excess bias moves the step by less than
-0.05 mV at any crossing. The steps at ff_hot_1v62_mim_high and ff_cold_1v98,
-and the least steps at ff_hot_1v62_mim_typical, lie under the 8.5 mV budget.
+The step spans 8.020 to 11.123 mV over all crossings and both biases, so
+every step meets the locked row. The excess bias moves the step by at most
+0.052 mV at any crossing. The steps at ff_hot_1v62_mim_high,
+ff_hot_1v62_mim_typical and ff_cold_1v98, and the least step at
+ff_hot_1v62_mim_low with vex = 1.5 V, lie under the 8.5 mV budget.
 
 Node X dips at the P/P_N crossing of the first event, as the count bench
 measures it. The dip is given in the following table, against a design budget
@@ -84,14 +86,14 @@ of under 50 mV.
 
 | Crossing | X dip (mV) | X dip, vex 1.0 (mV) |
 |---|---|---|
-| ss_cold_mim_high        | 372.9 | 375.7 |
-| ss_cold_mim_typical     | 375.0 | 374.4 |
-| ff_hot_1v62_mim_low     | 320.1 | 318.8 |
-| ff_hot_1v62_mim_high    | 320.1 | 320.4 |
-| ff_hot_1v62_mim_typical | 319.6 | 319.9 |
-| ff_hot_mim_low          | 437.7 | 438.8 |
-| ss_hot_1v62             | 311.2 | 311.0 |
-| ff_cold_1v98            | 470.3 | 467.2 |
+| ss_cold_mim_high        | 372.0 | 374.8 |
+| ss_cold_mim_typical     | 374.3 | 374.2 |
+| ff_hot_1v62_mim_low     | 316.4 | 318.6 |
+| ff_hot_1v62_mim_high    | 320.4 | 319.9 |
+| ff_hot_1v62_mim_typical | 319.3 | 320.0 |
+| ff_hot_mim_low          | 438.1 | 438.5 |
+| ss_hot_1v62             | 311.0 | 310.7 |
+| ff_cold_1v98            | 469.7 | 466.7 |
 
 ## 4. Shaper
 
@@ -130,16 +132,16 @@ deviation of at most 2% during the packet.
 
 | Crossing | Pair A (%) | Pair B (%) | I_DIS during the packet (%) | Inside (% of step) | Before (% of step) | After (% of step) |
 |---|---|---|---|---|---|---|
-| ss_cold_mim_high        | 0.020 | 0.020 | 2.64 | 99.96 | 0.029 | 0.029 |
-| ss_cold_mim_typical     | 0.000 | 0.057 | 2.79 | 99.92 | 0.028 | 0.029 |
-| ff_hot_1v62_mim_low     | 0.080 | 0.080 | 1.79 | 99.90 | 0.057 | 0.046 |
-| ff_hot_1v62_mim_high    | 0.048 | 0.036 | 1.59 | 99.92 | 0.048 | 0.036 |
-| ff_hot_1v62_mim_typical | 0.047 | 0.059 | 1.69 | 99.91 | 0.047 | 0.047 |
-| ff_hot_mim_low          | 0.117 | 0.107 | 2.20 | 99.97 | 0.064 | 0.053 |
-| ss_hot_1v62             | 0.018 | 0.045 | 1.76 | 99.95 | 0.036 | 0.036 |
-| ff_cold_1v98            | 0.061 | 0.073 | 2.74 | 99.98 | 0.049 | 0.049 |
+| ss_cold_mim_high        | 0.020 | 0.010 | 2.46 | 99.9951 | 0.030 | 0.030 |
+| ss_cold_mim_typical     | 0.048 | 0.038 | 2.59 | 99.9523 | 0.038 | 0.038 |
+| ff_hot_1v62_mim_low     | 0.058 | 0.046 | 1.64 | 99.9249 | 0.046 | 0.058 |
+| ff_hot_1v62_mim_high    | 0.049 | 0.061 | 1.48 | 99.9088 | 0.036 | 0.036 |
+| ff_hot_1v62_mim_typical | 0.047 | 0.036 | 1.56 | 99.9288 | 0.048 | 0.048 |
+| ff_hot_mim_low          | 0.097 | 0.108 | 2.03 | 99.9785 | 0.065 | 0.065 |
+| ss_hot_1v62             | 0.018 | 0.036 | 1.63 | 99.9367 | 0.027 | 0.027 |
+| ff_cold_1v98            | 0.049 | 0.085 | 2.53 | 99.9939 | 0.061 | 0.049 |
 
-Sixty nanoseconds after an event, I_DIS deviates by at most 0.004% (budget
+Sixty nanoseconds after an event, I_DIS deviates by at most 0.0034% (budget
 1%).
 
 ## 6. Core and readout
@@ -192,21 +194,22 @@ count bench was run at both biases.
 | Crossing | Figure | Result | Budget |
 |---|---|---|---|
 | ss_cold_mim_high        | 0.9 x T_W + skew             | 0.930 ns                                    | at most 0.9 ns |
-| ff_hot_1v62_mim_high    | step                         | 8.113 to 8.318 mV (vex 1.0: 8.134 to 8.339) | 8.5 to 11.5 mV |
-| ff_hot_1v62_mim_typical | step                         | 8.292 to 8.521 mV (vex 1.0: 8.316 to 8.546) | 8.5 to 11.5 mV |
-| ff_cold_1v98            | step                         | 8.094 to 8.257 mV (vex 1.0: 8.074 to 8.236) | 8.5 to 11.5 mV |
-| ss_cold_mim_high        | I_DIS during the packet      | 2.64%                                       | at most 2% |
-| ss_cold_mim_typical     | I_DIS during the packet      | 2.79%                                       | at most 2% |
-| ff_hot_mim_low          | I_DIS during the packet      | 2.20%                                       | at most 2% |
-| ff_cold_1v98            | I_DIS during the packet      | 2.74%                                       | at most 2% |
-| ss_cold_mim_high        | X dip at the P/P_N crossing  | 372.9 mV (vex 1.0: 375.7)                   | under 50 mV |
-| ss_cold_mim_typical     | X dip at the P/P_N crossing  | 375.0 mV (vex 1.0: 374.4)                   | under 50 mV |
-| ff_hot_1v62_mim_low     | X dip at the P/P_N crossing  | 320.1 mV (vex 1.0: 318.8)                   | under 50 mV |
-| ff_hot_1v62_mim_high    | X dip at the P/P_N crossing  | 320.1 mV (vex 1.0: 320.4)                   | under 50 mV |
-| ff_hot_1v62_mim_typical | X dip at the P/P_N crossing  | 319.6 mV (vex 1.0: 319.9)                   | under 50 mV |
-| ff_hot_mim_low          | X dip at the P/P_N crossing  | 437.7 mV (vex 1.0: 438.8)                   | under 50 mV |
-| ss_hot_1v62             | X dip at the P/P_N crossing  | 311.2 mV (vex 1.0: 311.0)                   | under 50 mV |
-| ff_cold_1v98            | X dip at the P/P_N crossing  | 470.3 mV (vex 1.0: 467.2)                   | under 50 mV |
+| ff_hot_1v62_mim_low     | step                         | 8.495 to 8.677 mV (vex 1.0: 8.524 to 8.708) | 8.5 to 11.5 mV |
+| ff_hot_1v62_mim_high    | step                         | 8.102 to 8.243 mV (vex 1.0: 8.123 to 8.265) | 8.5 to 11.5 mV |
+| ff_hot_1v62_mim_typical | step                         | 8.283 to 8.442 mV (vex 1.0: 8.307 to 8.468) | 8.5 to 11.5 mV |
+| ff_cold_1v98            | step                         | 8.040 to 8.195 mV (vex 1.0: 8.020 to 8.174) | 8.5 to 11.5 mV |
+| ss_cold_mim_high        | I_DIS during the packet      | 2.46%                                       | at most 2% |
+| ss_cold_mim_typical     | I_DIS during the packet      | 2.59%                                       | at most 2% |
+| ff_hot_mim_low          | I_DIS during the packet      | 2.03%                                       | at most 2% |
+| ff_cold_1v98            | I_DIS during the packet      | 2.53%                                       | at most 2% |
+| ss_cold_mim_high        | X dip at the P/P_N crossing  | 372.0 mV (vex 1.0: 374.8)                   | under 50 mV |
+| ss_cold_mim_typical     | X dip at the P/P_N crossing  | 374.3 mV (vex 1.0: 374.2)                   | under 50 mV |
+| ff_hot_1v62_mim_low     | X dip at the P/P_N crossing  | 316.4 mV (vex 1.0: 318.6)                   | under 50 mV |
+| ff_hot_1v62_mim_high    | X dip at the P/P_N crossing  | 320.4 mV (vex 1.0: 319.9)                   | under 50 mV |
+| ff_hot_1v62_mim_typical | X dip at the P/P_N crossing  | 319.3 mV (vex 1.0: 320.0)                   | under 50 mV |
+| ff_hot_mim_low          | X dip at the P/P_N crossing  | 438.1 mV (vex 1.0: 438.5)                   | under 50 mV |
+| ss_hot_1v62             | X dip at the P/P_N crossing  | 311.0 mV (vex 1.0: 310.7)                   | under 50 mV |
+| ff_cold_1v98            | X dip at the P/P_N crossing  | 469.7 mV (vex 1.0: 466.7)                   | under 50 mV |
 
 The X dip's effect on the step is bounded instead by the row crossing_skew
 (skew bench), which is not run at the crossings.

@@ -5,23 +5,26 @@
 OLACOUNT counts SPAD avalanches inside a time gate as charge packets taken off
 a MIM storage capacitor, on SKY130 at 1.8 V. Each avalanche whose edge falls
 inside the gate removes one packet Q = I_DIS x T_W from the storage node
-STORE; a source follower puts STORE on the column while the row is selected.
-It counts 48 events as steps of 8.8 to 10.9 mV on STORE, with no trim.
+STORE, and a source follower puts STORE on the column while the row is
+selected. It counts 48 events as steps of 8.8 to 10.9 mV on STORE with no
+trim, and goes on counting, less linearly, until the step falls below 7 mV
+after 84 to 97 events (section 8).
 
 The discharge current I_DIS (1 uA) is twice the reference current, mirrored
 by two long-channel units of the replica that IREF biases. It is never
 switched: a steering pair sends it to STORE for T_W and to VDD otherwise. T_W
 is set by a starved ramp on a MIM capacitor C_D drawn as one unit of C_S's
 geometry (C_S is four such units), so the packet follows C_S across the MIM
-corner. GATE is sampled by a latch at the event's own edge, so that a packet
-is whole or none and the gate's edges are the aperture's edges.
+corner. GATE is sampled by a latch at the event's own edge, so a packet is
+whole or none and the gate's edges are the aperture's edges.
 
-Status: the core (storage node, reset, steering pair, discharge source and
-replica) is drawn, passes DRC and LVS, and every figure below simulates its
+The core (storage node, reset, steering pair, discharge source and replica)
+is drawn, passes DRC and LVS, and every transistor figure below simulates its
 extracted netlist. The quench, shaper and readout are schematics with
-estimated wire loads. The behavioural model and the frame sequencer are not
-built, so the pixel is not signed off (`signoff/pending`). Figures are from
-`make test` on 2026-12-20 unless another run is named.
+estimated wire loads. A real-number SystemVerilog model, its tables measured
+on the transistors at each corner, runs the long records, and a frame
+sequencer drives the pixel's GATE, RST and SEL. Figures are from `make test`
+on 2026-12-20 (the run that section 6 names) unless another run is named.
 
 ## 2. Pins
 
@@ -39,7 +42,7 @@ The pixel's pins (`cells/olacount_pixel.spice`) are listed below.
 
 ## 3. Operating conditions
 
-The conditions below hold for every figure of section 5.
+The conditions below hold for every figure of section 6.
 
 | Quantity | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -54,56 +57,160 @@ Below 1.0 V of excess bias the anode's peak nears INV1's trip point: at
 
 ## 4. Frame
 
-A frame runs as follows; the benches keep to it.
+A frame runs as follows. The benches, the model and the sequencer keep to it.
 
 1. RST high, then low. GATE stays low for at least 1 us after RST falls.
-   Reset completes 133 to 213 ns after RST falls (row `reset_wait`), and the
-   reset level is 5.2 to 6.6 mV above VDD.
-2. Count with SEL low. The pixel is dead for 8.3 to 14.7 ns after each
-   avalanche (shaper bench); an event in that time is lost.
+   Reset completes 133 to 213 ns after RST falls, and the reset level is 5.2
+   to 6.6 mV above VDD. The VBS tie is released on a ramp of about 0.5 us.
+2. Count with SEL low, in N gate windows. After each counted avalanche the
+   pixel is dead for 9.0 to 16.2 ns (the interval at which a second photon
+   takes half a packet). A photon in that time is lost and starts the
+   recovery again.
 3. Read with SEL high. STORE is 6.2 to 8.4 mV higher with SEL high than with
-   it low, the same at every count. STORE is read again with SEL low no
-   sooner than 0.5 us after SEL falls, once the column sink has emptied COL.
+   it low, the same at every count. COL is sampled at the end of a SEL pulse
+   of at least 0.4 us.
 
 From zero supply the first frame after the supply reaches VDD is already
 settled (startup bench, 1.55 us at every corner).
 
-## 5. Performance
+## 5. Frame sequencer
+
+`rtl/olacount_seq.sv` runs the frame of section 4 from a 100 MHz clock, so
+every time below is a count of 10 ns cycles. Gate edges finer than a cycle
+come from a delay line after GATE, outside the sequencer. The reset is
+synchronous and active low (reset_n); after it RST is high and GATE, SEL,
+SAMPLE and BUSY are low. Registers are written through reg_write,
+reg_address[2:0] and reg_data[9:0], and the timing registers only while BUSY
+is low.
+
+| Address | Register | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | CONTROL | 2 | 0 | bit 0 START (a pulse, ignored while busy); bit 1 REPEAT, frames back to back |
+| 1 | RESET | 10 | 100 | RST high time; 0 counts as 1 |
+| 2 | WAIT | 10 | 100 | GATE low time after RST falls, never less than 100 (1 us) |
+| 3 | WINDOWS | 8 | 1 | N, gate windows in a frame; 0 gives a read of the reset level |
+| 4 | GATE | 10 | 1 | GATE high time of each window; 0 counts as 1 |
+| 5 | PERIOD | 10 | 10 | window start to window start, never less than GATE + 1 |
+| 6 | SELECT | 10 | 40 | SEL high time, never less than 40 (0.4 us); SAMPLE is its last cycle |
+
+The wait and select floors hold whatever is written. The sequencer is
+checked around the pixel model in Icarus and Verilator (412 checks each, no
+failure), has no unknown output after reset in Icarus, and routes through the
+stock OpenROAD flow on sky130hd (120 x 120 um die) with no DRC violation or
+unrouted net. With a 5% derate its setup slack is 1.96 ns at the slow corner
+(ss, -40 C, 1.60 V) and 6.31 ns at the fast one (ff, -40 C, 1.95 V), and its
+hold slack 0.45 ns and 0.082 ns.
+
+## 6. Performance
 
 The table below gives every row of the specification and of the project at
 the five locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, MIM
 low), ff_hot (ff, 1.98 V, 85 C, MIM high), sf_hot and fs_hot (1.98 V, 85 C).
-Every figure simulates the extracted core with the other blocks as
-schematics.
+It is the output of `tools/figures.py` on the logs of `make test` of
+2026-12-20. The source column says what was simulated: "extracted" is the
+pixel with the core extracted and the other blocks as schematics, "model"
+compares the model with such a run at the same corner.
 
-| Quantity | Limit | Result | Corners |
+| Row | limit | bench | source | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| step on STORE, each of 48 counts (mV) | 7 to 13 | count.step_mv | extracted | 9.181 to 9.406 | 10.52 to 10.88 | 8.814 to 9.006 | 10.46 to 10.79 | 9.34 to 9.573 |
+| step at an excess bias of 1.0 V (mV) | 7 to 13 | count:_vex_1.0.step_mv | extracted | 9.174 to 9.396 | 10.58 to 10.94 | 8.801 to 8.993 | 10.46 to 10.78 | 9.233 to 9.459 |
+| events counted of 48 | 48 | count.counted | extracted | 48 | 48 | 48 | 48 | 48 |
+| events counted of 48 at 1.0 V | 48 | count:_vex_1.0.counted | extracted | 48 | 48 | 48 | 48 | 48 |
+| INL at COL (% FS) | 2 (stretch 1) | count.inl_pct | extracted | 0.3191 | 0.4939 | 0.3013 | 0.3365 | 0.3096 |
+| event 1 ns inside a 2 ns gate (% of step) | 90 min | aperture.inside_pct | extracted | 99.97 | 99.96 | 99.98 | 99.98 | 99.97 |
+| events 1 ns outside, larger (% of step) | 10 | aperture.outside_pct | extracted | 0.04269 | 0.03695 | 0.04449 | 0.04648 | 0.04186 |
+| events 0.2 ns inside an edge (% of step) | 90 min | edges.inside_pct | extracted | 100 | 99.85 | 99.99 | 100 | 99.99 |
+| events 0.2 ns outside an edge (% of step) | 10 | edges.outside_pct | extracted | 0.01069 | 0 | 0 | 0 | 0 |
+| two events 60 ns apart (%) | 10 | pair.error_pct | extracted |  | 0.07369 |  |  |  |
+| step 60 ns to 10 us after an event (%) | 2 | interval.deviation_pct | extracted | 0.08347 | 0.2318 | 0.04175 | 0.02669 | 0.06908 |
+| droop over 20 us at 85 C (steps) | 1 | droop.droop_steps | extracted | 0.05076 | 0.04635 | 0.05106 | 0.04989 | 0.057 |
+| pixel current at 1 MHz (uA) | 2.5 | power.ipix_ua | extracted | 1.716 |  |  |  |  |
+| step settled after power-up (us) | 100 | startup.settle_us | extracted | 1.551 | 1.551 | 1.551 | 1.551 | 1.551 |
+| RST low to reset complete (ns) | 1000 | core.rstn_done_ns | extracted | 160.9 | 212.9 | 132.8 | 147.7 | 134.3 |
+| starved ramp's share of T_W (%) | 40 min | shaper.ramp_share_pct | extracted | 71.04 | 66.44 | 76.29 | 75.48 | 69.14 |
+| P/P_N crossing skew (ps) | 30 | shaper.skew_ps | extracted | 11.4 | 27.4 | 15.19 | 13.55 | 19.36 |
+| step change for 20 ps of P/P_N skew (%) | 2 | skew.skew_change_pct | extracted | 1.35 | 1.358 | 1.331 | 1.28 | 1.234 |
+| model against transistors, COL (mV) | 5 | model.error_mv | model | 0.1227 | 0.3926 | 0.8538 | 1.461 | 0.3063 |
+| model's COL step against transistors' (%) | 1 | model.step_residual_pct | model | 0.5116 | 0.6178 | 0.6625 | 0.5208 | 0.6868 |
+| model against transistors, burst (mV) | 5 | model.burst_error_mv | model | 0.03886 | 0.7613 | 1.101 | 2.517 | 0.7551 |
+| dead time (ns) | 5 to 40 | model.dead_time_ns | model | 10.37 | 16.15 | 9.054 | 10.34 | 9.019 |
+| model against exp(-n tau), worst (%) | 5 | model.poisson_departure_pct | model | 2.113 | 1.274 | 2.527 | 2.117 | 2.087 |
+| model, Icarus against Verilator (mV) | 0.001 | model.simulators_differ_mv | model | 0 | 0 | 0 | 0 | 0 |
+
+The mismatch rows are statistics of 50 fixed-seed samples of the mismatch
+bench, the core extracted as in every other row:
+
+| Quantity | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Step sigma/mean | 8% (stretch 4%) | 4.05% | 4.77% | 3.58% |
+
+The stretch row on INL (1% FS) is met at every corner. The stretch row on
+uniformity (4%) is missed at 4.05%: it read 3.86% before three devices were
+added to the shaper for the VBS tie's ramp (docs/failures.md, item 34). New
+devices can change which fixed-seed draw each later device takes, and the
+sigma of 50 samples is itself uncertain by about 10%. A real change was not
+separated from a new draw.
+
+The drawn core alone holds its droop to 0.095 step over 20 us at 85 C
+(`signoff/olacount_core.toml`, SIGNOFF PASS). The eight crossings of the
+ranges that the locked corners do not cover are recorded in
+`docs/crossings.md`: every locked row holds there, with steps of 8.02 to
+11.12 mV.
+
+## 7. Behavioural model
+
+`model/olacount_pixel.sv` is a real-number model of the pixel. Its tables are
+measured on the transistors at each corner by the model bench
+(`model/bench.py` with `model/characterise.py`), through the whole event
+chain of SPAD model, quench, shaper, extracted core and readout:
+
+| Table | Against | Measured by |
+|---|---|---|
+| step | STORE, 8 levels from the reset level down 1.2 V | one event at each level, STORE read with SEL low |
+| droop | STORE, the same levels | a 2 us hold at each level |
+| SF transfer and SEL residue | STORE held with SEL low | a 0.4 us SEL pulse at each level |
+| reset level | | a real reset |
+| aperture, opening and closing edge | photon time from the edge, -1 to +1 ns | one event per window, each between two references |
+| re-arm share | interval to the previous photon | photon pairs, coarse and then 25 ps steps |
+| restart offset | age of a photon in recovery | three photons, the third swept |
+
+The model then replays an independent 48-count frame (a gate window about
+each event, a photon in the dead time of every eighth event and one outside
+the gate after every eighth) in both simulators. COL differs from the
+transistors' by 1.46 mV at most, each COL step by 0.69% at most, and a
+60-photon burst at n x tau = 1 by 2.5 mV at most. The step against the
+interval to the previous event is flat within 0.25% (interval bench), so the
+model has no history term.
+
+## 8. Long records
+
+`make records` runs the model bench at the five corners and then the model
+alone. Its record is `docs/records.md`, with the plots of section 9.
+
+The following table gives, at each corner, where the pixel leaves its linear
+range: the count at which the step first falls below 7 mV, and the largest
+count N whose INL against a best-fit line stays within 2% of an N-count full
+scale.
+
+| Corner | Step below 7 mV at count | INL within 2% FS to count | INL, 48 counts (% FS) |
 |---|---|---|---|
-| Step on STORE, each of 48 counts | 7 to 13 mV | 8.82 to 10.94 mV | all five |
-| Step at an excess bias of 1.0 V | 7 to 13 mV | 8.81 to 11.00 mV | all five |
-| Events counted of 48 (also at 1.0 V excess bias) | 48 | 48 | all five |
-| INL at COL, best-fit line | 2% FS (stretch 1%) | 0.34 to 0.51% FS | all five |
-| Step sigma/mean, 50 fixed-seed samples | 8% (stretch 4%) | 3.86% | tt |
-| Step sigma/mean, 50 fixed-seed samples | 8% | 3.38 to 4.67% | ss_cold, ff_hot |
-| Event 1 ns inside a 2 ns gate | at least 90% of a step | 99.95% or more | all five |
-| Events 1 ns outside a 2 ns gate | under 10% of a step | 0.056% at most | all five |
-| Events 0.2 ns inside either gate edge | at least 90% of a step | 99.87% or more | all five |
-| Events 0.2 ns outside either gate edge | at most 10% of a step | 0.009% at most | all five |
-| Two events 60 ns apart, error of each | 10% | 0.037% at most | ss_cold |
-| Step 60 ns to 10 us after another event | 2% | 0.24% at most | all five |
-| Droop over 20 us at 85 C | 1 step | 0.057 step at most | all five |
-| Droop of the core alone over 20 us at 85 C | 1 step | 0.095 step at most | all five |
-| Pixel current at 1 MHz, IREF included | 2.5 uA | 1.72 uA | tt |
-| Step settled after power-up | 100 us | 1.55 us | all five |
-| Model against transistors | 5 mV | not measured: no model | |
+| tt | 94 | 89 | 0.331 |
+| ss_cold | 88 | 71 | 0.466 |
+| ff_hot | 91 | 90 | 0.321 |
+| sf_hot | 84 | 75 | 0.324 |
+| fs_hot | 97 | 92 | 0.293 |
 
-Per-corner figures behind these rows (T_W, dead time, skew, reset level, SEL
-jump, SW1 headroom) are in `docs/figures.md`, generated from the same run.
-The eight crossings of the ranges that the locked corners do not cover (for
-example ff at 1.62 V and 85 C, the MIM against the transistors both ways) are
-recorded in `docs/crossings.md`: every locked row holds there, with steps of
-8.07 to 11.22 mV.
+The step falls to nothing about 1 V below the reset level, and STORE then
+stays there. At ss_cold the column runs out first:
+COL falls below 0.1 V near count 83.
 
-## 6. Curves
+Against the paralyzable relation the model's counted share departs by less
+than 1.4% up to n x tau = 1.5, by 1.5 to 2.8% at 2 and by 3.5 to 5.7% at 3,
+always upward, because a restart in recovery comes short of a full one. Each
+train holds 1,000,000 photons.
+
+## 9. Curves
 
 STORE and COL against the count, and the 48 steps on STORE, at tt
 (`make count`):
@@ -114,13 +221,26 @@ The same at the five corners (`make test`, then `make corners-plot`):
 
 ![count bench at the five corners](plots/count_corners.png)
 
+The share of a step against the photon's time from the gate's opening and
+closing edges, from the model bench's tables of the same run (`make
+corners-plot`):
+
+![aperture at the five corners](plots/aperture.png)
+
+COL against the count over the whole range, and the count loss against the
+rate with the paralyzable relation, from the model (`make records`):
+
+![full-range linearity](plots/linearity.png)
+
+![count loss against rate](plots/count_loss.png)
+
 The drawn core (19.05 x 8.65 um, `make layout`): the MDIS and MREP units in
 one row between dummies, the steering pair above MREP, the reset devices on
 the right, C_S and CB on the MIM above them.
 
 ![core layout](plots/core_layout.png)
 
-## 7. Blocks
+## 10. Blocks
 
 The blocks and their main devices are listed below; the reasons for each size
 are written beside the device in its cell file.
@@ -128,18 +248,21 @@ are written beside the device in its cell file.
 | Block | Devices |
 |---|---|
 | olacount_quench | nfet_01v8 W 0.42 L 8.5, gate on VDD |
-| olacount_shaper | INV1 (LVT pull-down), balanced INVG, INV1B; gate latch closed by A_N; ramp node B with C_D (one 3 x 3 um MIM unit), a drain-side switch and 8 nfet_01v8_lvt W 0.82 L 1 on VBS; LVT inverter detector; NOR3, buffer, P inverter and P_N transmission gate; VBS pseudo-resistor, reset tie and a 14 x 14 um MIM |
+| olacount_shaper | INV1 (LVT pull-down), balanced INVG, INV1B; gate latch closed by A_N; ramp node B with C_D (one 3 x 3 um MIM unit), a drain-side switch and 8 nfet_01v8_lvt W 0.82 L 1 on VBS; LVT inverter detector; NOR3, buffer, P inverter and P_N transmission gate; VBS pseudo-resistor, a 14 x 14 um MIM, and its reset tie released on a ramp mirrored from VB |
 | olacount_core (drawn) | C_S four 3 x 3 um MIM units; reset PMOS W 0.42 L 0.5 with a slow RST_N; SW1, SW2 nfet W 0.42 L 3; MDIS 2 units and MREP 1 unit, nfet W 1 L 4; CB 7 x 7 um MIM |
 | olacount_readout | follower nfet_01v8_lvt W 0.42 L 0.15; drain-side select pfet W 0.42 L 0.5 |
+| olacount_seq | frame sequencer, about 700 sky130_fd_sc_hd cells after the flow's repair |
 
-## 8. Limitations
+## 11. Limitations
 
-- No behavioural model and no frame sequencer yet: the model row and the
-  logic rows are not measured (`signoff/pending`).
 - Budgets of the plan that are missed with every row met (docs/design-review.md,
-  section 3): I_DIS moves 2.98% during a packet at ss_cold (budget 2%), node X
+  section 3): I_DIS moves 2.74% during a packet at ss_cold (budget 2%), node X
   dips by 375 to 484 mV at each P/P_N crossing (budget 50 mV, bounded by the
-  row `crossing_skew`), and the step falls to 8.07 mV at two crossings
-  (budget 8.5 mV).
+  row `crossing_skew`), and the step falls to 8.02 mV at the crossings
+  (budget 8.5 mV, `docs/crossings.md`).
+- A photon that re-avalanches an anode in recovery restarts it 0.05 to
+  0.19 ns short of a full restart, so at high rates the pixel counts slightly
+  more than the paralyzable relation (up to 2.8% at n x tau = 2 and 5.7% at
+  3, `make records`).
 - Figures are from simulation: ngspice's devices are silent in transient, and
   no noise figure is given.

@@ -1,7 +1,8 @@
 # Design failures
 
 Each design failure met while building OLACOUNT (items 1 to 18 in the first
-cut, items 19 on in the corners issue): what failed, its cause and its fix. Runs are `signoff sim` of the bench named, on
+cut, items 19 to 33 in the corners issue, items 34 on with the model and the
+sequencer): what failed, its cause and its fix. Runs are `signoff sim` of the bench named, on
 the schematic, unless said otherwise.
 
 ## Shaper
@@ -184,3 +185,59 @@ are its first-step values on the schematic.
     have passed at 1.55 us. Fix: the bench also runs four frames from the
     operating point and stops with an error when the settled step differs
     from them by more than 1%.
+
+## Model and its tables
+
+34. **The VBS tie's release kicked VBS.** The model bench at sf_hot read
+    3.6 mV from the transistors over 48 counts, the transistors' steps 0.9%
+    larger by the 48th count than steps taken at the same STORE levels from
+    the operating point. Cause: XMTIE, switched off by the RST edge, left
+    its channel charge on CV: VBS sat 1.86 mV below VB 1 us after RST fell
+    and took some 150 us to leak back, so I_STARVE and T_W drifted through
+    the frame. Fix: TIE falls on a ramp of about 0.5 us, its current a
+    mirror of VB, so the charge drains into VB: VBS 0.70 mV low, and the
+    model within 1.45 mV at sf_hot.
+35. **The dead time taken as A_N's low time.** On a burst of 60 photons at
+    n x tau = 1 the model took 261 mV off STORE and the transistors 240 mV
+    at tt. A second photon counts only once the shaper has re-armed, about
+    0.8 ns after A_N rises, and near that interval it takes part of a
+    packet. Fix: the model bench sweeps photon pairs (coarse, then 25 ps
+    steps across the rise) and tables the second photon's share; the dead
+    time is the interval at half a packet (10.4 ns at tt, against 9.6 ns of
+    A_N low).
+36. **A restart in recovery is not a full restart.** With the share table
+    alone the burst still differed by 5.8 mV at ff_hot. A photon that
+    re-avalanches an anode still in recovery leaves a recovery 0.05 to
+    0.19 ns shorter than a lone event's, the more the earlier it came, and
+    photons near the dead time then count. Fix: a table of that offset
+    against the photon's age (three photons, the third swept), carried by
+    the model as the recovery's age: burst within 1.1 mV. The model then
+    counts 2.1 to 2.5% above exp(-n tau) at n x tau = 2, and the row
+    `poisson`, set at 2% while the model restarted fully, was set at 5%
+    with that reason written beside it.
+37. **A pair reference at another STORE level.** The first pair sweep took
+    its references after all the pairs, some 25 steps lower, and every share
+    read 0.6% high. Fix: each pair sits between two lone references.
+
+## Benches of the model
+
+38. **A planted quench fault that hung the bench.** With the quench drawn
+    L 0.85 the pair replay at ff_hot ran over 14 minutes without finishing,
+    so the fault would have been caught by a time-out and not by a figure.
+    Fix: the planted slip is L 1.5, which the dead_time row catches at every
+    corner (2.5 ns at ff_hot, 4.9 ns at ss_cold).
+39. **Burst photons closer than the photon pulse.** Scaled to a short dead
+    time, two photons of the burst fell 50 ps apart and their PWL points
+    overlapped. Fix: a photon within 0.1 ns of the last is the same
+    avalanche and is dropped from the burst, for the model and the
+    transistors alike.
+
+## Sequencer and its flow
+
+40. **Setup missed at the slow corner.** The first sequencer compared each
+    timer against its register: -0.36 ns of setup slack at ss, -40 C,
+    1.60 V. Fix: down-counters loaded with each length less one.
+41. **A power strap beside the pins.** With the die sized by utilization the
+    last met4 strap ran beside the pins of one edge, and the router kept
+    four met3 spacing violations through 16 iterations. Fix: a fixed
+    120 x 120 um die with a 5.5 um ring.

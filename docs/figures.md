@@ -6,18 +6,18 @@ layout, the other blocks are schematic with estimated wire loads.
 
 | Figure | bench | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| DR2, DR9: first step on STORE (mV) | count.step_first_mv | 9.482 | 10.93 | 9.065 | 10.87 | 9.626 |
-| DR2, DR9: 48th step on STORE (mV) | count.step_last_mv | 9.211 | 10.56 | 8.824 | 10.5 | 9.34 |
-| DR2: X over the packet, first against last event (mV) | count.x_swing_mv | 1.66 | 3.076 | 0.642 | 1.993 | 1.906 |
-| DR14: X's dip at the P/P_N crossing, first event (mV) | count.x_dip_mv | 405.7 | 374.7 | 438.8 | 483.7 | 389 |
+| DR2, DR9: first step on STORE (mV) | count.step_first_mv | 9.406 | 10.88 | 9.006 | 10.79 | 9.573 |
+| DR2, DR9: 48th step on STORE (mV) | count.step_last_mv | 9.181 | 10.52 | 8.814 | 10.46 | 9.34 |
+| DR2: X over the packet, first against last event (mV) | count.x_swing_mv | 1.792 | 3.344 | 0.481 | 1.852 | 1.685 |
+| DR14: X's dip at the P/P_N crossing, first event (mV) | count.x_dip_mv | 405.1 | 374.6 | 438.4 | 483.2 | 388.5 |
 | DR12: anode peak at vex 1.5 V (V) | count.anode_peak_v | 1.361 | 1.362 | 1.361 | 1.36 | 1.361 |
 | DR12: anode peak at vex 1.0 V (V) | count:_vex_1.0.anode_peak_v | 0.8597 | 0.8611 | 0.8588 | 0.8591 | 0.8609 |
-| DR12: 48th step at vex 1.0 V (mV) | count:_vex_1.0.step_last_mv | 9.204 | 10.61 | 8.81 | 10.49 | 9.233 |
+| DR12: 48th step at vex 1.0 V (mV) | count:_vex_1.0.step_last_mv | 9.174 | 10.58 | 8.801 | 10.46 | 9.233 |
 | DR4: STORE after reset (V) | count.reset_level_v | 1.806 | 1.627 | 1.985 | 1.986 | 1.986 |
-| DR4: reset level above VDD (mV) | count.pedestal_mv | 5.869 | 6.584 | 5.237 | 6.118 | 5.64 |
-| DR6: STORE with SEL high minus SEL low (mV) | count.sel_jump_mv | 6.818 | 6.18 | 7.232 | 8.444 | 7.464 |
-| INL at COL (% FS) | count.inl_pct | 0.3549 | 0.5076 | 0.3392 | 0.3644 | 0.3364 |
-| COL step, best-fit slope (mV) | count.col_step_mv | 8.452 | 9.532 | 8.279 | 9.745 | 8.56 |
+| DR4: reset level above VDD (mV) | count.pedestal_mv | 5.88 | 6.584 | 5.24 | 6.118 | 5.639 |
+| DR6: STORE with SEL high minus SEL low (mV) | count.sel_jump_mv | 6.818 | 6.179 | 7.231 | 8.442 | 7.463 |
+| INL at COL (% FS) | count.inl_pct | 0.3191 | 0.4939 | 0.3013 | 0.3365 | 0.3096 |
+| COL step, best-fit slope (mV) | count.col_step_mv | 8.4 | 9.493 | 8.255 | 9.687 | 8.556 |
 | DR2: VGS of SW1 in the last packet, needs >= 0.774 V | core.sw1_vgs_v | 0.9719 | 0.9849 | 0.9564 | 0.9499 | 1.027 |
 | DR2: VDS of SW1 in the last packet (V) | core.sw1_vds_last_v | 0.7111 | 0.6841 | 0.7293 | 0.685 | 0.7646 |
 | C2: RST low to reset complete (ns) | core.rstn_done_ns | 160.9 | 212.9 | 132.8 | 147.7 | 134.3 |
@@ -30,20 +30,59 @@ layout, the other blocks are schematic with estimated wire loads.
 | DR15: node B's peak above VDD (mV) | shaper.b_over_vdd_mv | 15.27 | 18.6 | 12.24 | 13.05 | 15.57 |
 | dead time, anode edge to re-arm (ns) | shaper.deadtime_ns | 9.58 | 14.74 | 8.456 | 9.706 | 8.273 |
 | quench recharge current, peak (uA), budget 40 | shaper.quench_peak_ua | 8.424 | 7.771 | 9.079 | 8.485 | 8.388 |
-| event 1 ns inside a 2 ns gate (% of step) | aperture.inside_pct | 99.96 | 99.97 | 99.96 | 99.99 | 99.98 |
-| events 1 ns outside a 2 ns gate, larger (% of step) | aperture.outside_pct | 0.04233 | 0.03677 | 0.05522 | 0.04616 | 0.05207 |
+| event 1 ns inside a 2 ns gate (% of step) | aperture.inside_pct | 99.97 | 99.96 | 99.98 | 99.98 | 99.97 |
+| events 1 ns outside a 2 ns gate, larger (% of step) | aperture.outside_pct | 0.04269 | 0.03695 | 0.04449 | 0.04648 | 0.04186 |
 | DR17: events 0.2 ns inside either edge, larger (% of step) | edges.inside_pct | 100 | 99.94 | 100 | 100 | 100 |
-| DR17: events 0.2 ns outside either edge, larger (% of step) | edges.outside_pct | 0 | 0.009207 | 0 | 0 | 0 |
-| DR11: step 60 ns to 10 us after an event, worst (%) | interval.deviation_pct | 0.109 | 0.2384 | 0.1134 | 0.05798 | 0.05156 |
-| DR11: step 20 ns after an event, worst (%) | interval.deviation_20ns_pct | 0.2205 | 0.2435 | 0.2176 | 0.1684 | 0.0658 |
+| DR17: events 0.2 ns outside either edge, larger (% of step) | edges.outside_pct | 0.01069 | 0 | 0 | 0 | 0 |
+| DR11: step 60 ns to 10 us after an event, worst (%) | interval.deviation_pct | 0.08347 | 0.2318 | 0.04175 | 0.02669 | 0.06908 |
+| DR11: step 20 ns after an event, worst (%) | interval.deviation_20ns_pct | 0.07797 | 0.2016 | 0.07372 | 0.06306 | 0.04592 |
 | DR13: step settled after power-up (us) | startup.settle_us | 1.551 | 1.551 | 1.551 | 1.551 | 1.551 |
 | DR14: step change for P_N 20 ps early or late (%) | skew.skew_change_pct | 1.35 | 1.358 | 1.331 | 1.28 | 1.234 |
 | DR14: X's dip with ideal aligned pulses (mV) | skew.x_dip_mv | 367.1 | 319 | 410.5 | 422.8 | 383.1 |
-| DR4: droop at 0 counts, 85 C (steps) | droop.droop_steps | 0.0506 | 0.04621 | 0.05091 | 0.04958 | 0.05699 |
-| DR4: droop at 48 counts, 85 C (steps) | droop.droop_steps | 0.02047 | 0.01249 | 0.02417 | 0.02089 | 0.02103 |
-| pair, larger of the two events (%), ss_cold only | pair.error_pct |  | 0.03665 |  |  |  |
-| DR3: I_DIS deviation in the packet (%), budget 2 | pair.idis_dev_packet_pct |  | 2.976 |  |  |  |
-| DR3: I_DIS deviation 60 ns later (%), budget 1 | pair.idis_dev_60ns_pct |  | 0.003581 |  |  |  |
-| DR11: VBS deviation in the packet (mV) | pair.vbs_dev_packet_mv |  | 9.753 |  |  |  |
-| DR11: VBS deviation 60 ns later (mV) | pair.vbs_dev_60ns_mv |  | 0.0005 |  |  |  |
+| DR4: droop at 0 counts, 85 C (steps) | droop.droop_steps | 0.05076 | 0.04635 | 0.05106 | 0.04989 | 0.057 |
+| DR4: droop at 48 counts, 85 C (steps) | droop.droop_steps | 0.02063 | 0.01262 | 0.02436 | 0.02111 | 0.02103 |
+| pair, larger of the two events (%), ss_cold only | pair.error_pct |  | 0.07369 |  |  |  |
+| DR3: I_DIS deviation in the packet (%), budget 2 | pair.idis_dev_packet_pct |  | 2.744 |  |  |  |
+| DR3: I_DIS deviation 60 ns later (%), budget 1 | pair.idis_dev_60ns_pct |  | 0.003295 |  |  |  |
+| DR11: VBS deviation in the packet (mV) | pair.vbs_dev_packet_mv |  | 9.775 |  |  |  |
+| DR11: VBS deviation 60 ns later (mV) | pair.vbs_dev_60ns_mv |  | 0.0002 |  |  |  |
 | pixel current at 1 MHz (uA), tt only | power.ipix_ua | 1.716 |  |  |  |  |
+| DR7: model against transistors, COL over 48 counts (mV) | model.error_mv | 0.1227 | 0.3926 | 0.8538 | 1.461 | 0.3063 |
+| DR7: model's COL step against transistors', worst (%) | model.step_residual_pct | 0.5116 | 0.6178 | 0.6625 | 0.5208 | 0.6868 |
+| C1: dead time, pair at half a packet (ns) | model.dead_time_ns | 10.37 | 16.15 | 9.054 | 10.34 | 9.019 |
+| C1: A_N low for one event (ns) | model.an_low_ns | 9.579 | 14.72 | 8.457 | 9.711 | 8.272 |
+| C1: burst at n x tau = 1, STORE drop on transistors (mV) | model.burst_drop_transistor_mv | 258.6 | 299.2 | 250.8 | 298.2 | 266.1 |
+| C1: burst, model against transistors (mV) | model.burst_error_mv | 0.03886 | 0.7613 | 1.101 | 2.517 | 0.7551 |
+| model's Poisson trains against exp(-n tau), worst (%) | model.poisson_departure_pct | 2.113 | 1.274 | 2.527 | 2.117 | 2.087 |
+
+## Rows per corner
+
+The figure of each row at each corner, from the same run. The mismatch
+rows are statistics over 50 samples, given in signoff's own table.
+
+| Row | limit | bench | source | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| step on STORE, each of 48 counts (mV) | 7 to 13 | count.step_mv | extracted | 9.181 to 9.406 | 10.52 to 10.88 | 8.814 to 9.006 | 10.46 to 10.79 | 9.34 to 9.573 |
+| step at an excess bias of 1.0 V (mV) | 7 to 13 | count:_vex_1.0.step_mv | extracted | 9.174 to 9.396 | 10.58 to 10.94 | 8.801 to 8.993 | 10.46 to 10.78 | 9.233 to 9.459 |
+| events counted of 48 | 48 | count.counted | extracted | 48 | 48 | 48 | 48 | 48 |
+| events counted of 48 at 1.0 V | 48 | count:_vex_1.0.counted | extracted | 48 | 48 | 48 | 48 | 48 |
+| INL at COL (% FS) | 2 (stretch 1) | count.inl_pct | extracted | 0.3191 | 0.4939 | 0.3013 | 0.3365 | 0.3096 |
+| event 1 ns inside a 2 ns gate (% of step) | 90 min | aperture.inside_pct | extracted | 99.97 | 99.96 | 99.98 | 99.98 | 99.97 |
+| events 1 ns outside, larger (% of step) | 10 | aperture.outside_pct | extracted | 0.04269 | 0.03695 | 0.04449 | 0.04648 | 0.04186 |
+| events 0.2 ns inside an edge (% of step) | 90 min | edges.inside_pct | extracted | 100 | 99.85 | 99.99 | 100 | 99.99 |
+| events 0.2 ns outside an edge (% of step) | 10 | edges.outside_pct | extracted | 0.01069 | 0 | 0 | 0 | 0 |
+| two events 60 ns apart (%) | 10 | pair.error_pct | extracted |  | 0.07369 |  |  |  |
+| step 60 ns to 10 us after an event (%) | 2 | interval.deviation_pct | extracted | 0.08347 | 0.2318 | 0.04175 | 0.02669 | 0.06908 |
+| droop over 20 us at 85 C (steps) | 1 | droop.droop_steps | extracted | 0.05076 | 0.04635 | 0.05106 | 0.04989 | 0.057 |
+| pixel current at 1 MHz (uA) | 2.5 | power.ipix_ua | extracted | 1.716 |  |  |  |  |
+| step settled after power-up (us) | 100 | startup.settle_us | extracted | 1.551 | 1.551 | 1.551 | 1.551 | 1.551 |
+| RST low to reset complete (ns) | 1000 | core.rstn_done_ns | extracted | 160.9 | 212.9 | 132.8 | 147.7 | 134.3 |
+| starved ramp's share of T_W (%) | 40 min | shaper.ramp_share_pct | extracted | 71.04 | 66.44 | 76.29 | 75.48 | 69.14 |
+| P/P_N crossing skew (ps) | 30 | shaper.skew_ps | extracted | 11.4 | 27.4 | 15.19 | 13.55 | 19.36 |
+| step change for 20 ps of P/P_N skew (%) | 2 | skew.skew_change_pct | extracted | 1.35 | 1.358 | 1.331 | 1.28 | 1.234 |
+| model against transistors, COL (mV) | 5 | model.error_mv | model | 0.1227 | 0.3926 | 0.8538 | 1.461 | 0.3063 |
+| model's COL step against transistors' (%) | 1 | model.step_residual_pct | model | 0.5116 | 0.6178 | 0.6625 | 0.5208 | 0.6868 |
+| model against transistors, burst (mV) | 5 | model.burst_error_mv | model | 0.03886 | 0.7613 | 1.101 | 2.517 | 0.7551 |
+| dead time (ns) | 5 to 40 | model.dead_time_ns | model | 10.37 | 16.15 | 9.054 | 10.34 | 9.019 |
+| model against exp(-n tau), worst (%) | 5 | model.poisson_departure_pct | model | 2.113 | 1.274 | 2.527 | 2.117 | 2.087 |
+| model, Icarus against Verilator (mV) | 0.001 | model.simulators_differ_mv | model | 0 | 0 | 0 | 0 | 0 |
