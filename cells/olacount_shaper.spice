@@ -79,10 +79,10 @@ XMTIE VBS TIE VB VSS        sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.1218 
 * TIE falls on a ramp of about 0.5 us, its current a mirror of VB, so that
 * XMTIE's channel charge drains into VB. A plain RST edge left 2 mV on CV,
 * which leaked away over some 100 us and moved the step by 1% in a frame.
-XMTAP RSTB RST VDD VDD      sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTAN RSTB RST VSS VSS      sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTAP RSTB RST VDD VDD      sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ least size: two gates of load
+XMTAN RSTB RST VSS VSS      sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ least size: two gates of load
 XMTBP TIE RSTB VDD VDD      sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ties at once
-XMTBN TIE RSTB TS VSS       sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTBN TIE RSTB TS VSS       sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ least size: XMTBS sets the current
 XMTBS TS VB VSS VSS         sky130_fd_pr__nfet_01v8     W=0.42 L=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 8: a fifth of IREF
 XCT   VSS TIE VSS VSS       sky130_fd_pr__nfet_01v8     W=2    L=2    ad=0.58   as=0.58   pd=4.58 ps=4.58  $ about 30 fF on TIE
 XCV   VBS VSS               sky130_fd_pr__cap_mim_m3_1  W=14   L=14                                          $ about 400 fF: absorbs the bank's kick
