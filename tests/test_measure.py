@@ -103,7 +103,7 @@ class Aperture(unittest.TestCase):
         self.assertAlmostEqual(measure.aperture_pct(-0.9, 9.0), -10.0, places=9)
 
     def test_reference_not_positive(self):
-        for reference in (0.0, -9.0, 0.004):
+        for reference in (0.0, -9.0):
             with self.assertRaisesRegex(ValueError, "reference step"):
                 measure.aperture_pct(4.5, reference)
 

@@ -9,11 +9,9 @@ import math
 import os
 import sys
 
-FULL_SCALE_COUNTS  = 48
-COUNTED_LOW_MV     = 5
-COUNTED_HIGH_MV    = 15
-# a reference under a tenth of the least step took no packet
-REFERENCE_LEAST_MV = 0.7
+FULL_SCALE_COUNTS = 48
+COUNTED_LOW_MV    = 5
+COUNTED_HIGH_MV   = 15
 
 
 class SampleError(ValueError):
@@ -60,7 +58,7 @@ def inl_pct(col_v, full_scale_counts=FULL_SCALE_COUNTS):
 
 def aperture_pct(step_mv, reference_mv):
     step_mv, reference_mv = check_finite([step_mv, reference_mv], "aperture_pct", 2)
-    if reference_mv < REFERENCE_LEAST_MV:
+    if reference_mv <= 0:
         raise SampleError(f"aperture_pct: reference step of {reference_mv:g} mV, "
                           "a reference event took no packet")
     return 100 * step_mv / reference_mv

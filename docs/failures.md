@@ -241,3 +241,14 @@ are its first-step values on the schematic.
     last met4 strap ran beside the pins of one edge, and the router kept
     four met3 spacing violations through 16 iterations. Fix: a fixed
     120 x 120 um die with a 5.5 um ring.
+
+## Measurements
+
+42. **A reference check that hid a planted fault.** The aperture and edges
+    post scripts were made to stop with an error when a reference event
+    took under 0.7 mV. With the gate sense inverted the references take no
+    packet, so the aperture row gave no value instead of failing, and
+    signoff's fault check, which needs a row to go from pass to fail,
+    counted the fault as missed (clean-clone `.ci/run`, 2026-12-20). Fix:
+    the check was taken out again; the fault is caught by outside_pct, which
+    reads over 200,000% with the gate inverted.
