@@ -17,10 +17,10 @@ deps:
 count: deps layout
 	$(SIGNOFF) sim $(CONFIG) count --corner tt
 	grep '^step_mv' $(COUNT_RUN)/post.log
-	$(PYTHON) tools/plot_count.py docs/plots/count_tt.png "count bench, tt (make count)" \
+	$(PYTHON) tools/plot_count.py doc/plots/count_tt.png "count bench, tt (make count)" \
 		$(COUNT_RUN)/count_samples.txt
 
-# the drawn core: build/gds/olacount_core.gds and docs/plots/core_layout.png
+# the drawn core: build/gds/olacount_core.gds and doc/plots/core_layout.png
 # (klayout.db, which $PYTHON_EXE has)
 layout:
 	$(or $(PYTHON_EXE),python3) layout/olacount_core.py
@@ -48,9 +48,9 @@ test: unit layout
 # from the last `make test`
 RUN := build/signoff/olacount/spec
 corners-plot: deps
-	$(PYTHON) tools/plot_count.py docs/plots/count_corners.png "count bench, five corners (make test)" \
+	$(PYTHON) tools/plot_count.py doc/plots/count_corners.png "count bench, five corners (make test)" \
 		$(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(RUN)/count/$(c)/count_samples.txt=$(c))
-	$(PYTHON) tools/plot_aperture.py docs/plots/aperture.png \
+	$(PYTHON) tools/plot_aperture.py doc/plots/aperture.png \
 		"model bench, transistors with the core extracted, five corners (make test)" $(RUN)/model
 
 # ---- crossings, once and outside CI ------------------------------------------
@@ -80,7 +80,7 @@ crossings:
 # ---- long records on the model, outside CI -------------------------------------
 # The model bench at the five corners (three at once), then full-range
 # linearity and Poisson trains on the model with each corner's tables:
-# docs/records.md, docs/plots/linearity.png and docs/plots/count_loss.png.
+# doc/records.md, doc/plots/linearity.png and doc/plots/count_loss.png.
 RECORDS := build/records
 records: deps
 	rm -rf $(RECORDS)

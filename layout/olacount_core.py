@@ -10,7 +10,7 @@
 #                        0.08 all round
 #   capm.11 (Magic)      unrelated metal3 to a MIM           1.34
 # Run with $PYTHON_EXE; writes build/gds/olacount_core.gds and the datasheet
-# picture docs/plots/core_layout.png.
+# picture doc/plots/core_layout.png.
 import os
 import sys
 
@@ -19,7 +19,7 @@ import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS  = os.path.join(ROOT, "build", "gds", "olacount_core.gds")
-PNG  = os.path.join(ROOT, "docs", "plots", "core_layout.png")
+PNG  = os.path.join(ROOT, "doc", "plots", "core_layout.png")
 LYP  = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 LAYERS = {

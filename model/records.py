@@ -3,7 +3,7 @@
 # records.py    long records on the pixel model
 # ----------------------------------------------------------------------------
 # Reads the tables that the model bench left at each corner; writes
-# docs/records.md and two plots. Run by `make records`.
+# doc/records.md and two plots. Run by `make records`.
 import argparse
 import datetime
 import math
@@ -158,7 +158,7 @@ def main():
     parser.add_argument("runs", help="folder holding CORNER/spec/model/CORNER/tables.txt")
     parser.add_argument("--arrivals", type=int, default=1000000)
     parser.add_argument("--counts", type=int, default=160)
-    parser.add_argument("--docs", default=os.path.join(ROOT, "docs"))
+    parser.add_argument("--docs", default=os.path.join(ROOT, "doc"))
     args = parser.parse_args()
 
     work = os.path.join(ROOT, "build", "records", "model")

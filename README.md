@@ -6,7 +6,7 @@ avalanche whose edge falls inside the time gate takes one charge packet
 Q = I_DIS x T_W (1 uA for 0.79 to 0.90 ns, shaper bench) off a MIM storage
 capacitor of four 19.8 fF units; a source follower puts the count on the
 column. The datasheet is
-`docs/datasheet.md`.
+`doc/datasheet.md`.
 
 The core (storage node, reset, steering pair, discharge source and replica)
 is drawn and extracted; the quench, shaper and readout are hand-written SPICE
@@ -54,8 +54,8 @@ signoff/olacount_core.toml`, `SIGNOFF PASS`: DRC and LVS clean, droop met,
 the layout fault caught). In every pixel run the core is the netlist
 extracted from its layout and the other blocks are schematics; signoff calls
 such a mixed run "on the schematic". Per-corner figures are in
-`docs/figures.md`, the crossings of the ranges in `docs/crossings.md`, the
-model's long records in `docs/records.md`.
+`doc/figures.md`, the crossings of the ranges in `doc/crossings.md`, the
+model's long records in `doc/records.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ model's long records in `docs/records.md`.
 |---|---|---|---|---|---|---|---|
 | Storage-node droop of the extracted core over 20 us at 85 C, at 0 and at 48 counts, in steps of that corner (magnitude) | at most 1 | 0.095135 | steps | fs_hot temp=85 | 0.041081 | 0.095135 | met |
 
-![count bench at the five corners](docs/plots/count_corners.png)
+![count bench at the five corners](doc/plots/count_corners.png)
 
 ## 3. Tools
 
@@ -118,7 +118,7 @@ model's long records in `docs/records.md`.
 
 ```
 make count      # the main job: the count bench at tt on the drawn core;
-                # prints the 48 steps, writes docs/plots/count_tt.png
+                # prints the 48 steps, writes doc/plots/count_tt.png
 make test       # the tests: the measurement unit tests, the core's sign-off,
                 # then the pixel's, the design-review figures and
                 # signoff/pending; exits non-zero on SIGNOFF FAIL or ERROR
@@ -128,9 +128,9 @@ make test       # the tests: the measurement unit tests, the core's sign-off,
 `signoff sim signoff/olacount.toml BENCH --corner tt` (or
 `make bench B=pair C=ss_cold`); `make layout` draws the core;
 `make crossings` runs the block benches once at the crossings of the ranges
-(outside CI, recorded in `docs/crossings.md`); `make records` runs the model
+(outside CI, recorded in `doc/crossings.md`); `make records` runs the model
 bench at the five corners and then the model's long records (outside CI,
-recorded in `docs/records.md`); `make corners-plot` draws the datasheet's
+recorded in `doc/records.md`); `make corners-plot` draws the datasheet's
 corner plots from the last `make test`; `make unit` runs the measurement
 tests alone; `make flow` runs the sequencer's flow alone.
 
@@ -142,7 +142,7 @@ tests alone; `make flow` runs the sequencer's flow alone.
 | `layout/` | `olacount_core.py`, the klayout.db script of the drawn core |
 | `benches/` | plain ngspice decks; `benches/lib/` the SPAD model, sources, column load and the shared frame |
 | `signoff/` | `olacount.toml` and `olacount_core.toml`, the locked limits copies (never edited), `crossings.toml`, `pending` |
-| `docs/` | datasheet, design review, failures, crossings, figures, plots |
+| `doc/` | datasheet, design review, failures, crossings, figures, plots |
 | `model/` | the pixel model and its replay testbench; `bench.py` and `characterise.py`, the model bench; `records.py`, the long records |
 | `rtl/`, `flow/` | the frame sequencer, its benches and their script; the stock flow's configuration, constraints and timing script |
 | `tools/` | `measure.py` (step, INL and aperture for the benches' post scripts), the plot scripts and `figures.py` (the figures tables) |

@@ -18,7 +18,7 @@ the schematic, unless said otherwise.
    alone takes about 1.1 ns per volt of swing, however many units. Moving the
    switch above the units made B share charge with their drains and collapse.
    Fix: a bank of high current density (item 7); the budget moved
-   (docs/design-review.md, DR1 and DR5).
+   (doc/design_review.rst, DR1 and DR5).
 3. **A short-PMOS detector needs a large swing.** A pfet_01v8 detector fired
    at B = VDD - 0.8 to 0.9 V at tt; with L 0.5 nfet units T_W was 1.16 ns at
    tt and 1.53 ns at ss_cold, and more units did not help (8 units: 1.22 ns):

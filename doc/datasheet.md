@@ -53,7 +53,7 @@ The conditions below hold for every figure of section 6.
 | Column load (bench) | | 2 uA sink, 0.5 pF | | |
 
 Below 1.0 V of excess bias the anode's peak nears INV1's trip point: at
-0.9 V no packet is taken at ss_cold and fs_hot (docs/failures.md, item 23).
+0.9 V no packet is taken at ss_cold and fs_hot (doc/failures.md, item 23).
 
 ## 4. Frame
 
@@ -147,7 +147,7 @@ bench, the core extracted as in every other row:
 
 The stretch row on INL (1% FS) is met at every corner. The stretch row on
 uniformity (4%) is missed at 4.05%: it read 3.86% before three devices were
-added to the shaper for the VBS tie's ramp (docs/failures.md, item 34). New
+added to the shaper for the VBS tie's ramp (doc/failures.md, item 34). New
 devices can change which fixed-seed draw each later device takes, and the
 sigma of 50 samples is itself uncertain by about 10%. A real change was not
 separated from a new draw.
@@ -155,7 +155,7 @@ separated from a new draw.
 The drawn core alone holds its droop to 0.095 step over 20 us at 85 C
 (`signoff/olacount_core.toml`, SIGNOFF PASS). The eight crossings of the
 ranges that the locked corners do not cover are recorded in
-`docs/crossings.md`: every locked row holds there, with steps of 8.02 to
+`doc/crossings.md`: every locked row holds there, with steps of 8.02 to
 11.12 mV.
 
 ## 7. Behavioural model
@@ -186,7 +186,7 @@ model has no history term.
 ## 8. Long records
 
 `make records` runs the model bench at the five corners and then the model
-alone. Its record is `docs/records.md`, with the plots of section 9.
+alone. Its record is `doc/records.md`, with the plots of section 9.
 
 The following table gives, at each corner, where the pixel leaves its linear
 range: the count at which the step first falls below 7 mV, and the largest
@@ -255,11 +255,11 @@ are written beside the device in its cell file.
 
 ## 11. Limitations
 
-- Budgets of the plan that are missed with every row met (docs/design-review.md,
+- Budgets of the plan that are missed with every row met (doc/design_review.rst,
   section 3): I_DIS moves 2.74% during a packet at ss_cold (budget 2%), node X
   dips by 375 to 484 mV at each P/P_N crossing (budget 50 mV, bounded by the
   row `crossing_skew`), and the step falls to 8.02 mV at the crossings
-  (budget 8.5 mV, `docs/crossings.md`).
+  (budget 8.5 mV, `doc/crossings.md`).
 - A photon that re-avalanches an anode in recovery restarts it 0.05 to
   0.19 ns short of a full restart, so at high rates the pixel counts slightly
   more than the paralyzable relation (up to 2.8% at n x tau = 2 and 5.7% at
