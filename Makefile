@@ -9,7 +9,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/olacount.toml
 COUNT_RUN := build/signoff/olacount.sim.count/spec/count/tt
 
-.PHONY: count test unit deps pending bench clean corners-plot layout crossings records flow
+.PHONY: count test unit deps pending bench clean corners-plot layout crossings records flow gate-rate
 
 deps:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
@@ -20,10 +20,12 @@ count: deps layout
 	$(PYTHON) tools/plot_count.py doc/plots/count_tt.png "count bench, tt (make count)" \
 		$(COUNT_RUN)/count_samples.txt
 
-# the drawn core: build/gds/olacount_core.gds and doc/plots/core_layout.png
-# (klayout.db, which $PYTHON_EXE has)
+# the drawn blocks: build/gds/olacount_{core,quench,readout}.gds and
+# doc/plots/core_layout.png (klayout.db, which $PYTHON_EXE has)
 layout:
 	$(or $(PYTHON_EXE),python3) layout/olacount_core.py
+	$(or $(PYTHON_EXE),python3) layout/olacount_quench.py
+	$(or $(PYTHON_EXE),python3) layout/olacount_readout.py
 
 # the sequencer through the stock flow on sky130hd, in build/flow
 flow:
@@ -89,6 +91,19 @@ records: deps
 	  '$(SIGNOFF) sim $(CONFIG) model --corner {} --out $(RECORDS)/{} > $(RECORDS)/{}.log 2>&1; \
 	   status=$$?; echo "model bench at {}: exit $$status"; exit $$status'
 	$(PYTHON) model/records.py $(RECORDS)
+
+# ---- pixel current against the gate rate, outside CI ------------------------
+# The power bench at tt with the gate at 1 to 80 MHz, three runs at once:
+# doc/gate_rate.md and doc/plots/gate_rate.png.
+GATE_RATES := 1e6,10e6,20e6,40e6,50e6,80e6
+gate-rate: deps layout
+	rm -rf build/gate_rate
+	mkdir -p build/gate_rate
+	$(SIGNOFF) sim $(CONFIG) power --corner tt --at fgate=$(GATE_RATES) -j 3 \
+		--out build/gate_rate/run > build/gate_rate/sim.log 2>&1; \
+	status=$$?; cat build/gate_rate/sim.log; [ $$status -eq 0 ]
+	$(PYTHON) tools/gate_rate.py build/gate_rate/sim.log doc/gate_rate.md doc/plots/gate_rate.png \
+		"make gate-rate, $$(date +%Y-%m-%d)"
 
 pending:
 	@echo "---- signoff/pending: open items ----"

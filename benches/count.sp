@@ -133,5 +133,35 @@ echo "x_swing_mv = $&xsw"
 let xdip = 1000*abs(xa1 - xlo)
 echo "x_dip_mv = $&xdip"
 echo "anode_peak_v = $&apk"
+
+* ---- step against IREF -----------------------------------------------------
+* The first four counts again with IREF 10% higher; the exponent of the step
+* against IREF is ln(step ratio) / ln(1.1) (about 0.55 by design review DR18).
+* keep run 1's mean step across the second run (a new plot hides its vectors)
+let s1 = (st[0] - st[4])/4
+set r_s1 = "$&s1"
+alterparam iref_scale = 1.1
+reset
+tran 100p 5.5u 0 20n
+let st2 = vector(5)
+let k = 0
+while k < 5
+  let ts = 0.95u + k*1u
+  let ms = -999
+  meas tran ms FIND v(xdut.store) AT=$&ts
+  if ms = -999
+    echo "ERROR: count bench: STORE not read in the IREF run"
+    quit 1
+  end
+  let st2[k] = ms
+  let k = k + 1
+end
+let s2 = (st2[0] - st2[4])/4
+if ($r_s1 le 0) or (s2 le 0)
+  echo "ERROR: count bench: no step in the IREF run"
+  quit 1
+end
+let iref_exponent = ln(s2/$r_s1)/ln(1.1)
+echo "step_iref_exponent = $&iref_exponent"
 .endc
 .end

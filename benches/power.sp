@@ -1,16 +1,20 @@
-OLACOUNT power bench: pixel current at a 1 MHz event rate
+OLACOUNT power bench: pixel current, 1 MHz events, gate at 50 MHz
 * ----------------------------------------------------------------------------
-* power.sp                 pixel current at a 1 MHz event rate
+* power.sp                 pixel current with the gate running
 * ----------------------------------------------------------------------------
 * I(VDD) carries the pixel and IREF; the column load and the cathode have
-* supplies of their own.
+* supplies of their own. GATE opens 2 ns windows every 20 ns, the
+* sequencer's shortest period, and each event falls 1 ns into a window.
 .include cells/olacount_pixel.spice
 .include benches/lib/spad.spice
 .include benches/lib/sources.spice
 .include benches/lib/frame.spice
 
-VGATE gsrc 0 {vdd}
-VRST  rsrc 0 PWL(0 {vdd} 0.5u {vdd} 0.5001u 0)
+.param fgate = 50e6
+.param twin  = 2n
+.param tgate = {1/fgate}
+VGATE gsrc 0 PULSE(0 {vdd} {1.5u - twin/2 - 50p} 100p 100p {twin - 100p} {tgate})
+VRST  rsrc 0 PWL(0 {vdd} 0.45u {vdd} 0.4501u 0)
 VSEL  ssrc 0 0
 * Photon trains are repeating PWL sources: ngspice's PULSE source misses
 * pulses that are narrow against their period (a breakpoint lost to rounding).
@@ -20,9 +24,9 @@ VPH   ph   0 PWL(0 0 {0.5u-p} 0 {0.5u+p} 1 {0.5u+w} 1 {0.5u+w+2*p} 0 1u 0 r=0 td
 
 .control
 save i(vdd)
-tran 100p 21.0u 0 20n
+tran 100p 21.5u 0 20n
 let ia = -999
-meas tran ia AVG i(vdd) FROM=1.0u TO=21.0u
+meas tran ia AVG i(vdd) FROM=1.5u TO=21.5u
 if ia = -999
   echo "ERROR: power bench: mean supply current not measured"
   quit 1

@@ -35,7 +35,7 @@ CLN p_n 0 11f
 VIST ist 0 1.0
 XMSR ist vb 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.82 L=1 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
 .control
-save i(vist) i(vqs) v(vdd) v(anode) v(p) v(p_n) v(gate) v(xsh.a_n) v(xsh.gate_n) v(xsh.b) v(xsh.vbs) v(vb) v(xsh.a_dly)
+save i(vist) i(vqs) v(vdd) v(anode) v(p) v(p_n) v(gate) v(xsh.a_n) v(xsh.gl) v(xsh.b) v(xsh.vbs) v(vb) v(xsh.a_dly)
 
 * --- run 1: IREF 0.5 uA
 tran 1p 60n 0 5p
@@ -58,14 +58,14 @@ meas tran t_nr WHEN v(p_n)=$&half RISE=1
 meas tran t_an WHEN v(anode)=0.5 RISE=1
 meas tran t_ar WHEN v(xsh.a_n)=$&half RISE=1 TD=20n
 meas tran t_gr WHEN v(gate)=$&half RISE=1
-meas tran t_gn WHEN v(xsh.gate_n)=$&half FALL=1
+meas tran t_gn WHEN v(xsh.gl)=$&half RISE=1
 meas tran t_af WHEN v(xsh.a_n)=$&half FALL=1
 if (tw le 0) or (t_pr lt 0) or (t_pf lt 0) or (t_nf lt 0) or (t_nr lt 0)
   echo "ERROR: P or P_N edge missing at IREF 0.5 uA"
   quit 1
 end
 if (t_an lt 0) or (t_ar lt 0) or (t_gr lt 0) or (t_gn lt 0) or (t_af lt 0)
-  echo "ERROR: anode, A_N or GATE_N edge missing"
+  echo "ERROR: anode, A_N or GL edge missing"
   quit 1
 end
 let tw_ns = tw*1e9

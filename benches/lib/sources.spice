@@ -10,8 +10,12 @@ XMC   COL nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=
 Cs    COL VSS 0.5p
 .ends olacount_colload
 * ---- reference current -----------------------------------------------------
+* IREF is 0.5 uA +-20%: a row's `at = {iref = ...}` overrides the default,
+* since signoff writes its parameters after the deck's own.
+.param iref = 0.5u
+.param iref_scale = 1
 .subckt olacount_iref VDD IREF
-I1  VDD IREF 0.5u
+I1  VDD IREF {iref*iref_scale}
 R1  VDD IREF 100meg
 C1  VDD IREF 50f
 .ends olacount_iref
