@@ -12,31 +12,17 @@
 # Run with $PYTHON_EXE; writes build/gds/olacount_core.gds and the datasheet
 # picture doc/plots/core_layout.png.
 import os
-import sys
 
 import klayout.db as db
-import klayout.lay as lay
+
+from draw import CUT, VIA1, VIA23, Pen, picture
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS  = os.path.join(ROOT, "build", "gds", "olacount_core.gds")
 PNG  = os.path.join(ROOT, "doc", "plots", "core_layout.png")
-LYP  = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-
-LAYERS = {
-    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
-    "licon": (66, 44), "npc":   (95, 20), "nsdm":  (93, 44), "psdm":  (94, 20),
-    "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20), "via":   (68, 44),
-    "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20), "via3":  (70, 44),
-    "met4":  (71, 20), "capm":  (89, 44), "edge":  (235, 4),
-}
-PIN  = {"met1": (68, 16), "met2": (69, 16)}
-TEXT = {"met1": (68, 5),  "met2": (69, 5)}
 
 # ---- rules and sizes --------------------------------------------------------
 SD     = 0.29    # diffusion past a gate for one licon: 0.055 + 0.17 + 0.065
-CUT    = 0.17    # licon, mcon
-VIA1   = 0.15
-VIA23  = 0.20
 ENDCAP = 0.13
 PC_N   = 0.19
 PC_P   = 0.235
@@ -44,64 +30,9 @@ PC_P   = 0.235
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("olacount_core")
-
-
-def nm(value):
-    units = round(value * 1000)
-    if units % 5:
-        sys.exit(f"olacount_core.py: {value} um is off the 5 nm grid")
-    return units
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
-
-
-def square(layer, x, y, size, grow=0.0):
-    half = size / 2 + grow
-    box(layer, x - half, y - half, x + half, y + half)
-
-
-def licon(x, y, pad=True):
-    square("licon", x, y, CUT)
-    if pad:
-        square("li", x, y, CUT, 0.08)
-
-
-def poly_contact(x, y):
-    licon(x, y)
-    square("poly", x, y, CUT, 0.08)
-    square("npc", x, y, CUT, 0.10)
-
-
-def mcon(x, y):
-    square("mcon", x, y, CUT)
-    square("met1", x, y, CUT, 0.06)
-
-
-def via1(x, y):
-    square("via", x, y, VIA1)
-    square("met1", x, y, VIA1, 0.085)
-    square("met2", x, y, VIA1, 0.085)
-
-
-def via2(x, y):
-    square("via2", x, y, VIA23)
-    square("met2", x, y, VIA23, 0.085)
-    square("met3", x, y, VIA23, 0.09)
-
-
-def via3(x, y):
-    square("via3", x, y, VIA23)
-    square("met3", x, y, VIA23, 0.09)
-    square("met4", x, y, VIA23, 0.09)
-
-
-def label(text, metal, x, y, port=True):
-    index = layout.layer(*(PIN if port else TEXT)[metal])
-    if port:
-        top.shapes(index).insert(db.Box(nm(x) - 70, nm(y) - 70, nm(x) + 70, nm(y) + 70))
-    top.shapes(index).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+pen = Pen(top)
+box, square, licon, poly_contact = pen.box, pen.square, pen.licon, pen.poly_contact
+mcon, via1, via2, via3, label    = pen.mcon, pen.via1, pen.via2, pen.via3, pen.label
 
 
 # ============================================================================
@@ -385,21 +316,5 @@ os.makedirs(os.path.dirname(GDS), exist_ok=True)
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
 layout.write(GDS)
 
-# implants, npc and the outline are left out of the picture to keep it legible
-HIDDEN = {LAYERS[name] for name in ("nsdm", "psdm", "npc", "edge")}
-view = lay.LayoutView()
-view.load_layout(GDS, True)
-if os.path.exists(LYP):
-    view.load_layer_props(LYP)
-view.set_config("background-color", "#ffffff")
-view.set_config("text-visible", "true")
-item = view.begin_layers()
-while not item.at_end():
-    node = item.current()
-    if (node.source_layer, node.source_datatype) in HIDDEN:
-        node.visible = False
-    item.next()
-view.max_hier()
-view.zoom_box(db.DBox(-0.6, -0.4, WIDTH + 1.6, HEIGHT + 0.4))
-view.save_image(PNG, 800, 360)
+picture(GDS, PNG, (-0.6, -0.4, WIDTH + 1.6, HEIGHT + 0.4), (800, 360))
 print(f"wrote {GDS} and {PNG}")
