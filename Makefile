@@ -20,12 +20,15 @@ count: deps layout
 	$(PYTHON) tools/plot_count.py doc/plots/count_tt.png "count bench, tt (make count)" \
 		$(COUNT_RUN)/count_samples.txt
 
-# the drawn blocks: build/gds/olacount_{core,quench,readout}.gds and
-# doc/plots/core_layout.png (klayout.db, which $PYTHON_EXE has)
+# every drawn block, then the pixel tile that places them: build/gds/*.gds,
+# doc/plots/core_layout.png, shaper_layout.png and pixel_layout.png
+# (klayout.db, which $PYTHON_EXE has)
 layout:
 	$(or $(PYTHON_EXE),python3) layout/olacount_core.py
 	$(or $(PYTHON_EXE),python3) layout/olacount_quench.py
 	$(or $(PYTHON_EXE),python3) layout/olacount_readout.py
+	$(or $(PYTHON_EXE),python3) layout/olacount_shaper.py
+	$(or $(PYTHON_EXE),python3) layout/olacount_pixel.py
 
 # the sequencer through the stock flow on sky130hd, in build/flow
 flow:
@@ -41,6 +44,7 @@ unit:
 
 test: unit layout
 	$(SIGNOFF) run signoff/olacount_core.toml
+	$(SIGNOFF) run signoff/olacount_blocks.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- design-review figures per corner (tools/figures.py) ----"
 	$(PYTHON) tools/figures.py

@@ -16,15 +16,17 @@ LAYERS = {
     "licon": (66, 44), "npc":   (95, 20), "nsdm":  (93, 44), "psdm":  (94, 20),
     "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20), "via":   (68, 44),
     "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20), "via3":  (70, 44),
-    "met4":  (71, 20), "capm":  (89, 44), "lvtn":  (125, 44), "edge":  (235, 4),
+    "met4":  (71, 20), "via4":  (71, 44), "met5":  (72, 20), "capm":  (89, 44),
+    "lvtn":  (125, 44), "edge":  (235, 4),
 }
-PIN  = {"met1": (68, 16), "met2": (69, 16)}
-TEXT = {"met1": (68, 5),  "met2": (69, 5)}
+PIN  = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
+TEXT = {"met1": (68, 5),  "met2": (69, 5),  "met3": (70, 5),  "met4": (71, 5),  "met5": (72, 5)}
 
 # ---- cut sizes --------------------------------------------------------------
 CUT   = 0.17    # licon, mcon
 VIA1  = 0.15
 VIA23 = 0.20
+VIA4  = 0.80
 
 
 def nm(value):
@@ -79,6 +81,11 @@ class Pen:
         self.square("via3", x, y, VIA23)
         self.square("met3", x, y, VIA23, 0.09)
         self.square("met4", x, y, VIA23, 0.09)
+
+    def via4(self, x, y):
+        self.square("via4", x, y, VIA4)
+        self.square("met4", x, y, VIA4, 0.19)
+        self.square("met5", x, y, VIA4, 0.31)
 
     def label(self, text, metal, x, y, port=True):
         index = self.layout.layer(*(PIN if port else TEXT)[metal])

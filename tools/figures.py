@@ -8,7 +8,11 @@ import os
 import re
 import sys
 
-RUN     = "build/signoff/olacount/spec"
+# A bench written CONFIG/BENCH reads that configuration's runs: the core's
+# own rows and the blocks' rows are signed off apart from the pixel's.
+RUNS    = {"pixel":  "build/signoff/olacount/spec",
+           "core":   "build/signoff/olacount_core/spec",
+           "blocks": "build/signoff/olacount_blocks/spec"}
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
 LARGEST  = "largest"
 SMALLEST = "smallest"
@@ -29,18 +33,21 @@ ROWS = [
     ("count",    "sel_jump_mv",         0,       "DR6: STORE with SEL high minus SEL low (mV)"),
     ("count",    "inl_pct",             0,       "INL at COL (% FS)"),
     ("count",    "col_step_mv",         0,       "COL step, best-fit slope (mV)"),
-    ("core",     "sw1_vgs_v",           0,       "DR2: VGS of SW1 in the last packet, needs >= 0.774 V"),
-    ("core",     "sw1_vds_last_v",      0,       "DR2: VDS of SW1 in the last packet (V)"),
-    ("core",     "rstn_done_ns",        0,       "C2: RST low to reset complete (ns)"),
-    ("core",     "droop_steps",         0,       "DR4: droop at 0 counts, ideal pulses, corner's temperature (steps)"),
-    ("shaper",   "tw_ns",               0,       "T_W at IREF 0.5 uA (ns)"),
-    ("shaper",   "tw_ratio",            0,       "DR1: T_W(0.5 uA) / T_W(1.0 uA)"),
-    ("shaper",   "istarve_ratio",       0,       "DR1: I_STARVE(1.0 uA) / I_STARVE(0.5 uA)"),
-    ("shaper",   "ramp_share_pct",      0,       "DR1: starved ramp's share of T_W (%)"),
-    ("shaper",   "skew_ps",             0,       "P/P_N crossing skew (ps), budget 30"),
-    ("shaper",   "b_over_vdd_mv",       0,       "DR15: node B's peak above VDD (mV)"),
-    ("shaper",   "deadtime_ns",         0,       "dead time, anode edge to re-arm (ns)"),
-    ("shaper",   "quench_peak_ua",      0,       "quench recharge current, peak (uA), budget 40"),
+    ("core/core", "sw1_vgs_v",           0,       "DR2: VGS of SW1 in the last packet, needs >= 0.774 V"),
+    ("core/core", "sw1_vds_last_v",      0,       "DR2: VDS of SW1 in the last packet (V)"),
+    ("core/core", "rstn_done_ns",      0,       "C2: RST low to reset complete (ns)"),
+    ("core/core", "droop_steps",       0,       "DR4: droop at 0 counts, ideal pulses, corner's temperature (steps)"),
+    ("pulse",    "tw_ns",               0,       "T_W at IREF 0.5 uA (ns)"),
+    ("pulse",    "tw_ratio",            0,       "DR1: T_W(0.5 uA) / T_W(1.0 uA)"),
+    ("pulse",    "istarve_ratio",       0,       "DR1: I_STARVE(1.0 uA) / I_STARVE(0.5 uA)"),
+    ("pulse",    "ramp_share_pct",      0,       "DR1: starved ramp's share of T_W (%)"),
+    ("pulse",    "skew_ps",             0,       "P/P_N crossing skew (ps), budget 30"),
+    ("blocks/shaper", "b_over_vdd_mv",       0,       "DR15: node B's peak above VDD (mV)"),
+    ("blocks/shaper", "deadtime_ns",         0,       "dead time, anode edge to re-arm (ns)"),
+    ("blocks/shaper", "quench_peak_ua",      0,       "quench recharge current, peak (uA), budget 40"),
+    ("count",    "step_iref_exponent",  0,       "DR18: exponent of the step against IREF"),
+    ("blocks/quench",  "irecharge_ua",  0,       "quench current, ANODE at 1.5 V (uA), drawn quench alone"),
+    ("blocks/readout", "col_settle_ns", 0,       "COL settling to 0.1 mV after a row change (ns), drawn readout alone"),
     ("aperture", "inside_pct",          0,       "event 1 ns inside a 2 ns gate (% of step)"),
     ("aperture", "outside_pct",         LARGEST, "events 1 ns outside a 2 ns gate, larger (% of step)"),
     ("edges",    "inside_pct",          LARGEST, "DR17: events 0.2 ns inside either edge, larger (% of step)"),
@@ -48,8 +55,8 @@ ROWS = [
     ("interval", "deviation_pct",       LARGEST, "DR11: step 60 ns to 10 us after an event, worst (%)"),
     ("interval", "deviation_20ns_pct",  LARGEST, "DR11: step 20 ns after an event, worst (%)"),
     ("startup",  "settle_us",           0,       "DR13: step settled after power-up (us)"),
-    ("skew",     "skew_change_pct",     0,       "DR14: step change for P_N 20 ps early or late (%)"),
-    ("skew",     "x_dip_mv",            0,       "DR14: X's dip with ideal aligned pulses (mV)"),
+    ("core/skew", "skew_change_pct",   0,       "DR14: step change for P_N 20 ps early or late (%)"),
+    ("core/skew", "x_dip_mv",            0,       "DR14: X's dip with ideal aligned pulses (mV)"),
     ("droop",    "droop_steps",         0,       "DR4: droop at 0 counts, 85 C (steps)"),
     ("droop",    "droop_steps",         2,       "DR4: droop at 48 counts, 85 C (steps)"),
     ("pair",     "error_pct",           LARGEST, "pair, larger of the two events (%), ss_cold only"),
@@ -57,7 +64,7 @@ ROWS = [
     ("pair",     "idis_dev_60ns_pct",   0,       "DR3: I_DIS deviation 60 ns later (%), budget 1"),
     ("pair",     "vbs_dev_packet_mv",   0,       "DR11: VBS deviation in the packet (mV)"),
     ("pair",     "vbs_dev_60ns_mv",     0,       "DR11: VBS deviation 60 ns later (mV)"),
-    ("power",    "ipix_ua",             0,       "pixel current at 1 MHz (uA), tt only"),
+    ("power",    "ipix_ua",             0,       "pixel current, 1 MHz events, gate at 50 MHz (uA), tt only"),
     ("model",    "error_mv",            LARGEST, "DR7: model against transistors, COL over 48 counts (mV)"),
     ("model",    "step_residual_pct",   0,       "DR7: model's COL step against transistors', worst (%)"),
     ("model",    "dead_time_ns",        0,       "C1: dead time, pair at half a packet (ns)"),
@@ -73,6 +80,10 @@ SPEC_ROWS = [
     ("count:_vex_1.0", "step_mv",         RANGE,    "step at an excess bias of 1.0 V (mV)",        "7 to 13"),
     ("count",          "counted",         SMALLEST, "events counted of 48",                        "48"),
     ("count:_vex_1.0", "counted",         SMALLEST, "events counted of 48 at 1.0 V",               "48"),
+    ("count:_iref_6e-07", "step_mv",      RANGE,    "step with IREF 0.6 uA (mV)",                  "7 to 13"),
+    ("count:_iref_6e-07", "counted",      SMALLEST, "events counted of 48, IREF 0.6 uA",           "48"),
+    ("count:_iref_4e-07", "step_mv",      RANGE,    "step with IREF 0.4 uA (mV)",                  "7 to 13"),
+    ("count:_iref_4e-07", "counted",      SMALLEST, "events counted of 48, IREF 0.4 uA",           "48"),
     ("count",          "inl_pct",         0,        "INL at COL (% FS)",                           "2 (stretch 1)"),
     ("aperture",       "inside_pct",      SMALLEST, "event 1 ns inside a 2 ns gate (% of step)",   "90 min"),
     ("aperture",       "outside_pct",     LARGEST,  "events 1 ns outside, larger (% of step)",     "10"),
@@ -81,12 +92,12 @@ SPEC_ROWS = [
     ("pair",           "error_pct",       LARGEST,  "two events 60 ns apart (%)",                  "10"),
     ("interval",       "deviation_pct",   LARGEST,  "step 60 ns to 10 us after an event (%)",      "2"),
     ("droop",          "droop_steps",     LARGEST,  "droop over 20 us at 85 C (steps)",            "1"),
-    ("power",          "ipix_ua",         0,        "pixel current at 1 MHz (uA)",                 "2.5"),
+    ("power",          "ipix_ua",         0,        "pixel current, gate at 50 MHz (uA)",          "2.5"),
     ("startup",        "settle_us",       0,        "step settled after power-up (us)",            "100"),
-    ("core",           "rstn_done_ns",    0,        "RST low to reset complete (ns)",              "1000"),
-    ("shaper",         "ramp_share_pct",  0,        "starved ramp's share of T_W (%)",             "40 min"),
-    ("shaper",         "skew_ps",         0,        "P/P_N crossing skew (ps)",                    "30"),
-    ("skew",           "skew_change_pct", 0,        "step change for 20 ps of P/P_N skew (%)",     "2"),
+    ("core/core",      "rstn_done_ns",    0,        "RST low to reset complete (ns)",              "1000"),
+    ("pulse",          "ramp_share_pct",  0,        "starved ramp's share of T_W (%)",             "40 min"),
+    ("pulse",          "skew_ps",         0,        "P/P_N crossing skew (ps)",                    "30"),
+    ("core/skew",      "skew_change_pct", 0,        "step change for 20 ps of P/P_N skew (%)",     "2"),
     ("model",          "error_mv",        LARGEST,  "model against transistors, COL (mV)",         "5"),
     ("model",          "step_residual_pct", 0,      "model's COL step against transistors' (%)",   "1"),
     ("model",          "burst_error_mv",  0,        "model against transistors, burst (mV)",       "5"),
@@ -94,15 +105,17 @@ SPEC_ROWS = [
     ("model",          "poisson_departure_pct", LARGEST, "model against exp(-n tau), worst (%)",   "5"),
     ("model",          "simulators_differ_mv", 0,   "model, Icarus against Verilator (mV)",        "0.001"),
 ]
-ONE_CORNER = {"pair": "ss_cold", "power": "tt"}
+ONE_CORNER = {"pair": "ss_cold", "power": "tt",
+              "count:_iref_6e-07": "ss_cold", "count:_iref_4e-07": "ff_hot"}
 # droop's row runs it at 85 C at every corner (its run folder says so)
 SUFFIX = {"droop": "_temp_85"}
 
 
 def values(bench, corner, name):
     bench, _, suffix = bench.partition(":")
+    config, _, bench = bench.rpartition("/")
     suffix = suffix or SUFFIX.get(bench, "")
-    folder = os.path.join(RUN, bench, corner + suffix)
+    folder = os.path.join(RUNS[config or "pixel"], bench, corner + suffix)
     # a deck's figures are in run.log, its post script's (tools/measure.py)
     # in post.log, a command bench's (the model) in command.log
     logs = [log for log in ("run.log", "post.log", "command.log")
@@ -133,7 +146,7 @@ def pick(vals, which):
 # One cell a corner; a figure that a log lacks reads "missing".
 def corner_cells(bench, name, which):
     cells, missing = [], 0
-    only = ONE_CORNER.get(bench.partition(":")[0])
+    only = ONE_CORNER.get(bench, ONE_CORNER.get(bench.partition(":")[0]))
     for corner in CORNERS:
         if only and corner != only:
             cells.append("")
@@ -174,8 +187,9 @@ def main():
         with open(sys.argv[2], "w") as f:
             f.write("# Design-review figures per corner\n\n"
                     "Generated by `tools/figures.py --write doc/figures.md` from the run logs\n"
-                    "of `make test`; not to be edited by hand. The core is the extracted\n"
-                    "layout, the other blocks are schematic with estimated wire loads.\n\n")
+                    "of `make test`; not to be edited by hand. The pixel is its tile\n"
+                    "extracted whole; core/ figures are the drawn core alone, blocks/ figures\n"
+                    "a drawn block alone.\n\n")
             f.write(table)
             f.write("\n## Rows per corner\n\n"
                     "The figure of each row at each corner, from the same run. The mismatch\n"
