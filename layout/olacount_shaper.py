@@ -589,7 +589,7 @@ via1(PR_VBS, VBS_Y)
 
 m1_h(TIE_Y, TIE_PAD, TBN_TIE)
 m1_h(RSTB_Y, RSTB_UP, TBN_PAD)
-m1_h(VB_Y, 0.0, TBS_PAD)
+m1_h(VB_Y, 0.20, TBS_PAD)
 box("met1", TBS_PAD - 0.145, VB_Y, TBS_PAD + 0.145, ROW_PAD + 0.145)
 box("met2", 0.04, 0.0, 0.36, VB_Y + 0.16)
 via1(0.20, VB_Y)
