@@ -40,20 +40,29 @@ OLACOUNT interval bench: step against the time since the previous event
 .param last = {b10 + idle}
 
 * ---- gate ------------------------------------------------------------------
-.param e = 50p
-.param g = 10n
+* GATE couples about 10 aF onto STORE in the drawn tile, 0.2 mV an edge,
+* which cancels over each window. So that no step reads one edge alone,
+* a window holds both samples of every event it holds: in
+* pairs with both events inside it opens 10 ns before a and closes 20 ns
+* after b; where a lies outside it opens 2 ns before b and closes 10 ns after
+* b, both within b's samples.
+.param e  = 50p
+.param go = 10n
+.param gc = 20n
+.param bo = 2n
+.param bc = 10n
 VGATE gsrc 0 PWL(0 0
-+ {a1-g-e} 0 {a1-g+e} {vdd} {b1+g-e} {vdd} {b1+g+e} 0
-+ {b2-g-e} 0 {b2-g+e} {vdd} {b2+g-e} {vdd} {b2+g+e} 0
-+ {a3-g-e} 0 {a3-g+e} {vdd} {b3+g-e} {vdd} {b3+g+e} 0
-+ {b4-g-e} 0 {b4-g+e} {vdd} {b4+g-e} {vdd} {b4+g+e} 0
-+ {a5-g-e} 0 {a5-g+e} {vdd} {b5+g-e} {vdd} {b5+g+e} 0
-+ {b6-g-e} 0 {b6-g+e} {vdd} {b6+g-e} {vdd} {b6+g+e} 0
-+ {a7-g-e} 0 {a7-g+e} {vdd} {b7+g-e} {vdd} {b7+g+e} 0
-+ {b8-g-e} 0 {b8-g+e} {vdd} {b8+g-e} {vdd} {b8+g+e} 0
-+ {a9-g-e} 0 {a9-g+e} {vdd} {b9+g-e} {vdd} {b9+g+e} 0
-+ {b10-g-e} 0 {b10-g+e} {vdd} {b10+g-e} {vdd} {b10+g+e} 0
-+ {last-g-e} 0 {last-g+e} {vdd} {last+g-e} {vdd} {last+g+e} 0)
++ {a1-go-e} 0 {a1-go+e} {vdd} {b1+gc-e} {vdd} {b1+gc+e} 0
++ {b2-bo-e} 0 {b2-bo+e} {vdd} {b2+bc-e} {vdd} {b2+bc+e} 0
++ {a3-go-e} 0 {a3-go+e} {vdd} {b3+gc-e} {vdd} {b3+gc+e} 0
++ {b4-bo-e} 0 {b4-bo+e} {vdd} {b4+bc-e} {vdd} {b4+bc+e} 0
++ {a5-go-e} 0 {a5-go+e} {vdd} {b5+gc-e} {vdd} {b5+gc+e} 0
++ {b6-bo-e} 0 {b6-bo+e} {vdd} {b6+bc-e} {vdd} {b6+bc+e} 0
++ {a7-go-e} 0 {a7-go+e} {vdd} {b7+gc-e} {vdd} {b7+gc+e} 0
++ {b8-bo-e} 0 {b8-bo+e} {vdd} {b8+bc-e} {vdd} {b8+bc+e} 0
++ {a9-go-e} 0 {a9-go+e} {vdd} {b9+gc-e} {vdd} {b9+gc+e} 0
++ {b10-bo-e} 0 {b10-bo+e} {vdd} {b10+bc-e} {vdd} {b10+bc+e} 0
++ {last-go-e} 0 {last-go+e} {vdd} {last+gc-e} {vdd} {last+gc+e} 0)
 VRST  rsrc 0 PWL(0 {vdd} 0.5u {vdd} 0.5001u 0)
 VSEL  ssrc 0 0
 

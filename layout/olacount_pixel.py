@@ -34,7 +34,7 @@ SPAD    = (20.00, 12.50, TILE_W, TILE_H)
 
 # ---- lines --------------------------------------------------------------------
 ROW_W   = 0.30
-ROWS    = {"GATE": 8.95, "RST": 9.55, "SEL": 10.15}     # centres in the band
+ROWS    = {"SEL": 8.95, "RST": 9.55, "GATE": 10.15}     # centres in the band
 COL_W   = 1.60
 COLUMNS = {"IREF": 1.00, "COL": 17.80}                  # centres over the blocks
 M2_HALF = 0.16
@@ -105,7 +105,7 @@ for name, y in ROWS.items():
 # Joins between blocks
 # ============================================================================
 # P_N, P and RST: the core's met2 lines continue straight into the shaper's
-P_N_X, P_X, RST_X, VB_X, GATE_X = 3.06, 6.34, 13.365, 0.20, 0.80
+P_N_X, P_X, RST_X, VB_X, GATE_X = 3.06, 6.34, 13.365, 0.20, 4.70
 for x in (P_N_X, P_X, RST_X, GATE_X):
     box("met2", x - M2_HALF, BAND_Y[0], x + M2_HALF, BAND_Y[1])
 via1(RST_X, ROWS["RST"])

@@ -184,6 +184,7 @@ def to_vss(x, high):
 # PMOS  XN | VSS | P_N | VSS | XN | X | VDD    (XMTP two fingers, XMPB)
 # NMOS  XN | VDD | P_N | VDD | XN | X | VSS    (XMTN two fingers, XMNB)
 P_N_X, P_X = 3.06, 6.34
+GATE_X     = 4.70
 gate_x, gate_spans = stack(P_N_X - 0.62, P_TOP, False, [0.15] * 3, [1.0, 1.0, 2.0])
 stack(P_N_X - 0.62, N_BOT, True, [0.15] * 3, [0.5, 0.5, 1.0])
 XN_LEFT, _, XN_RIGHT, BUF_SUP = gate_x
@@ -340,13 +341,12 @@ L_GL_PAD  = L_GLB - CLEAR
 pad(L_GLB_PAD, T_GLB)
 pad(L_GL_PAD, T_MID, latch_spans[3])
 
-# GATE from the left edge
+# GATE from the bottom edge, midway between P_N and P and far from VB: a
+# GATE line beside VB's kicked VB, and I_DIS with it, by 7% at each gate edge
 via1(L_GATE, T_GATE)
-m1_h(T_GATE, 0.80, L_GATE)
-via1(0.80, T_GATE)
-# GATE and VB leave by the bottom edge, straight down to the row band and
-# to the core's VB bar
-box("met2", 0.64, 0.0, 0.96, T_GATE + 0.16)
+m1_h(T_GATE, GATE_X, L_GATE)
+via1(GATE_X, T_GATE)
+box("met2", GATE_X - 0.16, 0.0, GATE_X + 0.16, T_GATE + 0.16)
 
 # GL
 via1(L_GL, T_MID)
@@ -591,6 +591,7 @@ m1_h(TIE_Y, TIE_PAD, TBN_TIE)
 m1_h(RSTB_Y, RSTB_UP, TBN_PAD)
 m1_h(VB_Y, 0.20, TBS_PAD)
 box("met1", TBS_PAD - 0.145, VB_Y, TBS_PAD + 0.145, ROW_PAD + 0.145)
+# VB leaves by the bottom edge, straight down to the core's VB bar
 box("met2", 0.04, 0.0, 0.36, VB_Y + 0.16)
 via1(0.20, VB_Y)
 
@@ -676,7 +677,7 @@ label("VSS",   "met1", 0.30, VSS_Y)
 label("P_N",   "met2", P_N_X, 0.15)
 label("P",     "met2", P_X, 0.15)
 label("RST",   "met2", RST_X, 0.15)
-label("GATE",  "met2", 0.80, 0.15)
+label("GATE",  "met2", GATE_X, 0.15)
 label("VB",    "met2", 0.20, 0.15)
 label("ANODE", "met2", WIDTH - 0.15, T_GATE)
 

@@ -252,3 +252,45 @@ are its first-step values on the schematic.
     counted the fault as missed (clean-clone `.ci/run`, 2026-12-20). Fix:
     the check was taken out again; the fault is caught by outside_pct, which
     reads over 200,000% with the gate inverted.
+
+## Gate rate and the drawn tile
+
+43. **The pixel drew 2.76 uA with the gate running.** The power bench with
+    2 ns windows every 20 ns (50 MHz) and the 1 MHz events inside them gave
+    2.76 uA at tt against the 2.5 uA limit. The gate inverter, the latch and
+    the NOR's W 2 PMOS switched about 21 fC a cycle from VDD. Fix: GATE
+    enters the latch with no inverter and the latch's own inverter output
+    GLB drives the NOR; 2.19 uA on the schematic (power bench, tt).
+44. **The drawn shaper's pulse was 22% long.** As first drawn, T_W was
+    0.977 ns at tt against 0.80 ns on the schematic: the ramp node B and the
+    detector output A_DLY carry about 36 and 43 ps of T_W per fF of wiring.
+    Fix: NOR3, the detector, the drain-side switch, INV1B and INV1 placed
+    beside C_D (0.849 ns), then the bank units W 0.82 to 0.86 and INV1B's
+    PMOS W 0.84 to 1.26, which put T_W at 0.795 ns at tt and sf_hot back
+    under the block's 0.92 ns row (wip configuration of the shaper).
+45. **The shaper's VB and GATE left by its side.** On the left edge they
+    needed a 1 um channel in the tile, which left the SPAD region 9.95 um
+    wide. Fix: both leave by the bottom edge, VB straight down into the
+    core's VB bar and GATE into the row band.
+46. **Tiles did not abut in y.** A 2 x 2 array of the first tile failed
+    capm.11, capm.2b and metal3 spacing: the shaper's MIM ended 0.25 um from
+    the next tile's metal3. Fix: 1.15 um above the shaper, a pitch of
+    26.6 um (2 x 2 array, KLayout and Magic clean).
+47. **The tile measured 30.145 um.** The shaper's VB metal1 reached 0.145 um
+    past its left edge, and the pitch row reads the bounding box. Fix: the
+    metal1 starts at the via.
+48. **A gate edge moved I_DIS by 4%.** With GATE leaving the shaper beside
+    VB (met2 side by side for about 6 um), the extracted tile coupled
+    0.57 fF from GATE onto VB, about 5 mV a gate edge: an event soon after
+    the gate opened took a packet 4.4% larger than one 200 ns later
+    (interval bench, tt, previous event in the gate). Fix: GATE leaves the
+    shaper midway between P_N and P, 4.3 um from VB; 0.058 fF, and the same
+    case reads 0.69%.
+49. **The interval bench read a gate edge as part of a step.** GATE couples
+    about 10 aF onto STORE in the tile (0.2 mV an edge, cancelling over each
+    window). The bench closed each window 10 ns after its last event and
+    read STORE 15 ns after it, so every second event of a pair and the last
+    lone event carried one edge. Fix: every window holds both samples of
+    each event it holds (opens 10 ns before and closes 20 ns after a pair,
+    or opens 2 ns before and closes 10 ns after an event whose pair
+    partner lies outside).
