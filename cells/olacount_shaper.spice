@@ -51,7 +51,7 @@ XMDP  A_DLY B VDD VDD       sky130_fd_pr__pfet_01v8_lvt W=1    L=0.5  ad=0.29   
 XMDN  A_DLY B VSS VSS       sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ W x L 0.21 um2: trip mismatch
 
 * ---- NOR3 and output stage -------------------------------------------------
-XMPN1 N1 GLB VDD VDD        sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.36   as=0.58   pd=2.36 ps=4.58  $ W 2: three in series pull X up
+XMPN1 N1 GLB VDD VDD        sky130_fd_pr__pfet_01v8     W=1    L=0.15 ad=0.36   as=0.29   pd=2.36 ps=2.58  $ W 1: GLB switches at the gate rate; its charge sets the power
 XMPN2 N2 A_DLY N1 VDD       sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.55   as=0.36   pd=2.55 ps=2.36  $ W 2: three in series pull X up
 XMPN3 X A_N N2 VDD          sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58   as=0.55   pd=4.58 ps=2.55  $ event edge, next to X
 XMNN1 X GLB VSS VSS         sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.0756 as=0.1218 pd=0.78 ps=1.42

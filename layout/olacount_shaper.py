@@ -359,12 +359,12 @@ m1_h(T_MID, L_GL, L_GL_PAD)
 # A_DLY's PMOS and NMOS gates are contacted by their rows and joined to the
 # detector there in li, so that A_DLY crosses the channel once.
 regions = [END, 0.55, GAP, END]
-nor_x, nor_spans = stack(11.81, P_TOP, False, [0.15] * 3, [2.0] * 3, regions)
+nor_x, nor_spans = stack(11.81, P_TOP, False, [0.15] * 3, [2.0, 2.0, 1.0], regions)
 stack(11.81, N_BOT, True, [0.15] * 3, [0.42] * 3, regions)
 X_LEFT, NOR_N2, X_RIGHT, NOR_SUP = nor_x
 contacts(X_LEFT, P_TOP, False, 2.0)
-contacts(NOR_SUP, P_TOP, False, 2.0)
-to_vdd(NOR_SUP, P_TOP - 2.0)
+contacts(NOR_SUP, P_TOP, False, 1.0)
+to_vdd(NOR_SUP, P_TOP - 1.0)
 for x in nor_x:
     contacts(x, N_BOT, True, 0.42)
 for x in (NOR_N2, NOR_SUP):
