@@ -18,7 +18,7 @@ VPH   ph   0 PULSE(0 1 20n 20p 20p 50p 1)
 * a copy of one starving unit, gate on VB, drain held at 1 V: its current
 * shows how far I_STARVE follows IREF
 VIST  ist 0 1.0
-XMSR  ist iref 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.86 L=1 ad=0.1548 as=0.1548 pd=1.22 ps=1.22
+XMSR  ist iref 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.80 L=1 ad=0.144 as=0.144 pd=1.16 ps=1.16
 
 .control
 save i(vist) v(vdd) v(xdut.p) v(xdut.p_n)

@@ -33,7 +33,7 @@ CLN p_n 0 11f
 * a copy of one starving unit, gate on VB, drain held at 1 V: its current
 * shows how far I_STARVE follows IREF (it is not a copy of the replica)
 VIST ist 0 1.0
-XMSR ist vb 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.86 L=1 ad=0.1548 as=0.1548 pd=1.22 ps=1.22
+XMSR ist vb 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.80 L=1 ad=0.144 as=0.144 pd=1.16 ps=1.16
 .control
 save i(vist) i(vqs) v(vdd) v(anode) v(p) v(p_n) v(gate) v(xsh.a_n) v(xsh.gl) v(xsh.b) v(xsh.vbs) v(vb) v(xsh.a_dly)
 

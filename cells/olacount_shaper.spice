@@ -35,14 +35,14 @@ XMFN1 FN GLB VSS VSS        sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.0756 
 XMP2  B A VDD VDD           sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ recharges B at re-arm
 XCD0  B VSS                 sky130_fd_pr__cap_mim_m3_1  W=3    L=3                                           $ C_D: one C_S unit
 XMSW  B A D2 VSS            sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ drain-side switch; W 1 keeps the bank saturated at 1.62 V
-XMS0  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.86 L=1    ad=0.1548 as=0.1548 pd=1.22 ps=1.22  $ bank unit 1 of 8: W 0.86 centres the step with the drawn load on B
-XMS1  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.86 L=1    ad=0.1548 as=0.1548 pd=1.22 ps=1.22  $ bank unit 2: 6.9 um2 in all for matching
-XMS2  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.86 L=1    ad=0.1548 as=0.1548 pd=1.22 ps=1.22  $ bank unit 3
-XMS3  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.86 L=1    ad=0.1548 as=0.1548 pd=1.22 ps=1.22  $ bank unit 4
-XMS4  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.86 L=1    ad=0.1548 as=0.1548 pd=1.22 ps=1.22  $ bank unit 5
-XMS5  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.86 L=1    ad=0.1548 as=0.1548 pd=1.22 ps=1.22  $ bank unit 6
-XMS6  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.86 L=1    ad=0.1548 as=0.1548 pd=1.22 ps=1.22  $ bank unit 7
-XMS7  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.86 L=1    ad=0.1548 as=0.1548 pd=1.22 ps=1.22  $ bank unit 8
+XMS0  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.80 L=1    ad=0.144  as=0.144  pd=1.16 ps=1.16  $ bank unit 1 of 8: W 0.80 centres the step with the drawn load on B
+XMS1  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.80 L=1    ad=0.144  as=0.144  pd=1.16 ps=1.16  $ bank unit 2: 6.4 um2 in all for matching
+XMS2  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.80 L=1    ad=0.144  as=0.144  pd=1.16 ps=1.16  $ bank unit 3
+XMS3  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.80 L=1    ad=0.144  as=0.144  pd=1.16 ps=1.16  $ bank unit 4
+XMS4  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.80 L=1    ad=0.144  as=0.144  pd=1.16 ps=1.16  $ bank unit 5
+XMS5  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.80 L=1    ad=0.144  as=0.144  pd=1.16 ps=1.16  $ bank unit 6
+XMS6  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.80 L=1    ad=0.144  as=0.144  pd=1.16 ps=1.16  $ bank unit 7
+XMS7  D2 VBS VSS VSS        sky130_fd_pr__nfet_01v8_lvt W=0.80 L=1    ad=0.144  as=0.144  pd=1.16 ps=1.16  $ bank unit 8
 
 * ---- detector --------------------------------------------------------------
 * LVT on both sides: of the detectors tried, this pair moved the swing that
