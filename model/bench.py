@@ -26,7 +26,16 @@ class BenchError(Exception):
 # ---- stimulus -----------------------------------------------------------------
 # The count frame of benches/count.sp, with a gate window around each event,
 # a photon in the dead time of every eighth event and one outside the gate
-# after every eighth.
+# after every eighth. Every eighth event also sits in a 2 ns gate, 1 ns or
+# 0.2 ns from an edge, and as many photons fall 1 ns or 0.2 ns outside a
+# 2 ns gate of their own, so that the model's aperture meets the transistors
+# at the edges on the compared frame.
+TEST_GATE_NS     = 2.0
+INSIDE_NS        = [1.0, 0.2, 1.8]
+OUTSIDE_NS       = [-0.2, 2.2, -1.0, 3.0]
+OUTSIDE_GATE_NS  = 300.0
+
+
 def count_frame(counts=48):
     items = [("rst", 0.0, 500.0)]
     for k in range(counts + 1):
@@ -34,10 +43,18 @@ def count_frame(counts=48):
         items.append(("read", 1380.0 + 1000.0 * k, 0.0))
     for k in range(1, counts + 1):
         t = 500.0 + 1000.0 * k
-        items.append(("gate", t - 5.0, t + 15.0))
+        if k % 8 == 2:
+            opening = t - INSIDE_NS[(k // 8) % len(INSIDE_NS)]
+            items.append(("gate", opening, opening + TEST_GATE_NS))
+        else:
+            items.append(("gate", t - 5.0, t + 15.0))
         items.append(("photon", t, 0.0))
         if k % 8 == 4:
             items.append(("photon", t + 3.0, 0.0))
+        if k % 8 == 6:
+            opening = t + OUTSIDE_GATE_NS
+            items.append(("gate", opening, opening + TEST_GATE_NS))
+            items.append(("photon", opening + OUTSIDE_NS[(k // 8) % len(OUTSIDE_NS)], 0.0))
         if k % 8 == 0:
             items.append(("photon", t + 200.0, 0.0))
     items.append(("end", 500.0 + 1000.0 * (counts + 1), 0.0))
@@ -165,6 +182,27 @@ def burst(dead_ns, arrivals=60, seed=3):
     return sorted(items, key=lambda item: item[1])
 
 
+# ---- comparison ------------------------------------------------------------------
+# Rows are (time, COL, STORE). The COL error is the largest over the frame's
+# reads; a step's residual is taken where STORE fell by more than 5 mV on the
+# transistors, against that step.
+STEP_FLOOR_V = 0.005
+
+
+def compare(transistor, model, name="model"):
+    if len(model) != len(transistor):
+        raise BenchError(f"{name}: {len(model)} reads against {len(transistor)} on transistors")
+    if not transistor:
+        raise BenchError(f"{name}: no reads to compare")
+    error = max(abs(md[1] - tr[1]) for tr, md in zip(transistor, model))
+    residuals = [abs((md0[1] - md1[1]) - (tr0[1] - tr1[1])) / abs(tr0[1] - tr1[1])
+                 for tr0, tr1, md0, md1 in zip(transistor, transistor[1:], model, model[1:])
+                 if tr0[2] - tr1[2] > STEP_FLOOR_V]
+    if not residuals:
+        raise BenchError(f"{name}: no step of more than {1000 * STEP_FLOOR_V:g} mV on transistors")
+    return 1000 * error, 100 * max(residuals)
+
+
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -192,26 +230,21 @@ def main():
                for name, command in sims.items()}
 
     for name, (rows, packets) in results.items():
-        if len(rows) != len(transistor):
-            raise BenchError(f"{name}: {len(rows)} reads against {len(transistor)} on transistors")
+        error_mv, residual_pct = compare(transistor, rows, name)
         with open(os.path.join(run_dir, f"compare_{name}.txt"), "w") as out:
             out.write("# count col_transistor_v col_model_v error_mv\n")
             for count, (tr, md) in enumerate(zip(transistor, rows)):
                 out.write(f"{count} {tr[1]:.6f} {md[1]:.6f} {1000 * (md[1] - tr[1]):.3f}\n")
-        error = max(abs(md[1] - tr[1]) for tr, md in zip(transistor, rows))
-        print(f"error_mv = {1000 * error:.4g}")
-        residual = max(abs((md0[1] - md1[1]) - (tr0[1] - tr1[1])) / abs(tr0[1] - tr1[1])
-                       for tr0, tr1, md0, md1 in zip(transistor, transistor[1:], rows, rows[1:])
-                       if tr0[2] - tr1[2] > 0.005)
-        print(f"step_residual_pct = {100 * residual:.4g}")
+        print(f"error_mv = {error_mv:.4g}")
+        print(f"step_residual_pct = {residual_pct:.4g}")
         print(f"packets_{name} = {packets}")
 
     differ = max(abs(a[1] - b[1]) + abs(a[2] - b[2])
                  for a, b in zip(results["icarus"][0], results["verilator"][0]))
     print(f"simulators_differ_mv = {1000 * differ:.4g}")
     print(f"dead_time_ns = {dead_ns:.4g}")
-    with open(os.path.join(run_dir, "an_low_ns.txt")) as note:
-        print(f"an_low_ns = {float(note.read()):.4g}")
+    with open(os.path.join(run_dir, "recovery_ns.txt")) as note:
+        print(f"anode_recovery_ns = {float(note.read()):.4g}")
 
     # burst on both
     items = burst(dead_ns)

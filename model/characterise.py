@@ -13,12 +13,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import measure
 
+PIXEL       = "cells/olacount_pixel.spice"
 BENCH_PARTS = [
-    "cells/olacount_pixel.spice",
     "benches/lib/spad.spice",
     "benches/lib/sources.spice",
     "benches/lib/frame.spice",
 ]
+PIXEL_SUBCKT = re.compile(r"^\s*\.subckt\s+olacount_pixel\s", re.IGNORECASE | re.MULTILINE)
 
 # The same init lines as signoff's own runs.
 SPICEINIT = [
@@ -44,7 +45,10 @@ PHOTON_WIDTH_NS = 0.05
 
 # ---- level runs (ns) -------------------------------------------------------
 # One run per STORE level: reset (or .ic), a 2 us hold, a SEL pulse, then one
-# event in a reference gate. Every read is made with SEL low.
+# event in a reference gate. Every read is made with SEL low. The anode's
+# recovery is timed at ANODE_LEVEL_V on its way up and back down; the decks
+# probe only the pixel's ports and its nets store, p and p_n, whose names
+# survive an extracted tile.
 LEVEL_COUNT     = 8
 LEVEL_SPAN_V    = 1.2
 RESET_FALL_NS   = 500.0
@@ -60,29 +64,45 @@ PHOTON_NS       = 4620.0
 GATE_OFF_NS     = 4650.0
 STEP_AFTER_NS   = 5000.0
 LEVEL_STOP_NS   = 5010.0
+ANODE_LEVEL_V   = 0.5
 
 # ---- aperture runs (ns) ----------------------------------------------------
 # Windows 200 ns apart keep each event out of the last one's dead time. The
 # first window only primes the pixel; references then alternate with tests,
-# so every test sits between two references at its own STORE level.
-APERTURE_OFFSETS_NS = [-1.0, -0.5, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.5, 1.0]
+# so every test sits between two references at its own STORE level. A test
+# keeps the reference's distance to the edge that it does not test (20 ns
+# after the opening, 30 ns before the closing), so each table holds one edge
+# alone and reads 1 at the reference by definition. The extracted tile's
+# packet follows the opening edge by up to 2% for some 20 ns (ff_hot), so
+# the opening table runs on towards the reference.
+APERTURE_OFFSETS_NS = {
+    "open":  [-1.0, -0.5, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.5, 1.0, 2.0, 3.0, 5.0, 10.0],
+    "close": [-1.0, -0.5, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.5, 1.0],
+}
 FIRST_WINDOW_NS     = 1500.0
 WINDOW_NS           = 200.0
 READ_LEAD_NS        = 50.0
 REFERENCE_GATE_NS   = 50.0
 REFERENCE_PHOTON_NS = 20.0
-TEST_GATE_NS        = 20.0
 
 
 # ============================================================================
 # Decks and runs
 # ============================================================================
 
+def includes(header, netlist):
+    """Files a deck includes. The pixel's own wiring comes in only when the
+    netlist does not already hold the pixel (an extracted tile)."""
+    with open(netlist) as text:
+        has_pixel = PIXEL_SUBCKT.search(text.read()) is not None
+    parts = BENCH_PARTS if has_pixel else [PIXEL] + BENCH_PARTS
+    return [os.path.abspath(header), os.path.abspath(netlist)] + \
+        [os.path.join(ROOT, part) for part in parts]
+
+
 def _deck(run_dir, name, header, netlist, title, body):
-    includes = [os.path.abspath(header), os.path.abspath(netlist)]
-    includes += [os.path.join(ROOT, part) for part in BENCH_PARTS]
     lines = [f"OLACOUNT model bench: {title}"]
-    lines += [f".include {path}" for path in includes]
+    lines += [f".include {path}" for path in includes(header, netlist)]
     lines += body + [".end", ""]
     path = os.path.join(run_dir, name + ".sp")
     with open(path, "w") as deck:
@@ -234,14 +254,14 @@ def _level_deck(run_dir, header, netlist):
         "after":      ("store_offset", STEP_AFTER_NS),
     }
     level_step = LEVEL_SPAN_V / (LEVEL_COUNT - 1)
-    expected = ["r_anode_rise", "r_an_rise"]
+    expected = ["r_anode_rise", "r_anode_back"]
     for level in range(LEVEL_COUNT):
         body += ["", f"* ---- level {level}"]
         if level > 0:
             body += [f"alterparam store_level = $store_level_{level}",
                      "alterparam reset_high = 0",
                      "reset"]
-        body += ["save v(xdut.store) v(col) v(anode) v(xdut.xsh.a_n) v(vdd)",
+        body += ["save v(xdut.store) v(col) v(anode)",
                  f"tran 100p {LEVEL_STOP_NS:.6f}n 0 10n"]
         body += _store_base(f"r_base_{level}", HOLD_START_NS)
         for key, (vector, t_ns) in reads.items():
@@ -255,19 +275,20 @@ def _level_deck(run_dir, header, netlist):
                 body += [f"let store_level = r_base_0 + r_hold_start_0 - {lower * level_step:.9g}",
                          f"set store_level_{lower} = \"$&store_level\""]
 
-            # dead time as the shaper bench takes it
-            body += ["let half_vdd = v(vdd)[0]/2",
-                     f"let r_anode_rise = {SENTINEL}",
-                     f"meas tran r_anode_rise WHEN v(anode)=0.5 RISE=1 TD={GATE_ON_NS:.6f}n",
-                     f"let r_an_rise = {SENTINEL}",
-                     f"meas tran r_an_rise WHEN v(xdut.xsh.a_n)=$&half_vdd RISE=1 TD={PHOTON_NS:.6f}n",
-                     "print r_anode_rise r_an_rise"]
+            # the anode's recovery, the pair sweep's anchor
+            body += [f"let r_anode_rise = {SENTINEL}",
+                     f"meas tran r_anode_rise WHEN v(anode)={ANODE_LEVEL_V:g} RISE=1 "
+                     f"TD={GATE_ON_NS:.6f}n",
+                     f"let r_anode_back = {SENTINEL}",
+                     f"meas tran r_anode_back WHEN v(anode)={ANODE_LEVEL_V:g} FALL=1 "
+                     f"TD={PHOTON_NS + 1:.6f}n",
+                     "print r_anode_rise r_anode_back"]
         body.append("destroy all")
     body += [".endc"]
     return _deck(run_dir, "levels", header, netlist, "STORE levels", body), expected
 
 
-def _level_tables(values):
+def level_tables(values):
     hold_us = (HOLD_END_NS - HOLD_START_NS) / NS_PER_US
     step, droop, follower = [], [], []
     for level in range(LEVEL_COUNT):
@@ -291,8 +312,8 @@ def _level_tables(values):
         step.append((store["before"], size))
 
     reset_v = values["r_base_0"] + values["r_hold_start_0"]
-    dead_ns = (values["r_an_rise"] - values["r_anode_rise"]) * 1e9
-    return reset_v, dead_ns, step, droop, follower
+    recovery_ns = (values["r_anode_back"] - values["r_anode_rise"]) * 1e9
+    return reset_v, recovery_ns, step, droop, follower
 
 
 # ============================================================================
@@ -301,7 +322,8 @@ def _level_tables(values):
 
 def _aperture_deck(run_dir, header, netlist, edge):
     gates, photons = [], []
-    windows = 2 * len(APERTURE_OFFSETS_NS) + 2
+    offsets = APERTURE_OFFSETS_NS[edge]
+    windows = 2 * len(offsets) + 2
     for window in range(windows):
         start = FIRST_WINDOW_NS + window * WINDOW_NS
         test = window >= 2 and window % 2 == 0
@@ -309,14 +331,13 @@ def _aperture_deck(run_dir, header, netlist, edge):
             gates.append((start, start + REFERENCE_GATE_NS))
             photons.append(start + REFERENCE_PHOTON_NS)
             continue
-        offset = APERTURE_OFFSETS_NS[window // 2 - 1]
+        photon = start + REFERENCE_PHOTON_NS + offsets[window // 2 - 1]
         if edge == "open":
             gates.append((start + REFERENCE_PHOTON_NS,
-                          start + REFERENCE_PHOTON_NS + TEST_GATE_NS))
+                          photon + REFERENCE_GATE_NS - REFERENCE_PHOTON_NS))
         else:
-            gates.append((start + REFERENCE_PHOTON_NS - TEST_GATE_NS,
-                          start + REFERENCE_PHOTON_NS))
-        photons.append(start + REFERENCE_PHOTON_NS + offset)
+            gates.append((photon - REFERENCE_PHOTON_NS, start + REFERENCE_PHOTON_NS))
+        photons.append(photon)
     stop_ns = FIRST_WINDOW_NS + windows * WINDOW_NS - READ_LEAD_NS
 
     body = ["* ---- sources",
@@ -344,8 +365,11 @@ def _aperture_deck(run_dir, header, netlist, edge):
     return name, expected
 
 
-def _aperture_table(values, name):
-    windows = 2 * len(APERTURE_OFFSETS_NS) + 2
+def aperture_table(values, name, edge):
+    """Share of a packet against the photon's time less the edge's, with the
+    reference's own distance to the edge as the last row."""
+    offsets = APERTURE_OFFSETS_NS[edge]
+    windows = 2 * len(offsets) + 2
     for index in range(windows):
         peak = values[f"r_peak_{index}"]
         if peak < 0.5:
@@ -354,29 +378,54 @@ def _aperture_table(values, name):
     reads = [values["r_base"] + values[f"r_read_{window}"] for window in range(windows + 1)]
     steps = measure.steps_mv(reads)
     table = []
-    for index, offset in enumerate(APERTURE_OFFSETS_NS):
+    for index, offset in enumerate(offsets):
         window = 2 * index + 2
         reference = (steps[window - 1] + steps[window + 1]) / 2
         table.append((offset, measure.aperture_pct(steps[window], reference) / 100))
-    return table
+    if edge == "open":
+        return table + [(REFERENCE_PHOTON_NS, 1.0)]
+    return [(REFERENCE_PHOTON_NS - REFERENCE_GATE_NS, 1.0)] + table
 
 
 # ============================================================================
 # Pair runs: dead time as counting sees it
 # ============================================================================
 # A second photon counts only once the anode is back below INV1's threshold
-# and the shaper has re-armed, about 0.7 ns after A_N's own rise. Its share
-# of a packet climbs from none to whole within a few tenths of a ns, so a
-# coarse sweep about A_N's low time finds the climb and a fine one resolves
-# it. The dead time is the interval at which the second photon takes half a
-# packet. Each pair sits between two lone references, so that its share is
-# taken at its own STORE level.
-PAIR_OFFSETS_NS = [-6.0, -3.0, -1.0, 0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 3.0, 5.0]
+# and the shaper has re-armed. Its share of a packet climbs from none to
+# whole within a few tenths of a ns, so a coarse sweep about the anode's
+# recovery finds the climb and a fine one resolves it. INV1's threshold lies
+# from about 0.38 V (ss_cold) to 0.67 V (fs_hot), so the climb comes from
+# about 2 ns before (fs_hot) to 3.5 ns after (ss_cold) the anode's fall
+# through 0.5 V, and the coarse sweep spans that at 0.5 ns. The dead time is
+# the interval at which the second photon takes half a packet. Each pair
+# sits between two lone references, so that its share is taken at its own
+# STORE level.
+PAIR_OFFSETS_NS = [-6.0, -4.0, -3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0,
+                   1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 7.0]
 FINE_STEP_NS    = 0.025
 FINE_MARGIN_NS  = 0.05
 PAIR_WINDOW_NS  = 300.0
 # a lone event takes a whole packet by definition
 LONE_INTERVAL_NS = 1000.0
+
+
+def extra_shares(store_v, tests):
+    """Windows alternate lone event and test, a lone one first and last. Each
+    test's step beyond one packet, as a share of the mean of the lone steps
+    either side."""
+    steps = measure.steps_mv(store_v)
+    if len(steps) != 2 * tests + 1:
+        raise RuntimeError(f"{len(steps)} steps for {tests} tests, {2 * tests + 1} expected")
+    shares = []
+    for k in range(tests):
+        reference = (steps[2 * k] + steps[2 * k + 2]) / 2
+        shares.append(measure.aperture_pct(steps[2 * k + 1] - reference, reference) / 100)
+    return shares
+
+
+def _store_reads(folder):
+    with open(os.path.join(folder, "transistor_col.txt")) as reads:
+        return [float(line.split()[2]) for line in reads if line.strip()]
 
 
 def _pair_shares(pair_dir, header, netlist, intervals):
@@ -397,45 +446,45 @@ def _pair_shares(pair_dir, header, netlist, intervals):
         text.write("\n".join(lines) + "\n")
 
     replay(pair_dir, header, netlist, stimulus)
-    with open(os.path.join(pair_dir, "transistor_col.txt")) as reads:
-        store = [float(line.split()[2]) for line in reads if line.strip()]
-    steps = measure.steps_mv(store)
-    shares = []
-    for k in range(len(intervals)):
-        reference = (steps[2 * k] + steps[2 * k + 2]) / 2
-        shares.append(measure.aperture_pct(steps[2 * k + 1] - reference, reference) / 100)
-    return shares
+    return extra_shares(_store_reads(pair_dir), len(intervals))
 
 
-def _half_packet(table):
+def half_packet(table):
+    """First rise of a (time, share) table through half a packet: the rows
+    either side and the time interpolated between them, or None."""
     for (t0, x0), (t1, x1) in zip(table, table[1:]):
         if x0 < 0.5 <= x1:
             return t0, t1, t0 + (0.5 - x0) * (t1 - t0) / (x1 - x0)
     return None
 
 
-def dead_time(run_dir, header, netlist, an_low_ns):
-    """Sweep photon pairs about A_N's low time; return the counting dead time
-    (ns) and the second photon's share of a packet against the interval."""
-    coarse = [an_low_ns + offset for offset in PAIR_OFFSETS_NS]
+def fine_intervals(low, high, coarse):
+    """Intervals FINE_STEP_NS apart from a margin below low to one above high,
+    less those that a coarse interval already holds."""
+    count = int(round((high - low + 2 * FINE_MARGIN_NS) / FINE_STEP_NS)) + 1
+    fine = [low - FINE_MARGIN_NS + k * FINE_STEP_NS for k in range(count)]
+    return [t for t in fine if min(abs(t - c) for c in coarse) > FINE_STEP_NS / 5]
+
+
+def dead_time(run_dir, header, netlist, recovery_ns):
+    """Sweep photon pairs about the anode's recovery; return the counting dead
+    time (ns) and the second photon's share of a packet against the interval."""
+    coarse = [recovery_ns + offset for offset in PAIR_OFFSETS_NS]
     table = list(zip(coarse, _pair_shares(os.path.join(run_dir, "pairs"),
                                           header, netlist, coarse)))
-    found = _half_packet(table)
+    found = half_packet(table)
     if found is None:
         raise RuntimeError(f"pairs: the second photon never crosses half a packet between "
                            f"{coarse[0]:g} and {coarse[-1]:g} ns, see {run_dir}/pairs")
 
-    low, high, _ = found
-    count = int(round((high - low + 2 * FINE_MARGIN_NS) / FINE_STEP_NS)) + 1
-    fine = [low - FINE_MARGIN_NS + k * FINE_STEP_NS for k in range(count)]
-    fine = [t for t in fine if min(abs(t - c) for c in coarse) > FINE_STEP_NS / 5]
+    fine = fine_intervals(found[0], found[1], coarse)
     table += zip(fine, _pair_shares(os.path.join(run_dir, "pairs_fine"), header, netlist, fine))
     table.sort()
     with open(os.path.join(run_dir, "pair_shares.txt"), "w") as text:
         text.write("# interval_ns second_share\n")
         text.writelines(f"{_number(t)} {_number(x)}\n" for t, x in table)
 
-    found = _half_packet(table)
+    found = half_packet(table)
     if found is None:
         raise RuntimeError(f"pairs: no half-packet crossing after the fine sweep, see {run_dir}")
     return found[2], table + [(LONE_INTERVAL_NS, 1.0)]
@@ -445,8 +494,11 @@ def dead_time(run_dir, header, netlist, an_low_ns):
 # A photon in recovery (B, at some age after A) starts the recovery again,
 # but not from the very start: the next photon (C) takes half a packet
 # sooner after B than after a lone event, by an offset that grows the earlier
-# B came. The offset is tabled against B's age.
-RESTART_AGES    = [0.15, 0.35, 0.55, 0.75, 0.95]
+# B came. The offset is tabled against B's age, taken as a share of the dead
+# time. The anode is back under INV1's threshold 0.7 to 1.3 ns before the
+# dead time ends (fs_hot, ss_cold), so the oldest B comes at 0.86 of it, still
+# in recovery at every corner.
+RESTART_AGES    = [0.14, 0.32, 0.5, 0.68, 0.86]
 RESTART_SWEEP_NS = [-0.40, -0.30, -0.25, -0.20, -0.15, -0.10, -0.05, 0.0, 0.05]
 
 
@@ -472,27 +524,20 @@ def _restart_offset(restart_dir, header, netlist, age_ns, dead_ns):
         text.write("\n".join(sorted(lines, key=lambda line: float(line.split()[1]))) + "\n")
 
     replay(restart_dir, header, netlist, stimulus)
-    with open(os.path.join(restart_dir, "transistor_col.txt")) as reads:
-        store = [float(line.split()[2]) for line in reads if line.strip()]
-    steps = measure.steps_mv(store)
-    table = []
-    for k, interval in enumerate(intervals):
-        reference = (steps[2 * k] + steps[2 * k + 2]) / 2
-        table.append((interval, measure.aperture_pct(steps[2 * k + 1] - reference,
-                                                     reference) / 100))
+    table = list(zip(intervals, extra_shares(_store_reads(restart_dir), len(intervals))))
     with open(os.path.join(restart_dir, "shares.txt"), "w") as text:
         text.write(f"# third photon after a second at {age_ns:g} ns: interval_ns share\n")
         text.writelines(f"{_number(t)} {_number(x)}\n" for t, x in table)
-    found = _half_packet(table)
+    found = half_packet(table)
     if found is None:
         raise RuntimeError(f"restart at {age_ns:g} ns: no half-packet crossing from "
                            f"{intervals[0]:g} to {intervals[-1]:g} ns, see {restart_dir}")
     return dead_ns - found[2]
 
 
-def restarts(run_dir, header, netlist, an_low_ns, dead_ns):
+def restarts(run_dir, header, netlist, dead_ns):
     """The recovery offset of a restart against the age at which it came."""
-    ages = [fraction * an_low_ns for fraction in RESTART_AGES]
+    ages = [fraction * dead_ns for fraction in RESTART_AGES]
     with ThreadPoolExecutor(MAX_PARALLEL) as pool:
         offsets = pool.map(lambda item: _restart_offset(
             os.path.join(run_dir, f"restart_{item[0]}"), header, netlist, item[1], dead_ns),
@@ -516,25 +561,34 @@ def characterise(run_dir, header, netlist):
     close_name, close_keys = _aperture_deck(run_dir, header, netlist, "close")
     logs = _run(run_dir, [level_name, open_name, close_name])
 
-    reset_v, dead_ns, step, droop, follower = _level_tables(
+    reset_v, recovery_ns, step, droop, follower = level_tables(
         _results(logs[level_name], level_name, level_keys))
-    opening = _aperture_table(_results(logs[open_name], open_name, open_keys), open_name)
-    closing = _aperture_table(_results(logs[close_name], close_name, close_keys), close_name)
+    opening = aperture_table(_results(logs[open_name], open_name, open_keys), open_name, "open")
+    closing = aperture_table(_results(logs[close_name], close_name, close_keys), close_name,
+                             "close")
 
-    an_low_ns = dead_ns
-    dead_ns, rearm = dead_time(run_dir, header, netlist, an_low_ns)
-    restart = restarts(run_dir, header, netlist, an_low_ns, dead_ns)
-    with open(os.path.join(run_dir, "an_low_ns.txt"), "w") as note:
-        note.write(f"{_number(an_low_ns)}\n")
+    dead_ns, rearm = dead_time(run_dir, header, netlist, recovery_ns)
+    restart = restarts(run_dir, header, netlist, dead_ns)
+    with open(os.path.join(run_dir, "recovery_ns.txt"), "w") as note:
+        note.write(f"{_number(recovery_ns)}\n")
 
+    tables = {"step": step, "droop": droop, "sf": follower, "open": opening,
+              "close": closing, "rearm": rearm, "restart": restart}
+    with open(os.path.join(run_dir, "tables.txt"), "w") as text:
+        text.write(format_tables(reset_v, dead_ns, tables))
+
+
+TABLE_ORDER = ["step", "droop", "sf", "open", "close", "rearm", "restart"]
+
+
+def format_tables(reset_v, dead_ns, tables):
+    """The tables file that model/olacount_pixel.sv reads, in its order."""
     lines = [f"reset_v {_number(reset_v)}", f"dead_ns {_number(dead_ns)}"]
-    for label, rows in (("step", step), ("droop", droop), ("sf", follower),
-                        ("open", opening), ("close", closing), ("rearm", rearm),
-                        ("restart", restart)):
+    for label in TABLE_ORDER:
+        rows = tables[label]
         lines.append(f"{label} {len(rows)}")
         lines += [" ".join(_number(value) for value in row) for row in rows]
-    with open(os.path.join(run_dir, "tables.txt"), "w") as tables:
-        tables.write("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
 def _stimulus(stimulus_path):

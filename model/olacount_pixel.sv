@@ -200,7 +200,8 @@ module olacount_pixel (
   // restart is not quite from the start, so the recovery carries an age: a
   // photon's share of a packet is tabled against the age it finds, and a
   // photon counted at less than half a packet leaves the next recovery an
-  // offset in age. An event is counted at half a packet or more.
+  // offset in age. An event is counted when it takes half a packet or more,
+  // its recovery share and its gate aperture together.
   real last_photon = -1.0e30;
   real age_offset  = 0.0;
   real t_photon;
@@ -209,10 +210,12 @@ module olacount_pixel (
   int  packets     = 0;
 
   task automatic take_packet(input real t_event, input real share);
+    real taken;
     #(LATENCY_NS);
     settle();
-    v_store = v_store - share * aperture(t_event) * lookup(STEP, v_store);
-    if (share >= 0.5) packets++;
+    taken   = share * aperture(t_event);
+    v_store = v_store - taken * lookup(STEP, v_store);
+    if (taken >= 0.5) packets++;
     settle();
   endtask
 

@@ -6,8 +6,9 @@
 // at the slow corner on sky130hd. Gate edges finer than 10 ns come from the
 // delay line after GATE.
 //
-// reset_n is synchronous and active low. Timing registers are read live, so
-// they are written only while busy is low.
+// reset_n is synchronous and active low. The timing registers are read live
+// through the frame, so a write to them from START until the frame ends is
+// dropped.
 `timescale 1ns/1ps
 
 module olacount_seq (
@@ -52,6 +53,7 @@ module olacount_seq (
   logic [9:0] period_last;
   logic [9:0] select_last;
   logic [9:0] data_last;
+  logic       timing_open;
 
   assign data_last = (reg_data == 10'd0) ? 10'd0 : reg_data - 10'd1;
 
@@ -65,7 +67,7 @@ module olacount_seq (
       open_last     <= 10'd0;
       period_last   <= 10'd9;
       select_last   <= SELECT_LEAST - 10'd1;
-    end else if (reg_write) begin
+    end else if (reg_write && (reg_address == ADDRESS_CONTROL || timing_open)) begin
       case (reg_address)
         ADDRESS_CONTROL: begin
           start         <= reg_data[0];
@@ -100,7 +102,8 @@ module olacount_seq (
   logic [7:0] windows_left;
   logic       timer_done;
 
-  assign timer_done = (timer == 10'd0);
+  assign timer_done  = (timer == 10'd0);
+  assign timing_open = (state == IDLE) && !start;
 
   always_ff @(posedge clock) begin
     if (!reset_n) begin

@@ -21,8 +21,12 @@ module olacount_seq_tb;
   localparam real MARGIN_NS    = 2.0;
   localparam real DEAD_NS      = 3.0;
 
+  // Counted photons a frame, kept inside the pixel's 48-count range when the
+  // windows are many or long.
+  localparam int  PLACED_LIMIT = 40;
+
   localparam int  FRAME_LIMIT  = 20000;
-  localparam real TIME_LIMIT   = 1.0e6;
+  localparam real TIME_LIMIT   = 2.0e6;
 
   // ---- sequencer and pixel ------------------------------------------------
   logic       clock       = 1'b0;
@@ -210,18 +214,28 @@ module olacount_seq_tb;
   real frame_zero;
   real last_photon;
 
+  // A frame that ends before its schedule (a wrong window count) drops the
+  // rest of its photons, so that they never land in the next frame. The wait
+  // is cut into clock-long pieces to notice the end.
+  int frame_of_photons;
+
   task automatic fire(input real at);
-    #(at - ($realtime - frame_zero));
-    photon = 1'b1;
+    real target;
+    target      = frame_zero + at;
     last_photon = at;
+    while (target - $realtime > 0.0005 && frames_done == frame_of_photons)
+      #((target - $realtime > CLOCK_NS) ? CLOCK_NS : target - $realtime);
+    if (frames_done != frame_of_photons) return;
+    photon = 1'b1;
     #0.5 photon = 1'b0;
   endtask
 
   task automatic photons_for_frame();
     real opening, closing, earliest, at, gap_start;
-    frame_zero  = $realtime;
-    last_photon = -1.0e6;
-    placed      = 0;
+    frame_zero       = $realtime;
+    frame_of_photons = frames_done;
+    last_photon      = -1.0e6;
+    placed           = 0;
 
     // wait after reset
     fire(uniform(20.0, wait_expected * CLOCK_NS / 2.0));
@@ -242,6 +256,7 @@ module olacount_seq_tb;
 
       // inside, as many as the spacing allows
       forever begin
+        if (placed >= PLACED_LIMIT) break;
         earliest = (last_photon + SPACING_NS > opening + MARGIN_NS)
                    ? last_photon + SPACING_NS : opening + MARGIN_NS;
         if (earliest > closing - MARGIN_NS - 1.0) break;
@@ -363,6 +378,44 @@ module olacount_seq_tb;
 
     // many windows
     run_frame(40, 0, 20, 9, 16, 40);
+
+    // ---- boundary frames ----------------------------------------------
+    // least of every register: RESET and GATE 0 count as 1, WAIT and SELECT
+    // 0 take their floors, PERIOD 0 gives one cycle low
+    run_frame(0, 0, 1, 0, 0, 0);
+
+    // each floor at its edge
+    run_frame(10, 101, 2, 3, 6, 39);
+    run_frame(10, 99, 1, 3, 6, 1);
+
+    // greatest of every timing register; GATE 1023 leaves PERIOD 1023 one
+    // cycle short, so the period takes the width plus one
+    run_frame(1023, 1023, 2, 1023, 1023, 1023);
+    run_frame(20, 0, 3, 1022, 1023, 40);
+
+    // windows across the top bit and at the register's greatest
+    run_frame(20, 0, 127, 1, 2, 40);
+    run_frame(20, 0, 128, 1, 2, 40);
+    run_frame(20, 0, 255, 2, 4, 40);
+
+    // ---- writes during a frame ------------------------------------------
+    // Every timing register written while RST is high; the frame keeps its
+    // programmed timing, and so does the next, started without a write.
+    frames_before = frames_done;
+    program_frame(40, 120, 3, 8, 20, 50);
+    start_frames(1'b0);
+    write_register(1, 5);
+    write_register(2, 300);
+    write_register(3, 7);
+    write_register(4, 15);
+    write_register(5, 40);
+    write_register(6, 90);
+    check(rst, "writes during the frame outlasted its reset phase");
+    wait_idle();
+    start_frames(1'b0);
+    wait_idle();
+    check(frames_done == frames_before + 2,
+          $sformatf("%0d frames ran around writes during a frame, expected 2", frames_done - frames_before));
 
     // no windows again: count zero against the reset read
     run_frame(20, 0, 0, 5, 10, 0);

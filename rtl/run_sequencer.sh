@@ -65,6 +65,7 @@ verilator_failures=$(figure "$WORK/verilator/run.log" failures) || exit 1
 reset_failures=$(figure "$WORK/reset/run.log" reset_failures) || exit 1
 reset_cycles=$(figure "$WORK/reset/run.log" reset_test_cycles) || exit 1
 unknown_outputs=$(figure "$WORK/reset/run.log" unknown_outputs) || exit 1
+unknown_registers=$(figure "$WORK/reset/run.log" unknown_registers) || exit 1
 
 grep '^FAIL\|^frame ' "$WORK/icarus/run.log" | sed 's/^/icarus: /'
 grep '^FAIL' "$WORK/verilator/run.log" | sed 's/^/verilator: /'
@@ -84,3 +85,4 @@ echo "failures = $verilator_failures"
 echo "failures = $reset_failures"
 echo "reset_test_cycles = $reset_cycles"
 echo "unknown_outputs = $unknown_outputs"
+echo "unknown_registers = $unknown_registers"

@@ -151,6 +151,10 @@ class Files(unittest.TestCase):
         with self.assertRaisesRegex(ValueError, "30 samples, the bench writes 49"):
             self.read_count("count_truncated")
 
+    def test_extra_row(self):
+        with self.assertRaisesRegex(ValueError, "50 samples, the bench writes 49"):
+            self.read_count("count_extra_row")
+
 
 # ---- command line ----------------------------------------------------------
 
@@ -167,6 +171,18 @@ class CommandLine(unittest.TestCase):
                                       "col_step_mv = 9",
                                       "step_first_mv = 9",
                                       "step_last_mv = 9.47"])
+
+    def test_count_missed_and_double_step(self):
+        for case in ("count_missed", "count_double"):
+            result = run_cli("count", case)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(figures(result.stdout)["counted"], [47], case)
+
+    def test_count_extra_row(self):
+        result = run_cli("count", "count_extra_row")
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("count_samples.txt: 50 samples, the bench writes 49", result.stderr)
 
     def test_core_min_and_max_in_both_orders(self):
         for case, first, last in [("core_growing", 5, 5.47), ("core_shrinking", 5.47, 5)]:
@@ -186,15 +202,42 @@ class CommandLine(unittest.TestCase):
             found = figures(result.stdout)
             self.assertEqual(found["inside_pct"], [96])
             self.assertEqual(found["outside_pct"], outside)
-            self.assertEqual(found["ref_step_mv"], [10])
+            self.assertEqual(found["ref_step_mv"], [9.8, 10.2, 9.8, 10.2])
+
+    def test_aperture_each_test_against_its_own_references(self):
+        result = run_cli("aperture", "aperture_references_differ")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout.splitlines(),
+                         ["ref_step_mv = 9", "ref_step_mv = 10", "ref_step_mv = 11",
+                          "ref_step_mv = 12", "inside_pct = 96", "outside_pct = 0.5",
+                          "outside_pct = 0.2"])
+
+    def test_aperture_no_packet_prints_references_alone(self):
+        result = run_cli("aperture", "aperture_no_packet")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertEqual(lines[:4], ["ref_step_mv = 0.004", "ref_step_mv = 0.002",
+                                     "ref_step_mv = -0.001", "ref_step_mv = 0.003"])
+        self.assertEqual(len(lines), 5)
+        self.assertRegex(lines[4], r"^# no shares: a reference step of -0\.001 mV")
 
     def test_edges(self):
         result = run_cli("edges", "edges")
         self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertEqual(lines[:5], ["ref_step_mv = 9.8", "ref_step_mv = 10.2",
+                                     "ref_step_mv = 10", "ref_step_mv = 9.9",
+                                     "ref_step_mv = 10.1"])
         found = figures(result.stdout)
         self.assertEqual(found["inside_pct"], [97, 95])
         self.assertEqual(found["outside_pct"], [1, 0.3])
-        self.assertEqual(found["ref_step_mv"], [10])
+
+    def test_edges_no_packet_prints_references_alone(self):
+        result = run_cli("edges", "edges_no_packet")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        found = figures(result.stdout)
+        self.assertEqual(found, {"ref_step_mv": [0.002, 0.003, 0.001, -0.002, 0.004]})
+        self.assertIn("# no shares: a reference step of -0.002 mV", result.stdout)
 
     def test_edges_reference_spread(self):
         result = run_cli("edges", "edges_spread")
@@ -213,6 +256,13 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(result.stdout.splitlines(), ["step_mv = 9.5"])
 
+    def test_mismatch_events_not_positive(self):
+        for case, events in [("mismatch_no_events", "0"), ("mismatch_reversed", "-16")]:
+            result = run_cli("mismatch", case)
+            self.assertEqual(result.returncode, 1)
+            self.assertEqual(result.stdout, "")
+            self.assertIn(f"mismatch: {events} events between the two reads", result.stderr)
+
     def test_interval(self):
         result = run_cli("interval", "interval")
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -223,6 +273,18 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(found["lone_slope_pct"], [0.2])
         self.assertLess(found["lone_resid_pct"][0], 1e-9)
         self.assertEqual(found["outside_step_pct"], [0.4])
+
+    def test_interval_lone_event_without_packet(self):
+        result = run_cli("interval", "interval_no_packet")
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("a lone event took no packet (0.5 mV)", result.stderr)
+
+    def test_interval_lone_steps_off_their_line(self):
+        result = run_cli("interval", "interval_scattered")
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("the lone steps lie 0.654366 % off their line", result.stderr)
 
     def test_garbled_prints_no_figure(self):
         result = run_cli("count", "count_garbled")

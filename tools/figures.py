@@ -68,7 +68,7 @@ ROWS = [
     ("model",    "error_mv",            LARGEST, "DR7: model against transistors, COL over 48 counts (mV)"),
     ("model",    "step_residual_pct",   0,       "DR7: model's COL step against transistors', worst (%)"),
     ("model",    "dead_time_ns",        0,       "C1: dead time, pair at half a packet (ns)"),
-    ("model",    "an_low_ns",           0,       "C1: A_N low for one event (ns)"),
+    ("model",    "anode_recovery_ns",   0,       "C1: anode recovery after one event (ns)"),
     ("model",    "burst_drop_transistor_mv", 0,  "C1: burst at n x tau = 1, STORE drop on transistors (mV)"),
     ("model",    "burst_error_mv",      0,       "C1: burst, model against transistors (mV)"),
     ("model",    "poisson_departure_pct", LARGEST, "model's Poisson trains against exp(-n tau), worst (%)"),

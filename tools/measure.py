@@ -5,13 +5,19 @@
 # Run as a bench's post script: reads $SIGNOFF_DIR/BENCH_samples.txt and
 # prints the bench's figures as "name = value". Anything missing or garbled
 # exits 1 with a message on stderr and prints no figure.
+#
+# The aperture and edges benches print their reference steps first. Under
+# REFERENCE_FLOOR_MV a reference event took no packet and a share of it is
+# noise, so those benches then print the references alone and exit 0: the
+# reference row fails on its figure, and the share rows find no figure.
 import math
 import os
 import sys
 
-FULL_SCALE_COUNTS = 48
-COUNTED_LOW_MV    = 5
-COUNTED_HIGH_MV   = 15
+FULL_SCALE_COUNTS  = 48
+COUNTED_LOW_MV     = 5
+COUNTED_HIGH_MV    = 15
+REFERENCE_FLOOR_MV = 0.7
 
 
 class SampleError(ValueError):
@@ -147,15 +153,26 @@ def mismatch_figures(folder):
     return [("step_mv", steps_mv(table["store_v"])[0] / events)]
 
 
+def reference_figures(references):
+    figures = [("ref_step_mv", step) for step in references]
+    if min(references) < REFERENCE_FLOOR_MV:
+        figures.append(f"# no shares: a reference step of {min(references):.6g} mV, "
+                       f"under {REFERENCE_FLOOR_MV:g} mV, took no packet")
+        return figures, False
+    return figures, True
+
+
 def aperture_figures(folder):
     # windows: reference, inside, reference, before, reference, after, reference
     table = read_samples(os.path.join(folder, "aperture_samples.txt"), ["store_v"], 8)
     steps = steps_mv(table["store_v"])
+    figures, usable = reference_figures(steps[0::2])
+    if not usable:
+        return figures
     reference = [(steps[k - 1] + steps[k + 1]) / 2 for k in (1, 3, 5)]
-    return [("inside_pct",  aperture_pct(steps[1], reference[0])),
-            ("outside_pct", abs(aperture_pct(steps[3], reference[1]))),
-            ("outside_pct", abs(aperture_pct(steps[5], reference[2]))),
-            ("ref_step_mv", reference[1])]
+    return figures + [("inside_pct",  aperture_pct(steps[1], reference[0])),
+                      ("outside_pct", abs(aperture_pct(steps[3], reference[1]))),
+                      ("outside_pct", abs(aperture_pct(steps[5], reference[2])))]
 
 
 def event_steps(table):
@@ -169,16 +186,18 @@ def edges_figures(folder):
                          ["store_before_v", "store_after_v"], 10)
     steps = event_steps(table)
     references = steps[1::2]
+    figures, usable = reference_figures(references)
+    if not usable:
+        return figures
     if min(references) < 0.95 * max(references):
         raise SampleError("the reference steps differ by more than 5% "
                           f"({min(references):g} to {max(references):g} mV)")
     share = [aperture_pct(steps[2 * k + 2], (references[k] + references[k + 1]) / 2)
              for k in range(4)]
-    return [("inside_pct",  share[0]),
-            ("inside_pct",  share[1]),
-            ("outside_pct", abs(share[2])),
-            ("outside_pct", abs(share[3])),
-            ("ref_step_mv", sum(references) / len(references))]
+    return figures + [("inside_pct",  share[0]),
+                      ("inside_pct",  share[1]),
+                      ("outside_pct", abs(share[2])),
+                      ("outside_pct", abs(share[3]))]
 
 
 def pair_figures(folder):
