@@ -98,16 +98,18 @@ records: deps
 
 # ---- pixel current against the gate rate, outside CI ------------------------
 # The power bench at tt with the gate at 1 to 80 MHz, three runs at once:
-# doc/gate_rate.md and doc/plots/gate_rate.png.
+# doc/gate_rate.md and doc/plots/gate_rate.png. signoff's verdict is ignored,
+# since the rates above 50 MHz miss the power row by design; a rate with no
+# figure fails the record.
 GATE_RATES := 1e6,10e6,20e6,40e6,50e6,80e6
 gate-rate: deps layout
 	rm -rf build/gate_rate
 	mkdir -p build/gate_rate
-	$(SIGNOFF) sim $(CONFIG) power --corner tt --at fgate=$(GATE_RATES) -j 3 \
-		--out build/gate_rate/run > build/gate_rate/sim.log 2>&1; \
-	status=$$?; cat build/gate_rate/sim.log; [ $$status -eq 0 ]
+	-$(SIGNOFF) sim $(CONFIG) power --corner tt --at fgate=$(GATE_RATES) -j 3 \
+		--out build/gate_rate/run > build/gate_rate/sim.log 2>&1
+	cat build/gate_rate/sim.log
 	$(PYTHON) tools/gate_rate.py build/gate_rate/sim.log doc/gate_rate.md doc/plots/gate_rate.png \
-		"make gate-rate, $$(date +%Y-%m-%d)"
+		"make gate-rate, $$(date +%Y-%m-%d)" $(GATE_RATES)
 
 pending:
 	@echo "---- signoff/pending: open items ----"

@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
 # gate_rate.py    pixel current against the gate rate
 # ----------------------------------------------------------------------------
-"""Usage: python3 tools/gate_rate.py SIM.log RECORD.md PLOT.png RUN
+"""Usage: python3 tools/gate_rate.py SIM.log RECORD.md PLOT.png RUN RATES
 
-Reads the `power` lines that `signoff sim ... power --at fgate=...` printed,
-writes the record and its plot."""
+Reads the `power` lines that `signoff sim ... power --at fgate=RATES` printed
+(RATES in Hz with commas between them), writes the record and its plot."""
 import re
 import sys
 
@@ -36,8 +36,9 @@ def write_record(path, points, run):
         "",
         "# Pixel current against the gate rate",
         "",
-        f"The power bench (2 ns windows, 1 MHz events 1 ns into a window) at each gate rate, {run}.",
-        "The locked power row (at most 2.5 uA) is judged at 50 MHz.",
+        "The pixel's current from the power bench at each gate rate: 2 ns windows, the 1 MHz",
+        f"events 1 ns into a window, the pixel as its extracted tile ({run}). The locked power",
+        "row (at most 2.5 uA) is judged at 50 MHz.",
         "",
         "| Corner | Gate rate (MHz) | Pixel current (uA) |",
         "|---|---|---|",
@@ -64,10 +65,15 @@ def plot(path, points, run):
 
 
 def main():
-    if len(sys.argv) != 5:
+    if len(sys.argv) != 6:
         sys.exit(__doc__)
-    log, record, picture, run = sys.argv[1:]
+    log, record, picture, run, rates = sys.argv[1:]
     points = read_log(log)
+    wanted = sorted(float(rate) / 1e6 for rate in rates.split(","))
+    for corner, values in points.items():
+        found = [rate for rate, _ in values]
+        if found != wanted:
+            sys.exit(f"gate_rate: {corner} has rates {found} MHz, expected {wanted}")
     write_record(record, points, run)
     plot(picture, points, run)
 
