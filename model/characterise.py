@@ -233,10 +233,24 @@ def _photon_points(times_ns):
 # Level runs: reset level, step, droop, source follower
 # ============================================================================
 
+def vbs_node(netlist):
+    """VBS inside the pixel: a flat net of the extracted tile, or the shaper's
+    own net in the schematic."""
+    with open(netlist) as text:
+        flat = re.search(r"\bxsh_vbs\b", text.read(), re.IGNORECASE) is not None
+    return "v(xdut.xsh_vbs)" if flat else "v(xdut.xsh.vbs)"
+
+
 def _level_deck(run_dir, header, netlist):
+    # The VBS tie's release leaves VBS a little off VB, which moves T_W by
+    # about 1% and decays over milliseconds. Levels below the reset level
+    # start by .ic with RST low, so they take VBS as level 0 had it after its
+    # real reset, and so share the state of a frame.
+    vbs = vbs_node(netlist)
     body = [".param store_level = {vdd}",
             ".param reset_high  = {vdd}",
-            ".ic v(xdut.store)={store_level}",
+            ".param vbs_level   = 0.5",
+            f".ic v(xdut.store)={{store_level}} {vbs}={{vbs_level}}",
             "",
             "* ---- sources"]
     body += _pwl("VRST", "rsrc", _reset_points("{reset_high}"))
@@ -257,11 +271,20 @@ def _level_deck(run_dir, header, netlist):
     expected = ["r_anode_rise", "r_anode_back"]
     for level in range(LEVEL_COUNT):
         body += ["", f"* ---- level {level}"]
-        if level > 0:
+        if level == 0:
+            # the tie holds VBS at VB through level 0's reset: start it there
+            body += ["op",
+                     "let vb_dc = v(iref)",
+                     "set vbs_dc = \"$&vb_dc\"",
+                     "destroy all",
+                     "alterparam vbs_level = $vbs_dc",
+                     "reset"]
+        else:
             body += [f"alterparam store_level = $store_level_{level}",
                      "alterparam reset_high = 0",
+                     "alterparam vbs_level = $vbs_after_reset",
                      "reset"]
-        body += ["save v(xdut.store) v(col) v(anode)",
+        body += [f"save v(xdut.store) v(col) v(anode) {vbs}",
                  f"tran 100p {LEVEL_STOP_NS:.6f}n 0 10n"]
         body += _store_base(f"r_base_{level}", HOLD_START_NS)
         for key, (vector, t_ns) in reads.items():
@@ -270,6 +293,10 @@ def _level_deck(run_dir, header, netlist):
         expected += [f"r_{key}_{level}" for key in ["base", "peak", *reads]]
 
         if level == 0:
+            body += _find("r_vbs_0", vbs, STEP_BEFORE_NS)
+            body += ["set vbs_after_reset = \"$&r_vbs_0\""]
+            expected.append("r_vbs_0")
+
             # Levels below the reset level follow the measured reset level.
             for lower in range(1, LEVEL_COUNT):
                 body += [f"let store_level = r_base_0 + r_hold_start_0 - {lower * level_step:.9g}",

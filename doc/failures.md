@@ -294,3 +294,16 @@ are its first-step values on the schematic.
     each event it holds (opens 10 ns before and closes 20 ns after a pair,
     or opens 2 ns before and closes 10 ns after an event whose pair
     partner lies outside).
+50. **A narrower NOR PMOS shortened the pulse.** XMPN1 (on GLB) cut from
+    W 2 to 1 for the gate rate's charge made X rise later: T_W fell from
+    0.798 to 0.753 ns at tt and the smallest step at ff_hot with IREF
+    0.4 uA would have come within 6% of 7 mV. Fix: the bank units W 0.86
+    to 0.80, T_W 0.807 ns at tt (pulse bench).
+51. **The model's steps fell 1% short on the tile.** The model bench set the
+    STORE levels below the reset level by .ic with RST low, so VBS sat at
+    VB; after a real reset the tie's release leaves VBS 1.6 mV under VB for
+    milliseconds, and the step is 1.1% larger (9.797 against 9.691 mV,
+    scratch bench at tt). Every level but the first was taken in a state
+    that no frame has: `model_step` read 1.03% (limit 1). Fix: the lower
+    levels start with VBS by .ic at the value level 0 had after its reset;
+    `model_step` 0.66%, `model` 0.80 mV at tt.
