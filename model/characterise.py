@@ -422,15 +422,19 @@ def aperture_table(values, name, edge):
 # whole within a few tenths of a ns, so a coarse sweep about the anode's
 # recovery finds the climb and a fine one resolves it. INV1's threshold lies
 # from about 0.38 V (ss_cold) to 0.67 V (fs_hot), so the climb comes from
-# about 2 ns before (fs_hot) to 3.5 ns after (ss_cold) the anode's fall
-# through 0.5 V, and the coarse sweep spans that at 0.5 ns. The dead time is
-# the interval at which the second photon takes half a packet. Each pair
-# sits between two lone references, so that its share is taken at its own
-# STORE level.
+# about 2 ns before (fs_hot) to 6 ns after (ss_cold, extracted tile) the
+# anode's fall through 0.5 V, and the coarse sweep spans that at 0.5 ns. The
+# dead time is the interval at which the second photon takes half a packet.
+# Each pair sits between two lone references, so that its share is taken at
+# its own STORE level.
 PAIR_OFFSETS_NS = [-6.0, -4.0, -3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0,
-                   1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 7.0]
+                   1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0]
 FINE_STEP_NS    = 0.025
 FINE_MARGIN_NS  = 0.05
+# Every pair takes up to two packets and its references one more, so each
+# replay holds at most PAIR_GROUP pairs, to keep STORE in its range at
+# ss_cold.
+PAIR_GROUP      = 12
 PAIR_WINDOW_NS  = 300.0
 # a lone event takes a whole packet by definition
 LONE_INTERVAL_NS = 1000.0
@@ -476,6 +480,14 @@ def _pair_shares(pair_dir, header, netlist, intervals):
     return extra_shares(_store_reads(pair_dir), len(intervals))
 
 
+def _grouped_shares(run_dir, name, header, netlist, intervals):
+    shares = []
+    for first in range(0, len(intervals), PAIR_GROUP):
+        folder = os.path.join(run_dir, f"{name}_{first // PAIR_GROUP}")
+        shares += _pair_shares(folder, header, netlist, intervals[first:first + PAIR_GROUP])
+    return shares
+
+
 def half_packet(table):
     """First rise of a (time, share) table through half a packet: the rows
     either side and the time interpolated between them, or None."""
@@ -497,15 +509,14 @@ def dead_time(run_dir, header, netlist, recovery_ns):
     """Sweep photon pairs about the anode's recovery; return the counting dead
     time (ns) and the second photon's share of a packet against the interval."""
     coarse = [recovery_ns + offset for offset in PAIR_OFFSETS_NS]
-    table = list(zip(coarse, _pair_shares(os.path.join(run_dir, "pairs"),
-                                          header, netlist, coarse)))
+    table = list(zip(coarse, _grouped_shares(run_dir, "pairs", header, netlist, coarse)))
     found = half_packet(table)
     if found is None:
         raise RuntimeError(f"pairs: the second photon never crosses half a packet between "
-                           f"{coarse[0]:g} and {coarse[-1]:g} ns, see {run_dir}/pairs")
+                           f"{coarse[0]:g} and {coarse[-1]:g} ns, see {run_dir}/pairs_*")
 
     fine = fine_intervals(found[0], found[1], coarse)
-    table += zip(fine, _pair_shares(os.path.join(run_dir, "pairs_fine"), header, netlist, fine))
+    table += zip(fine, _grouped_shares(run_dir, "pairs_fine", header, netlist, fine))
     table.sort()
     with open(os.path.join(run_dir, "pair_shares.txt"), "w") as text:
         text.write("# interval_ns second_share\n")

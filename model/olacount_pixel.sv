@@ -18,7 +18,7 @@ module olacount_pixel (
 
   // ---- tables ----------------------------------------------------------------
   // One row set a table: x ascending or descending, y linear between rows.
-  localparam int ROWS  = 64;
+  localparam int ROWS  = 128;
   localparam int STEP  = 0;     // step (V) against STORE (V)
   localparam int DROOP = 1;     // dV/dt (V/us) against STORE
   localparam int SF    = 2;     // COL with SEL high against STORE held with SEL low

@@ -6,9 +6,9 @@ OLACOUNT counts SPAD avalanches inside a time gate as charge packets taken off
 a MIM storage capacitor, on SKY130 at 1.8 V. Each avalanche whose edge falls
 inside the gate removes one packet Q = I_DIS x T_W from the storage node
 STORE, and a source follower puts STORE on the column while the row is
-selected. It counts 48 events as steps of 8.8 to 10.9 mV on STORE with no
+selected. It counts 48 events as steps of 9.1 to 11.3 mV on STORE with no
 trim, and goes on counting, less linearly, until the step falls below 7 mV
-after 84 to 97 events (section 8).
+(section 8).
 
 The discharge current I_DIS (1 uA) is twice the reference current, mirrored
 by two long-channel units of the replica that IREF biases. It is never
@@ -18,13 +18,13 @@ geometry (C_S is four such units), so the packet follows C_S across the MIM
 corner. GATE is sampled by a latch at the event's own edge, so a packet is
 whole or none and the gate's edges are the aperture's edges.
 
-The core (storage node, reset, steering pair, discharge source and replica)
-is drawn, passes DRC and LVS, and every transistor figure below simulates its
-extracted netlist. The quench, shaper and readout are schematics with
-estimated wire loads. A real-number SystemVerilog model, its tables measured
-on the transistors at each corner, runs the long records, and a frame
-sequencer drives the pixel's GATE, RST and SEL. Figures are from `make test`
-on 2026-12-20 (the run that section 6 names) unless another run is named.
+Every block is drawn, and the pixel is one tile of 30 x 26.6 um that abuts
+in both directions (section 10). Every transistor figure below simulates the
+tile extracted whole, the wires between the blocks included, unless it names
+a block alone. A real-number SystemVerilog model, its tables measured on the
+extracted tile at each corner, runs the long records, and a frame sequencer
+drives the pixel's GATE, RST and SEL. Figures are from `make test` on
+2026-12-21 (the run that section 6 names) unless another run is named.
 
 ## 2. Pins
 
@@ -33,11 +33,11 @@ The pixel's pins (`cells/olacount_pixel.spice`) are listed below.
 | Pin | Direction | Function |
 |---|---|---|
 | ANODE | in/out | SPAD anode, quenched and recharged in the pixel |
-| GATE | in, 0/VDD | time gate, active high; an event whose edge falls while GATE is high is counted |
-| RST | in, 0/VDD | reset, active high: STORE to the reset level, VBS tied to VB |
-| SEL | in, 0/VDD | row select, active high: the follower drives COL |
-| IREF | in | reference current, 0.5 uA into the pin; it is the discharge bias VB |
-| COL | out | column, driven only while SEL is high |
+| GATE | in, 0/VDD | time gate, active high; an event whose edge falls while GATE is high is counted; row line |
+| RST | in, 0/VDD | reset, active high: STORE to the reset level, VBS tied to VB; row line |
+| SEL | in, 0/VDD | row select, active high: the follower drives COL; row line |
+| IREF | in | reference current, 0.5 uA into the pin; it is the discharge bias VB; column line |
+| COL | out | column, driven only while SEL is high; column line |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 ## 3. Operating conditions
@@ -49,11 +49,16 @@ The conditions below hold for every figure of section 6.
 | VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -20 | 27 | 85 | C |
 | SPAD excess bias | 1.0 | 1.5 | 1.5 | V |
-| IREF | | 0.5 | | uA |
+| IREF | 0.4 | 0.5 | 0.6 | uA |
+| Gate rate, 2 ns windows | | | 50 | MHz |
 | Column load (bench) | | 2 uA sink, 0.5 pF | | |
 
 Below 1.0 V of excess bias the anode's peak nears INV1's trip point: at
 0.9 V no packet is taken at ss_cold and fs_hot (doc/failures.md, item 23).
+The step goes as IREF to the power 0.44 to 0.48 (count bench), so a
+column's bias error becomes a gain error that the array must calibrate. The
+pixel's current rises with the gate rate (section 9), and the 2.5 uA limit
+holds up to about 65 MHz.
 
 ## 4. Frame
 
@@ -80,8 +85,9 @@ every time below is a count of 10 ns cycles. Gate edges finer than a cycle
 come from a delay line after GATE, outside the sequencer. The reset is
 synchronous and active low (reset_n); after it RST is high and GATE, SEL,
 SAMPLE and BUSY are low. Registers are written through reg_write,
-reg_address[2:0] and reg_data[9:0], and the timing registers only while BUSY
-is low.
+reg_address[2:0] and reg_data[9:0]. A write to a timing register from START
+until the frame ends is dropped, so a frame runs with the values it started
+with; CONTROL may be written at any time.
 
 | Address | Register | Bits | Reset | Function |
 |---|---|---|---|---|
@@ -94,12 +100,14 @@ is low.
 | 6 | SELECT | 10 | 40 | SEL high time, never less than 40 (0.4 us); SAMPLE is its last cycle |
 
 The wait and select floors hold whatever is written. The sequencer is
-checked around the pixel model in Icarus and Verilator (412 checks each, no
-failure), has no unknown output after reset in Icarus, and routes through the
-stock OpenROAD flow on sky130hd (120 x 120 um die) with no DRC violation or
-unrouted net. With a 5% derate its setup slack is 1.96 ns at the slow corner
-(ss, -40 C, 1.60 V) and 6.31 ns at the fast one (ff, -40 C, 1.95 V), and its
-hold slack 0.45 ns and 0.082 ns.
+checked around the pixel model in Icarus and Verilator (3187 checks each,
+boundary values of every register and writes during a frame among them, no
+failure). Its reset test in Icarus finds no unknown state, timer, register or
+output after reset and times a frame at the reset values. It routes through
+the stock OpenROAD flow on sky130hd (120 x 120 um die) with no DRC violation
+or unrouted net. With a 5% derate its setup slack is 1.87 ns at the slow
+corner (ss, -40 C, 1.60 V) and 6.34 ns at the fast one (ff, -40 C, 1.95 V),
+and its hold slack 0.50 ns and 0.088 ns.
 
 ## 6. Performance
 
@@ -163,21 +171,24 @@ ranges that the locked corners do not cover are recorded in
 `model/olacount_pixel.sv` is a real-number model of the pixel. Its tables are
 measured on the transistors at each corner by the model bench
 (`model/bench.py` with `model/characterise.py`), through the whole event
-chain of SPAD model, quench, shaper, extracted core and readout:
+chain of SPAD model and the extracted tile:
 
 | Table | Against | Measured by |
 |---|---|---|
-| step | STORE, 8 levels from the reset level down 1.2 V | one event at each level, STORE read with SEL low |
+| step | STORE, 8 levels from the reset level down 1.2 V | one event at each level, STORE read with SEL low; levels below the reset level start by .ic with VBS where a real reset leaves it |
 | droop | STORE, the same levels | a 2 us hold at each level |
 | SF transfer and SEL residue | STORE held with SEL low | a 0.4 us SEL pulse at each level |
 | reset level | | a real reset |
-| aperture, opening and closing edge | photon time from the edge, -1 to +1 ns | one event per window, each between two references |
+| aperture, opening and closing edge | photon time from the edge, -1 to +10 ns (opening) and -30 to +1 ns (closing) | one event per window, each between two references |
 | re-arm share | interval to the previous photon | photon pairs, coarse and then 25 ps steps |
 | restart offset | age of a photon in recovery | three photons, the third swept |
 
-The model then replays an independent 48-count frame (a gate window about
-each event, a photon in the dead time of every eighth event and one outside
-the gate after every eighth) in both simulators. COL differs from the
+A packet counts in the model only where its aperture share and its re-arm
+share together reach a half. The model then replays an independent 48-count
+frame in both simulators: a gate window about each event, six events 1.0,
+0.2 or 1.8 ns into 2 ns windows, six photons 0.2 or 1 ns outside 2 ns
+windows, a photon in the dead time of every eighth event and one outside the
+gate after every eighth. COL differs from the
 transistors' by 1.46 mV at most, each COL step by 0.69% at most, and a
 60-photon burst at n x tau = 1 by 2.5 mV at most. The step against the
 interval to the previous event is flat within 0.25% (interval bench), so the
@@ -234,35 +245,82 @@ rate with the paralyzable relation, from the model (`make records`):
 
 ![count loss against rate](plots/count_loss.png)
 
-The drawn core (19.05 x 8.65 um, `make layout`): the MDIS and MREP units in
-one row between dummies, the steering pair above MREP, the reset devices on
-the right, C_S and CB on the MIM above them.
+The pixel's current against the gate rate with 2 ns windows and 1 MHz
+events, on the extracted tile at tt (`make gate-rate`, 2026-12-21, recorded
+in `doc/gate_rate.md`):
+
+![current against the gate rate](plots/gate_rate.png)
+
+The pixel tile (30 x 26.6 um, `make layout`, section 10): the core at the
+bottom left with the readout at its right, the row band above them, the
+shaper above the band, the quench under the SPAD region at the right.
+
+![pixel tile](plots/pixel_layout.png)
+
+The drawn shaper (19.05 x 15 um): its devices in rows under CV (14 x 14 um)
+and C_D (one C_S unit), the bank in one row between dummies, the P inverter
+and the P_N transmission gate side by side.
+
+![shaper layout](plots/shaper_layout.png)
+
+The drawn core (19.05 x 8.65 um): the MDIS and MREP units in one row between
+dummies, the steering pair above MREP, the reset devices on the right, C_S
+and CB on the MIM above them.
 
 ![core layout](plots/core_layout.png)
 
-## 10. Blocks
+## 10. Blocks and tile
 
-The blocks and their main devices are listed below; the reasons for each size
-are written beside the device in its cell file.
+Every block is drawn by its own klayout.db script in `layout/` and checked
+alone in KLayout, Magic and netgen (`signoff/olacount_blocks.toml` and
+`signoff/olacount_core.toml`), with one row of its own. The blocks and their
+main devices are listed below; the reasons for each size are written beside
+the device in its cell file.
 
-| Block | Devices |
+| Block | Size (um) | Devices | Own row, figure at the five corners |
+|---|---|---|---|
+| olacount_quench | 9.80 x 1.90 | nfet_01v8 W 0.42 L 8.5, gate on VDD | current with ANODE at 1.5 V, 2 to 40 uA: 4.99 to 7.92 uA |
+| olacount_shaper | 19.05 x 15.00 | INV1 (LVT pull-down), INV1B; gate latch on GATE closed by A_N; ramp node B with C_D (one 3 x 3 um MIM unit), a drain-side switch and 8 nfet_01v8_lvt W 0.80 L 1 on VBS; LVT inverter detector; NOR3 (its GLB PMOS W 1), buffer, P inverter and P_N transmission gate; VBS pseudo-resistor, a 14 x 14 um MIM, and its reset tie released on a ramp mirrored from VB | T_W at IREF 0.5 uA, 0.68 to 0.92 ns: 0.740 to 0.905 ns |
+| olacount_core | 19.05 x 8.65 | C_S four 3 x 3 um MIM units; reset PMOS W 0.42 L 0.5 with a slow RST_N; SW1, SW2 nfet W 0.42 L 3; MDIS 2 units and MREP 1 unit, nfet W 1 L 4; CB 7 x 7 um MIM | droop over 20 us at 85 C, at most 1 step: 0.041 to 0.095 step |
+| olacount_readout | 2.35 x 8.65 | follower nfet_01v8_lvt W 0.42 L 0.15; drain-side select pfet W 0.42 L 0.5 | COL settled to 0.1 mV after a row change, at most 1 us: 211 to 228 ns |
+| olacount_seq | 120 x 120 (die) | frame sequencer, about 700 sky130_fd_sc_hd cells after the flow's repair | |
+
+The tile (`layout/olacount_pixel.py`) places the four blocks and draws only
+what joins them. Its figures are listed below.
+
+| Quantity | Value |
 |---|---|
-| olacount_quench | nfet_01v8 W 0.42 L 8.5, gate on VDD |
-| olacount_shaper | INV1 (LVT pull-down), balanced INVG, INV1B; gate latch closed by A_N; ramp node B with C_D (one 3 x 3 um MIM unit), a drain-side switch and 8 nfet_01v8_lvt W 0.82 L 1 on VBS; LVT inverter detector; NOR3, buffer, P inverter and P_N transmission gate; VBS pseudo-resistor, a 14 x 14 um MIM, and its reset tie released on a ramp mirrored from VB |
-| olacount_core (drawn) | C_S four 3 x 3 um MIM units; reset PMOS W 0.42 L 0.5 with a slow RST_N; SW1, SW2 nfet W 0.42 L 3; MDIS 2 units and MREP 1 unit, nfet W 1 L 4; CB 7 x 7 um MIM |
-| olacount_readout | follower nfet_01v8_lvt W 0.42 L 0.15; drain-side select pfet W 0.42 L 0.5 |
-| olacount_seq | frame sequencer, about 700 sky130_fd_sc_hd cells after the flow's repair |
+| Pitch | 30.00 um along the rows, 26.60 um along the columns |
+| SPAD region | 10.00 x 14.10 um, fill factor 17.7%; no device and no metal but the ANODE contact at its left edge |
+| Area of the blocks | 490 um2 (core 165, shaper 286, readout 20, quench 19) |
+| Row lines (along x, metal1 0.3 um) | SEL, RST, GATE in a band between the core and the shaper, GATE farthest from the core |
+| Column lines (along y, metal5 1.6 um) | IREF (the pixel's VB) over the left edge, COL over the right edge of the core |
+| Rails (along x, metal1) | VSS along the bottom edge, meeting the next tile's shaper rail; VDD over the core's top ties |
+
+Tiles abut in both directions. A 2 x 2 array of the tile is clean in KLayout
+and Magic (signoff's drc on a scratch GDS, 2026-12-21) once 1.15 um is left
+above the shaper (doc/failures.md, item 46); that array is not part of `make
+test`.
 
 ## 11. Limitations
 
-- Budgets of the plan that are missed with every row met (doc/design_review.rst,
-  section 3): I_DIS moves 2.74% during a packet at ss_cold (budget 2%), node X
-  dips by 375 to 484 mV at each P/P_N crossing (budget 50 mV, bounded by the
-  row `crossing_skew`), and the step falls to 8.02 mV at the crossings
-  (budget 8.5 mV, `doc/crossings.md`).
-- A photon that re-avalanches an anode in recovery restarts it 0.05 to
-  0.19 ns short of a full restart, so at high rates the pixel counts slightly
-  more than the paralyzable relation (up to 2.8% at n x tau = 2 and 5.7% at
-  3, `make records`).
+- Budgets of the plan that are missed with every row met
+  (doc/design_review.rst, section 3): I_DIS moves 2.46% during a packet at
+  ss_cold (budget 2%), and node X dips by 360 to 497 mV at each P/P_N
+  crossing (budget 50 mV, bounded by the row `crossing_skew`).
+- GATE couples about 10 aF onto STORE in the tile, 0.2 mV an edge, which
+  cancels over each window; STORE must be read with GATE in the state it had
+  at reset. About 0.04 fF reaches VB, so an event within some 20 ns of the
+  gate's opening takes up to 0.5% more than a later one; the model's
+  aperture tables carry it.
+- The VBS tie's release leaves VBS about 1.6 mV under VB (tt), so the step
+  is about 1% larger after a reset than in steady state, and drifts back over
+  milliseconds (faster at 85 C). The model takes its tables in the state
+  that a reset leaves.
+- The pixel's current reaches the 2.5 uA limit near a 65 MHz gate rate
+  (section 9).
+- A photon that re-avalanches an anode in recovery restarts it short of a
+  full restart, so at high rates the pixel counts slightly more than the
+  paralyzable relation (section 8).
 - Figures are from simulation: ngspice's devices are silent in transient, and
   no noise figure is given.
