@@ -57,7 +57,7 @@ corners-plot: deps
 	$(PYTHON) tools/plot_count.py doc/plots/count_corners.png "count bench, five corners (make test)" \
 		$(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(RUN)/count/$(c)/count_samples.txt=$(c))
 	$(PYTHON) tools/plot_aperture.py doc/plots/aperture.png \
-		"model bench, transistors with the core extracted, five corners (make test)" $(RUN)/model
+		"model bench, the tile extracted, five corners (make test)" $(RUN)/model
 
 # ---- crossings, once and outside CI ------------------------------------------
 # Six runs at once, each with its own folder build/crossings/CORNER/BENCH and

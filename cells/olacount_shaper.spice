@@ -17,8 +17,8 @@ XMN1B A A_N VSS VSS         sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.1218 
 * Transparent while the anode rests (A_N high); the event's own edge closes
 * it, so GATE is sampled at the event and the packet is whole or none.
 * GATE enters the latch with no inverter of its own and GLB drives the NOR:
-* with a gate inverter the gate path drew 21 fC a cycle from VDD, 2.76 uA at
-* 50 MHz, against 2.19 uA without (power bench, tt).
+* with a gate inverter the gate path drew 21 fC a cycle from VDD (2.76 uA at
+* 50 MHz); now 11.4 fC (2.32 uA, power bench on the tile, tt).
 XMTLN GL A_N GATE VSS       sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.0756 as=0.1218 pd=0.78 ps=1.42  $ pass, open at rest
 XMTLP GL A GATE VDD         sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.0756 as=0.1218 pd=0.78 ps=1.42  $ pass, open at rest
 XMLP  GLB GL VDD VDD        sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.1218 as=0.1155 pd=1.42 ps=0.97  $ latch inverter

@@ -435,6 +435,8 @@ FINE_MARGIN_NS  = 0.05
 # replay holds at most PAIR_GROUP pairs, to keep STORE in its range at
 # ss_cold.
 PAIR_GROUP      = 12
+# a second photon closer than this is the same avalanche
+PAIR_LEAST_NS   = 1.0
 PAIR_WINDOW_NS  = 300.0
 # a lone event takes a whole packet by definition
 LONE_INTERVAL_NS = 1000.0
@@ -508,7 +510,8 @@ def fine_intervals(low, high, coarse):
 def dead_time(run_dir, header, netlist, recovery_ns):
     """Sweep photon pairs about the anode's recovery; return the counting dead
     time (ns) and the second photon's share of a packet against the interval."""
-    coarse = [recovery_ns + offset for offset in PAIR_OFFSETS_NS]
+    coarse = [recovery_ns + offset for offset in PAIR_OFFSETS_NS
+              if recovery_ns + offset >= PAIR_LEAST_NS]
     table = list(zip(coarse, _grouped_shares(run_dir, "pairs", header, netlist, coarse)))
     found = half_packet(table)
     if found is None:

@@ -41,7 +41,10 @@ def main():
             table = read_edge(path, name)
             axis.plot([t for t, _ in table], [100 * share for _, share in table],
                       "o-", markersize=3, linewidth=1, label=corner)
-    for axis, edge in zip(axes, ("opening", "closing")):
+    # the tables reach 20 ns past the opening and 30 ns before the closing;
+    # the plot keeps to the edges themselves
+    for axis, edge, window in zip(axes, ("opening", "closing"), ((-1.2, 2.2), (-2.2, 1.2))):
+        axis.set_xlim(*window)
         axis.axvline(0, color="grey", linestyle=":", linewidth=1)
         axis.set_xlabel(f"photon time from the {edge} edge (ns)")
         axis.grid(alpha=0.3)

@@ -3,18 +3,20 @@
 OLACOUNT is an in-pixel analog photon counter for the SPAD array of a
 time-gated fluorescence-lifetime imaging sensor, on SKY130 at 1.8 V. Each
 avalanche whose edge falls inside the time gate takes one charge packet
-Q = I_DIS x T_W (1 uA for 0.79 to 0.90 ns, shaper bench) off a MIM storage
+Q = I_DIS x T_W (1 uA for 0.75 to 0.91 ns, pulse bench) off a MIM storage
 capacitor of four 19.8 fF units; a source follower puts the count on the
-column. The datasheet is
-`doc/datasheet.md`.
+column. The datasheet is `doc/datasheet.md`.
 
-The core (storage node, reset, steering pair, discharge source and replica)
-is drawn and extracted; the quench, shaper and readout are hand-written SPICE
-with estimated wire loads. A real-number SystemVerilog model
-(`model/olacount_pixel.sv`) takes its tables from the transistors at each
+Every block is drawn, and the pixel is one tile of 30 x 26.6 um that abuts
+in both directions: the row lines GATE, RST and SEL cross it along x on
+metal1, the column lines COL and IREF along y on metal5, and a 10 x 14.1 um
+SPAD region holds no device and no metal but the anode's contact. Every
+pixel figure below simulates the tile extracted whole, the wires between
+the blocks included. A real-number SystemVerilog model
+(`model/olacount_pixel.sv`) takes its tables from the extracted tile at each
 corner and runs the long records, and a frame sequencer
 (`rtl/olacount_seq.sv`) goes through the stock OpenROAD flow on sky130hd.
-Both sign-off configurations end `SIGNOFF PASS`.
+The three sign-off configurations end `SIGNOFF PASS`.
 
 ## 1. Block diagram
 
@@ -30,7 +32,7 @@ Both sign-off configurations end `SIGNOFF PASS`.
    |                     GATE latched at the event's edge (closed by A_N)
    |                     P = NOR3(A_N, A_DLY, latched GATE_N), P_N its complement
    | P, P_N        VB (= IREF)
- [olacount_core]         drawn: SW1 (STORE) / SW2 (VDD) steer I_DIS from X;
+ [olacount_core]         SW1 (STORE) / SW2 (VDD) steer I_DIS from X;
    |                     MDIS = 2 units on VB; MREP = 1 unit, diode;
    |                     C_S = 4 MIM units on STORE; reset PMOS (RST_N slow)
    | STORE (pixel net `store`)
@@ -39,74 +41,91 @@ Both sign-off configurations end `SIGNOFF PASS`.
  column load (bench)     2 uA nfet sink + 0.5 pF
 ```
 
-Pixel ports (`cells/olacount_pixel.spice`): ANODE GATE RST SEL IREF COL VDD
-VSS. GATE, RST and SEL are active high at 0/VDD; IREF sinks 0.5 uA into the
-pixel and is the discharge bias VB; COL is driven only while SEL is high. The
-pixel counts with SEL low and is read with SEL high; GATE opens no earlier
-than 1 us after RST falls. The SPAD's excess bias may be 1.0 to 1.5 V.
+Pixel ports (`cells/olacount_pixel.spice`, the tile's labels): ANODE GATE RST
+SEL IREF COL VDD VSS. GATE, RST and SEL are active high at 0/VDD; IREF sinks
+0.5 uA +-20% into the pixel and is the discharge bias VB; COL is driven only
+while SEL is high. The pixel counts with SEL low and is read with SEL high;
+GATE opens no earlier than 1 us after RST falls, in windows down to 2 ns every
+20 ns (50 MHz). The SPAD's excess bias may be 1.0 to 1.5 V.
 
 ## 2. Results
 
-The tables below are `spec/table.md` of `make test` on 2026-12-20. First the
-pixel (`signoff run signoff/olacount.toml`, `SIGNOFF PASS`, the three planted
-faults caught), then the drawn core alone (`signoff run
-signoff/olacount_core.toml`, `SIGNOFF PASS`: DRC and LVS clean, droop met,
-the layout fault caught). In every pixel run the core is the netlist
-extracted from its layout and the other blocks are schematics; signoff calls
-such a mixed run "on the schematic". Per-corner figures are in
+The tables below are `spec/table.md` of the three configurations in `make
+test` on 2026-12-21. First the pixel (`signoff run signoff/olacount.toml`,
+`SIGNOFF PASS`, its three planted faults caught), where "met" is on the tile
+extracted whole and the model rows compare the model with it. Then the drawn
+blocks alone (`signoff/olacount_blocks.toml`, `SIGNOFF PASS`: DRC and LVS
+clean for the quench, shaper, readout and the tile, a row a block, the
+tile's pitch, the tile's layout fault caught), and the drawn core alone
+(`signoff/olacount_core.toml`, `SIGNOFF PASS`). Per-corner values are in
 `doc/figures.md`, the crossings of the ranges in `doc/crossings.md`, the
-model's long records in `doc/records.md`.
+model's long records in `doc/records.md`, the current against the gate rate
+in `doc/gate_rate.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Storage-node step, each of 48 counts, no trim | at least 7, at most 13 | 8.814 | mV | ff_hot | 8.814 | 10.885 | met on the schematic |
-| INL at the column output against a best-fit line, 48-count full scale | at most 2 | 0.49393 | % FS | ss_cold | 0.30127 | 0.49393 | met on the schematic |
-| Step sigma/mean over fixed-seed mismatch samples, typical corner | at most 0.08 | 0.040514 | ratio | tt, sigma/mean of 50 samples | 0.040514 | 0.040514 | met on the schematic |
-| Event 1 ns inside a 2 ns gate | at least 90 | 99.959 | % of step | ss_cold | 99.959 | 99.978 | met on the schematic |
-| Events 1 ns before and 1 ns after a 2 ns gate (magnitude) | at most 10 | 0.046479 | % of step | sf_hot | 0.036928 | 0.046479 | met on the schematic |
-| Each of two events 60 ns apart, deviation from the nominal step (magnitude) | at most 10 | 0.073692 | % | ss_cold | 0.0092115 | 0.073692 | met on the schematic |
-| Storage-node droop over 20 us at 85 C, in steps of that corner (magnitude) | at most 1 | 0.057001 | steps | fs_hot temp=85 | 0.012617 | 0.057001 | met on the schematic |
-| Pixel current at a 1 MHz event rate, reference current included, column load excluded | at most 2.5 | 1.7157 | uA | tt | 1.7157 | 1.7157 | met on the schematic |
-| Behavioural model against the transistors, output against count, 48 counts | at most 5 | 1.461 | mV | sf_hot | 0.1227 | 1.461 | met on the schematic |
-| Events of 48, each inside the gate, that each remove one packet, typical corner | at least 48 | 48 | events | tt | 48 | 48 | met on the schematic |
-| Events of 48, each inside the gate, that each remove one packet, every corner | at least 48 | 48 | events | tt | 48 | 48 | met on the schematic |
+| Storage-node step, each of 48 counts, no trim | at least 7, at most 13 | 11.274 | mV | sf_hot | 9.13 | 11.274 | met |
+| INL at the column output against a best-fit line, 48-count full scale | at most 2 | 0.4845 | % FS | ss_cold | 0.38127 | 0.4845 | met |
+| Step sigma/mean over fixed-seed mismatch samples, typical corner | at most 0.08 | 0.036378 | ratio | tt, sigma/mean of 50 samples | 0.036378 | 0.036378 | met |
+| Event 1 ns inside a 2 ns gate | at least 90 | 100.26 | % of step | fs_hot | 100.26 | 100.46 | met |
+| Events 1 ns before and 1 ns after a 2 ns gate (magnitude) | at most 10 | 0.048731 | % of step | fs_hot | 0.035426 | 0.048731 | met |
+| Each of two events 60 ns apart, deviation from the nominal step (magnitude) | at most 10 | 0.10405 | % | ss_cold | 0.075672 | 0.10405 | met |
+| Storage-node droop over 20 us at 85 C, in steps of that corner (magnitude) | at most 1 | 0.053927 | steps | fs_hot temp=85 | 0.011836 | 0.053927 | met |
+| Pixel current at a 1 MHz event rate, reference current included, column load excluded | at most 2.5 | 2.3203 | uA | tt | 2.3203 | 2.3203 | met |
+| Behavioural model against the transistors, output against count, 48 counts | at most 5 | 1.445 | mV | ff_hot | 0.1563 | 1.445 | met |
+| Events of 48, each inside the gate, that each remove one packet, typical corner | at least 48 | 48 | events | tt | 48 | 48 | met |
+| Events of 48, each inside the gate, that each remove one packet, every corner | at least 48 | 48 | events | tt | 48 | 48 | met |
 | Failed checks of the sequencer's self-checking bench around the behavioural model, Verilator and Icarus | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset, Icarus reset test | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routed sequencer: DRC violations and unrouted nets | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Worst setup slack of the routed sequencer at the slow and at the fast corner, 5% derate | at least 0 | 1.9575 | ns | tt | 1.9575 | 6.3079 | met |
-| Worst hold slack of the routed sequencer at the slow and at the fast corner, 5% derate | at least 0 | 0.0824 | ns | tt | 0.0824 | 0.4506 | met |
-| INL within 1% of full scale | at most 1 | 0.49393 | % FS | ss_cold | 0.30127 | 0.49393 | met on the schematic (stretch) |
-| Step sigma/mean at most 4% | at most 0.04 | 0.040514 | ratio | tt, sigma/mean of 50 samples | 0.040514 | 0.040514 | missed on the schematic (stretch) |
-| Design review DR1: the starved ramp, not a gate edge, ends P; its share of T_W from T_W and I_STARVE at IREF 0.5 and 1.0 uA | at least 40 | 66.443 | % of T_W | ss_cold | 66.443 | 76.293 | met on the schematic |
-| Issue 4, case 2: RST low to reset complete (RST_N within 50 mV of VDD), within the frame's 1 us wait before GATE may open | at most 1000 | 212.94 | ns | ss_cold | 132.81 | 212.94 | met on the schematic |
-| Step sigma/mean over fixed-seed mismatch samples at the slow and the fast corner | at most 0.08 | 0.047715 | ratio | ss_cold, sigma/mean of 50 samples | 0.035797 | 0.047715 | met on the schematic |
-| Events of 48 that each remove one packet, at the least excess bias of 1.0 V | at least 48 | 48 | events | tt vex=1.0 | 48 | 48 | met on the schematic |
-| Storage-node step, each of 48 counts, at the least excess bias of 1.0 V | at least 7, at most 13 | 8.801 | mV | ff_hot vex=1.0 | 8.801 | 10.944 | met on the schematic |
-| Design review DR11: step of an event 60 ns to 10 us after the previous one, in the gate or outside it, against a lone event at the same STORE level (magnitude) | at most 2 | 0.23178 | % | ss_cold | 6.6439e-06 | 0.23178 | met on the schematic |
-| Design review DR13: powered from zero, time from the supply reaching VDD until the frame's step lies and stays within 1% of its settled value | at most 100 | 1.5506 | us | ss_cold | 1.5505 | 1.5506 | met on the schematic |
-| Design review DR17: events 0.2 ns inside the opening and the closing edge of a 2 ns gate | at least 90 | 99.848 | % of step | ss_cold | 99.848 | 100.02 | met on the schematic |
-| Design review DR17: events 0.2 ns before the opening and after the closing edge of a 2 ns gate (magnitude) | at most 10 | 0.010686 | % of step | tt | 0 | 0.010686 | met on the schematic |
-| Design review DR14: step change when P_N crosses 20 ps early or late against P, ideal pulses on the core (magnitude) | at most 2 | 1.3582 | % | ss_cold | 1.2345 | 1.3582 | met on the schematic |
-| Design review DR14: P/P_N crossing skew at either edge (magnitude) | at most 30 | 27.4 | ps | ss_cold | 11.4 | 27.4 | met on the schematic |
-| Dead time of SPAD, quench and shaper: the interval at which the second photon of a pair takes half a packet, the model's tau; 60 ns pairs at ss_cold need it short, the SPAD's latching current needs it long | at least 5, at most 40 | 9.019 | ns | fs_hot | 9.019 | 16.15 | met on the schematic |
-| Model's counted share of fixed-seed Poisson trains (200,000 photons at n x tau of 0.5, 1 and 2) against exp(-n tau), tau the corner's dead time (magnitude). A restart in recovery comes up to 0.2 ns short of a full one (2% of tau), so about 2.5% at n x tau = 2 is expected; a model that did not restart would depart by over 100% | at most 5 | 2.527 | % | ff_hot | 0.007528 | 2.527 | met on the schematic |
-| Design review DR7: each COL step of the model against the transistors' on the 48-count frame (magnitude) | at most 1 | 0.6868 | % of a step | fs_hot | 0.5116 | 0.6868 | met on the schematic |
-| Model against the transistors: STORE's drop over a fixed-seed burst of 60 photons at n x tau = 1 in one gate, where arrivals in recovery restart it (magnitude) | at most 5 | 2.517 | mV | sf_hot | 0.03886 | 2.517 | met on the schematic |
-| The model's COL and STORE on the count frame, Icarus against Verilator | at most 0.001 | 0 | mV | tt | 0 | 0 | met on the schematic |
+| Worst setup slack of the routed sequencer at the slow and at the fast corner, 5% derate | at least 0 | 1.8722 | ns | tt | 1.8722 | 6.3365 | met |
+| Worst hold slack of the routed sequencer at the slow and at the fast corner, 5% derate | at least 0 | 0.0882 | ns | tt | 0.0882 | 0.5035 | met |
+| INL within 1% of full scale | at most 1 | 0.4845 | % FS | ss_cold | 0.38127 | 0.4845 | met (stretch) |
+| Step sigma/mean at most 4% | at most 0.04 | 0.036378 | ratio | tt, sigma/mean of 50 samples | 0.036378 | 0.036378 | met (stretch) |
+| Design review DR1: the starved ramp, not a gate edge, ends P; its share of T_W from T_W and I_STARVE at IREF 0.5 and 1.0 uA, whole pixel | at least 40 | 72.48 | % of T_W | fs_hot | 72.48 | 82.011 | met |
+| Step sigma/mean over fixed-seed mismatch samples at the slow and the fast corner | at most 0.08 | 0.047894 | ratio | ss_cold, sigma/mean of 50 samples | 0.031192 | 0.047894 | met |
+| Events of 48 that each remove one packet, at the least excess bias of 1.0 V | at least 48 | 48 | events | tt vex=1.0 | 48 | 48 | met |
+| Storage-node step, each of 48 counts, at the least excess bias of 1.0 V | at least 7, at most 13 | 11.134 | mV | sf_hot vex=1.0 | 9.01 | 11.134 | met |
+| Storage-node step, each of 48 counts, with IREF 0.6 uA (0.5 uA +20%) | at least 7, at most 13 | 11.486 | mV | ss_cold iref=6e-07 | 11.074 | 11.486 | met |
+| Events of 48 that each remove one packet, with IREF 0.6 uA | at least 48 | 48 | events | ss_cold iref=6e-07 | 48 | 48 | met |
+| Storage-node step, each of 48 counts, with IREF 0.4 uA (0.5 uA -20%) | at least 7, at most 13 | 8.278 | mV | ff_hot iref=4e-07 | 8.278 | 8.532 | met |
+| Events of 48 that each remove one packet, with IREF 0.4 uA | at least 48 | 48 | events | ff_hot iref=4e-07 | 48 | 48 | met |
+| Design review DR11: step of an event 60 ns to 10 us after the previous one, in the gate or outside it, against a lone event at the same STORE level (magnitude) | at most 2 | 0.7255 | % | ff_hot | 0.031736 | 0.7255 | met |
+| Design review DR13: powered from zero, time from the supply reaching VDD until the frame's step lies and stays within 1% of its settled value | at most 100 | 1.5506 | us | ss_cold | 1.5505 | 1.5506 | met |
+| Design review DR17: events 0.2 ns inside the opening and the closing edge of a 2 ns gate | at least 90 | 99.561 | % of step | fs_hot | 99.561 | 100.83 | met |
+| Design review DR17: events 0.2 ns before the opening and after the closing edge of a 2 ns gate (magnitude) | at most 10 | 0.97529 | % of step | ss_cold | 0.23395 | 0.97529 | met |
+| Design review DR25: step of each reference event of the aperture bench (20 ns into a 50 ns gate); under 0.7 mV the bench prints no share | at least 7 | 9.434 | mV | ff_hot | 9.434 | 11.31 | met |
+| Design review DR25: step of each reference event of the edges bench (20 ns into a 50 ns gate); under 0.7 mV the bench prints no share | at least 7 | 9.397 | mV | ff_hot | 9.397 | 11.269 | met |
+| Design review DR14: P/P_N crossing skew at either edge, whole pixel (magnitude) | at most 30 | 24.01 | ps | fs_hot | 11.24 | 24.01 | met |
+| Dead time of SPAD, quench and shaper: the interval at which the second photon of a pair takes half a packet, the model's tau; 60 ns pairs at ss_cold need it short, the SPAD's latching current needs it long | at least 5, at most 40 | 9.634 | ns | ff_hot | 9.634 | 18.01 | met |
+| Model's counted share of fixed-seed Poisson trains (200,000 photons at n x tau of 0.5, 1 and 2) against exp(-n tau), tau the corner's dead time (magnitude). A restart in recovery comes up to 0.2 ns short of a full one (2% of tau), so about 2.5% at n x tau = 2 is expected; a model that did not restart would depart by over 100% | at most 5 | 2.205 | % | ff_hot | 0.0133 | 2.205 | met |
+| Design review DR7: each COL step of the model against the transistors' on the 48-count frame (magnitude) | at most 1 | 0.9933 | % of a step | ff_hot | 0.6148 | 0.9933 | met |
+| Model against the transistors: STORE's drop over a fixed-seed burst of 60 photons at n x tau = 1 in one gate, where arrivals in recovery restart it (magnitude) | at most 5 | 3.016 | mV | ss_cold | 1.301 | 3.016 | met |
+| The model's COL and STORE on the count frame, Icarus against Verilator | at most 0.001 | 0 | mV | tt | 0 | 0 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Storage-node droop of the extracted core over 20 us at 85 C, at 0 and at 48 counts, in steps of that corner (magnitude) | at most 1 | 0.095135 | steps | fs_hot temp=85 | 0.041081 | 0.095135 | met |
+| Quench current with ANODE held at 1.5 V. At most 40 uA, well under the SPAD's 100 uA latching current at ff_hot. At least 2 uA for a dead time under 40 ns at ss_cold: the recharge charge is fixed, so the dead time goes as 1/I, and the shaper bench gives 14.8 ns there with 5.0 uA at 1.5 V (1.85 uA for 40 ns) | at least 2, at most 40 | 4.9944 | uA | ss_cold | 4.9944 | 7.9193 | met |
+| Pulse width T_W of the drawn shaper alone at IREF 0.5 uA. The step is I_DIS x T_W / C_S, so with I_DIS 1 uA and C_S about 80 fF these limits hold it in the 8.5 to 11.5 mV budget inside the locked 7 to 13 mV window | at least 0.68, at most 0.92 | 0.90545 | ns | sf_hot | 0.73994 | 0.90545 | met |
+| COL within 0.1 mV (1% of a step) of its final level after a row change, with the column sink and 0.5 pF, between rows at the two ends of the STORE range (VDD and 48 x 13 mV below), both ways. A row is read in 2 us (signal, then reset), so each sample must settle within 1 us | at most 1000 | 227.62 | ns | fs_hot | 210.55 | 227.62 | met |
+| Pixel tile pitch along the rows (GATE, RST, SEL) | at most 30 | 30 | um | the bounding box of olacount_pixel | 30 | 30 | met |
+| Pixel tile pitch along the columns (COL, IREF) | at most 30 | 26.6 | um | the bounding box of olacount_pixel | 26.6 | 26.6 | met |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Storage-node droop of the extracted core over 20 us at 85 C, at 0 and at 48 counts, in steps of that corner (magnitude) | at most 1 | 0.095309 | steps | fs_hot temp=85 | 0.04064 | 0.095309 | met |
+| Design review C2: RST low to reset complete (RST_N within 50 mV of VDD), within the frame's 1 us wait before GATE may open | at most 1000 | 212.94 | ns | ss_cold | 132.81 | 212.94 | met |
+| Design review DR14: step change when P_N crosses 20 ps early or late against P, ideal pulses on the core (magnitude) | at most 2 | 1.3595 | % | ss_cold | 1.2494 | 1.3595 | met |
 
 ![count bench at the five corners](doc/plots/count_corners.png)
 
 ## 3. Tools
 
 - `signoff` is the project's sign-off and a tool the project needs: it runs
-  every bench at every corner, checks the drawn core in KLayout, Magic and
-  netgen, and judges the specification's rows. Only its last line
-  `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means every failure stands
-  on `signoff/pending`, and `SIGNOFF FAIL` is a failure.
+  every bench at every corner, checks every drawn block and the tile in
+  KLayout, Magic and netgen, and judges the specification's rows. Only its
+  last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means every
+  failure stands on `signoff/pending`, and `SIGNOFF FAIL` is a failure.
 - ngspice 45, Magic, netgen, the SKY130A kit under `$PDK_ROOT`, KLayout's
   Python module (`$PYTHON_EXE`), GNU make, Python 3 with matplotlib (installed
   by the Makefile when missing).
@@ -117,33 +136,35 @@ model's long records in `doc/records.md`.
 ## 4. Commands
 
 ```
-make count      # the main job: the count bench at tt on the drawn core;
+make count      # the main job: the count bench at tt on the extracted tile;
                 # prints the 48 steps, writes doc/plots/count_tt.png
-make test       # the tests: the measurement unit tests, the core's sign-off,
-                # then the pixel's, the design-review figures and
-                # signoff/pending; exits non-zero on SIGNOFF FAIL or ERROR
+make test       # the tests: the unit tests, the core's sign-off, the
+                # blocks' and the tile's, then the pixel's, the
+                # design-review figures and signoff/pending; exits non-zero
+                # on SIGNOFF FAIL or ERROR
 ```
 
 `bash .ci/run` installs what is missing and runs both. While designing:
 `signoff sim signoff/olacount.toml BENCH --corner tt` (or
-`make bench B=pair C=ss_cold`); `make layout` draws the core;
-`make crossings` runs the block benches once at the crossings of the ranges
-(outside CI, recorded in `doc/crossings.md`); `make records` runs the model
-bench at the five corners and then the model's long records (outside CI,
-recorded in `doc/records.md`); `make corners-plot` draws the datasheet's
-corner plots from the last `make test`; `make unit` runs the measurement
-tests alone; `make flow` runs the sequencer's flow alone.
+`make bench B=pair C=ss_cold`); `make layout` draws every block and then the
+tile; `make gate-rate` runs the power bench from 1 to 80 MHz (outside CI,
+recorded in `doc/gate_rate.md`); `make crossings` runs the block benches once
+at the crossings of the ranges (outside CI, recorded in `doc/crossings.md`);
+`make records` runs the model bench at the five corners and then the model's
+long records (outside CI, recorded in `doc/records.md`); `make corners-plot`
+draws the datasheet's corner plots from the last `make test`; `make unit`
+runs the unit tests alone; `make flow` runs the sequencer's flow alone.
 
 ## 5. Layout of the project
 
 | Folder | What |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE with the reasons for sizes beside the devices; `olacount_pixel.spice` wires them |
-| `layout/` | `olacount_core.py`, the klayout.db script of the drawn core |
+| `layout/` | one klayout.db script a block (core, quench, shaper, readout), `olacount_pixel.py` the tile that places them, `draw.py` the layer table and the contact, via, label and picture primitives they share |
 | `benches/` | plain ngspice decks; `benches/lib/` the SPAD model, sources, column load and the shared frame |
-| `signoff/` | `olacount.toml` and `olacount_core.toml`, the locked limits copies (never edited), `crossings.toml`, `pending` |
-| `doc/` | datasheet, design review, failures, crossings, figures, plots |
+| `signoff/` | `olacount.toml` (the pixel), `olacount_blocks.toml` (the drawn blocks and the tile), `olacount_core.toml` (the core), the locked limits copies (never edited), `crossings.toml`, `pending` |
+| `doc/` | datasheet, design review (`design_review.rst`), failures, crossings, figures, records, gate rate, plots |
 | `model/` | the pixel model and its replay testbench; `bench.py` and `characterise.py`, the model bench; `records.py`, the long records |
 | `rtl/`, `flow/` | the frame sequencer, its benches and their script; the stock flow's configuration, constraints and timing script |
-| `tools/` | `measure.py` (step, INL and aperture for the benches' post scripts), the plot scripts and `figures.py` (the figures tables) |
-| `tests/` | `test_measure.py` and its cases in `tests/cases/`; deliberate-bug patches for the `[[fault]]` entries in `tests/faults/` |
+| `tools/` | `measure.py` (step, INL and aperture for the benches' post scripts), the plot scripts, `gate_rate.py` and `figures.py` (the figures tables) |
+| `tests/` | `test_measure.py` and `test_model_bench.py` with their cases in `tests/cases/`; deliberate-bug patches for the `[[fault]]` entries in `tests/faults/` |
