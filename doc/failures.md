@@ -307,3 +307,16 @@ are its first-step values on the schematic.
     that no frame has: `model_step` read 1.03% (limit 1). Fix: the lower
     levels start with VBS by .ic at the value level 0 had after its reset;
     `model_step` 0.66%, `model` 0.80 mV at tt.
+52. **The model could not read its ss_cold tables.** On the tile the re-arm
+    table at ss_cold held 103 rows against the model's 64, and the run
+    stopped. Its fine pair sweep had also run 85 pairs in one replay, which
+    took STORE out of its range, so the later shares read as low as -0.64
+    of a packet. Fix: tables up to 128 rows; the pair sweeps run in groups
+    of 12 pairs, with the coarse sweep in 0.5 ns steps to 7 ns past the
+    anode's fall. At ss_cold `model` 0.16 mV and `model_step` 0.97%.
+53. **The quench fault stopped the model bench instead of failing a row.**
+    With the quench at L 1.5 the anode recovers in about 4 ns, so the pair
+    sweep's first intervals came out negative and the photon source
+    refused them (make test, 2026-12-21). Fix: no pair is closer than 1 ns,
+    the same avalanche; the fault then reads a dead time of 2.9 to 3.8 ns
+    against the 5 ns floor at tt and ff_hot (scratch copy with the patch).
