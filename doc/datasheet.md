@@ -203,20 +203,20 @@ scale.
 
 | Corner | Step below 7 mV at count | INL within 2% FS to count | INL, 48 counts (% FS) |
 |---|---|---|---|
-| tt | 94 | 89 | 0.331 |
-| ss_cold | 88 | 71 | 0.466 |
-| ff_hot | 91 | 90 | 0.321 |
-| sf_hot | 84 | 75 | 0.324 |
-| fs_hot | 97 | 92 | 0.293 |
+| tt | 93 | 85 | 0.349 |
+| ss_cold | 90 | 72 | 0.459 |
+| ff_hot | 90 | 86 | 0.309 |
+| sf_hot | 83 | 71 | 0.351 |
+| fs_hot | 93 | 86 | 0.334 |
 
 The step falls to nothing about 1 V below the reset level, and STORE then
-stays there. At ss_cold the column runs out first:
-COL falls below 0.1 V near count 83.
+stays there.
 
 Against the paralyzable relation the model's counted share departs by less
-than 1.4% up to n x tau = 1.5, by 1.5 to 2.8% at 2 and by 3.5 to 5.7% at 3,
+than 1.2% up to n x tau = 1.5, by 1.2 to 2.5% at 2 and by 3.0 to 5.2% at 3,
 always upward, because a restart in recovery comes short of a full one. Each
-train holds 1,000,000 photons.
+train holds 1,000,000 photons (`make records`, 2026-12-21, on the tables of
+the extracted tile).
 
 ## 9. Curves
 
