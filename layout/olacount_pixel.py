@@ -1,11 +1,7 @@
 # ----------------------------------------------------------------------------
 # olacount_pixel.py    OLACOUNT pixel tile, SKY130
 # ----------------------------------------------------------------------------
-# Places the four drawn blocks (build/gds, from their own scripts) and draws
-# only what joins them. Row lines run along x on met1, column lines along y
-# on met5, each straight across the tile, so that tiles abut both ways.
-# Run with $PYTHON_EXE after the block scripts; writes
-# build/gds/olacount_pixel.gds and doc/plots/pixel_layout.png.
+# Run with $PYTHON_EXE after the block scripts, whose GDS it reads.
 import os
 
 import klayout.db as db
@@ -33,6 +29,7 @@ TILE_H  = SHAPER[1] + SHAPER_H + 1.15
 SPAD    = (20.00, 12.50, TILE_W, TILE_H)
 
 # ---- lines --------------------------------------------------------------------
+# GATE runs farthest from the core: next to it, it put 15 aF on STORE
 ROW_W   = 0.30
 ROWS    = {"SEL": 8.95, "RST": 9.55, "GATE": 10.15}     # centres in the band
 COL_W   = 1.60
@@ -104,7 +101,8 @@ for name, y in ROWS.items():
 # ============================================================================
 # Joins between blocks
 # ============================================================================
-# P_N, P and RST: the core's met2 lines continue straight into the shaper's
+# P_N, P and RST: the core's met2 lines continue straight into the shaper's;
+# GATE drops from its row line into the shaper midway between P_N and P
 P_N_X, P_X, RST_X, VB_X, GATE_X = 3.06, 6.34, 13.365, 0.20, 4.70
 for x in (P_N_X, P_X, RST_X, GATE_X):
     box("met2", x - M2_HALF, BAND_Y[0], x + M2_HALF, BAND_Y[1])
