@@ -19,8 +19,10 @@ export SYNTH_HDL_FRONTEND = slang
 # A fixed die with a 5.5 um ring between core and edge. Sized by utilization,
 # the die put its last met4 strap beside the pins of one edge, and the met3
 # pin routes there kept four spacing violations through 16 router iterations.
-export DIE_AREA           = 0 0 120 120
-export CORE_AREA          = 5.52 5.44 114.54 114.24
+# The 64 SEL and 64 RST row lines, each a flop, double the cell area, so the
+# die grows from 120 to 160 um a side to keep the old utilization.
+export DIE_AREA           = 0 0 160 160
+export CORE_AREA          = 5.52 5.44 154.56 154.56
 export PLACE_DENSITY      = 0.60
 
 # ---- corners ---------------------------------------------------------------
