@@ -1,9 +1,13 @@
-OLACOUNT count bench: reset, 48 events 1 us apart, 49 samples
+OLACOUNT count bench: reset, 48 events 1.2 us apart, 49 samples
 * ----------------------------------------------------------------------------
 * count.sp                 48 events, 49 samples, in frame order
 * ----------------------------------------------------------------------------
 * STORE is read with SEL low, 0.55 us after the last SEL pulse, once the
 * column sink has emptied COL and the follower's gate charge is back on STORE.
+* COL is read 0.58 us into a 0.6 us SEL pulse, the sequencer's least signal
+* phase: COL rises from ground at every pulse, and the clamped column needs
+* that long to settle (0.38 us left it 1.4 mV off at ff_hot). The two make
+* the period 1.2 us.
 .include cells/olacount_pixel.spice
 .include benches/lib/spad.spice
 .include benches/lib/sources.spice
@@ -13,22 +17,22 @@ VGATE gsrc 0 {vdd}
 VRST  rsrc 0 PWL(0 {vdd} 0.5u {vdd} 0.5001u 0)
 * Photon trains are repeating PWL sources: ngspice's PULSE source misses
 * pulses that are narrow against their period (a breakpoint lost to rounding).
-VSEL  ssrc 0 PWL(0 0 {0.5u-50p} 0 {0.5u+50p} {vdd} {0.9u-50p} {vdd} {0.9u+50p} 0 1u 0 r=0 td=0.5u)
+VSEL  ssrc 0 PWL(0 0 {0.1u-50p} 0 {0.1u+50p} {vdd} {0.7u-50p} {vdd} {0.7u+50p} 0 1.2u 0 r=0 td=0.9u)
 .param p = 10p
 .param w = 50p
-VPH   ph   0 PWL(0 0 {0.5u-p} 0 {0.5u+p} 1 {0.5u+w} 1 {0.5u+w+2*p} 0 1u 0 r=0 td=1u)
+VPH   ph   0 PWL(0 0 {0.5u-p} 0 {0.5u+p} 1 {0.5u+w} 1 {0.5u+w+2*p} 0 1.2u 0 r=0 td=1.2u)
 
 .control
 save v(xdut.store) v(col) v(xdut.xcore.x) v(xdut.p) v(vdd) v(anode)
-tran 100p 49.5u 0 20n
+tran 100p 59.25u 0 20n
 let nsamp = 49
 let st = vector(49)
 let cl = vector(49)
 let bad = 0
 let k = 0
 while k < nsamp
-  let ts = 0.95u + k*1u
-  let tc = 1.38u + k*1u
+  let ts = 0.95u + k*1.2u
+  let tc = 1.58u + k*1.2u
   let ms = -999
   let mc = -999
   meas tran ms FIND v(xdut.store) AT=$&ts
@@ -43,10 +47,10 @@ while k < nsamp
   let cl[k] = mc
   let k = k + 1
 end
-* STORE with SEL high (1.35 us) against STORE with SEL low (sample 0)
+* STORE with SEL high (1.55 us) against STORE with SEL low (sample 0)
 let mj = -999
 let vsup = -999
-meas tran mj FIND v(xdut.store) AT=1.35u
+meas tran mj FIND v(xdut.store) AT=1.55u
 meas tran vsup FIND v(vdd) AT=1u
 if mj = -999
   let bad = bad + 1
@@ -88,7 +92,7 @@ let xt48 = pf48 - 0.1n
 meas tran xa1 AVG v(xdut.xcore.x) FROM=$&xf1 TO=$&xt1
 meas tran xa48 AVG v(xdut.xcore.x) FROM=$&xf48 TO=$&xt48
 let apk = -999
-meas tran apk MAX v(anode) FROM=1.4u TO=1.6u
+meas tran apk MAX v(anode) FROM=1.6u TO=1.8u
 if apk = -999
   let bad = bad + 1
 end
@@ -142,11 +146,11 @@ let s1 = (st[0] - st[4])/4
 set r_s1 = "$&s1"
 alterparam iref_scale = 1.1
 reset
-tran 100p 5.5u 0 20n
+tran 100p 5.9u 0 20n
 let st2 = vector(5)
 let k = 0
 while k < 5
-  let ts = 0.95u + k*1u
+  let ts = 0.95u + k*1.2u
   let ms = -999
   meas tran ms FIND v(xdut.store) AT=$&ts
   if ms = -999

@@ -18,7 +18,16 @@ VK    cath 0 PWL(0 {on*(12 + vex)} {ramp} {12 + vex})
 XSPAD cath anode ph olacount_spad
 XDUT  anode gate rst sel iref col vdd 0 olacount_pixel
 XIREF vdd iref olacount_iref
-XLOAD col vcol 0 olacount_colload
+
+* ---- column ----------------------------------------------------------------
+* The column block on its ramping supply, clamped, biased from IBIAS alone.
+XCOLUMN col ibias vref vcol out vcol 0 olacount_column
+XIBIAS  vcol ibias olacount_ibias
+VVREF   vrefsrc 0 PWL(0 {on*vref} {ramp} {vref})
+RVREF   vrefsrc vref 1k
+CVREF   vref 0 2p
+CLINE   col 0 0.3p
+COUT    out 0 0.5p
 
 * ---- frame -----------------------------------------------------------------
 * A 3 us frame repeats from the end of the ramp: RST high for 0.5 us, the
@@ -100,7 +109,7 @@ set dcsteps = "$&dcstep"
 * uic with no initial conditions: every node starts at 0 V.
 alterparam on = 0
 reset
-save v(xdut.store) v(ph) v(gate) v(vdd)
+save v(xdut.store) v(ph) v(gate) v(vdd) v(out)
 tran 10p 148u 0 20n uic
 let bad = 0
 let vfin = -999
@@ -116,6 +125,22 @@ if tsup = -999
   echo "ERROR: the supply never reaches VDD"
   quit 1
 end
+
+* ---- column: clamped OUT within 1 mV of its final level ----------------------
+let ofin = -999
+meas tran ofin FIND v(out) AT=147u
+if ofin = -999
+  echo "ERROR: OUT not read"
+  quit 1
+end
+let tm = time
+let late = (tm gt tsup) * (tm lt 147u) * (abs(v(out) - ofin) ge 1m)
+let olast = vecmax(tm * late)
+let column_settle_us = 0
+if olast > tsup
+  let column_settle_us = (olast - tsup)*1e6
+end
+set r_column = "$&column_settle_us"
 
 * ---- frame steps -----------------------------------------------------------
 * Mean step of each frame, STORE read 5 ns before its first event and 15 ns
@@ -232,5 +257,6 @@ echo "reference_step_mv = $&dcmv"
 echo "first_frame_step_mv = $&firstmv"
 echo "first_frame_dev_pct = $&firstdev"
 echo "settled_spread_pct = $&spread"
+echo "column_settle_us = $r_column"
 .endc
 .end

@@ -9,14 +9,16 @@ import os
 import random
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import characterise  # noqa: E402
 
 MODEL = [os.path.join(ROOT, "model", "olacount_pixel.sv"),
+         os.path.join(ROOT, "model", "olacount_column.sv"),
          os.path.join(ROOT, "model", "olacount_pixel_tb.sv")]
-PINS = {"rst": 0, "gate": 1, "sel": 2, "photon": 3, "read": 4}
+PINS = {"rst": 0, "gate": 1, "sel": 2, "photon": 3, "read": 4, "clamp": 5}
 
 
 class BenchError(Exception):
@@ -34,15 +36,16 @@ TEST_GATE_NS     = 2.0
 INSIDE_NS        = [1.0, 0.2, 1.8]
 OUTSIDE_NS       = [-0.2, 2.2, -1.0, 3.0]
 OUTSIDE_GATE_NS  = 300.0
+COUNT_PERIOD_NS  = 1200.0
 
 
 def count_frame(counts=48):
     items = [("rst", 0.0, 500.0)]
     for k in range(counts + 1):
-        items.append(("sel", 1000.0 + 1000.0 * k, 1400.0 + 1000.0 * k))
-        items.append(("read", 1380.0 + 1000.0 * k, 0.0))
+        items.append(("sel", 1000.0 + COUNT_PERIOD_NS * k, 1600.0 + COUNT_PERIOD_NS * k))
+        items.append(("read", 1580.0 + COUNT_PERIOD_NS * k, 0.0))
     for k in range(1, counts + 1):
-        t = 500.0 + 1000.0 * k
+        t = 500.0 + COUNT_PERIOD_NS * k
         if k % 8 == 2:
             opening = t - INSIDE_NS[(k // 8) % len(INSIDE_NS)]
             items.append(("gate", opening, opening + TEST_GATE_NS))
@@ -57,7 +60,44 @@ def count_frame(counts=48):
             items.append(("photon", opening + OUTSIDE_NS[(k // 8) % len(OUTSIDE_NS)], 0.0))
         if k % 8 == 0:
             items.append(("photon", t + 200.0, 0.0))
-    items.append(("end", 500.0 + 1000.0 * (counts + 1), 0.0))
+    items.append(("end", 500.0 + COUNT_PERIOD_NS * (counts + 1), 0.0))
+    return sorted(items, key=lambda item: item[1])
+
+
+# The frames of benches/column.sp: reset, events 200 ns apart in one gate,
+# the row before read, then this row's CDS read with a reset while SEL is
+# high. OUT is read at its sample time, and the run ends there.
+COLUMN_COUNTS     = [0, 1, 24, 48]
+COLUMN_FRAME_NS   = 16600.0
+RESET_END_NS      = 500.0
+GATE_NS           = (1500.0, 11300.0)
+FIRST_EVENT_NS    = 1600.0
+EVENT_PERIOD_NS   = 200.0
+PREVIOUS_ROW_NS   = (11400.0, 12700.0)
+ROW_SEL_NS        = (12800.0, 16200.0)
+CLAMP_FALL_NS     = 13400.0
+CLAMP_RISE_NS     = 16300.0
+READ_RESET_NS     = (13450.0, 13650.0)
+OUT_SAMPLE_NS     = 14150.0
+COLUMN_MARGIN_NS  = 50.0
+
+
+def column_frame(counts=COLUMN_COUNTS):
+    items = []
+    for frame, events in enumerate(counts):
+        t0 = COLUMN_FRAME_NS * frame
+        clamp_on = t0 + CLAMP_RISE_NS - COLUMN_FRAME_NS if frame else 0.0
+        items += [("rst", t0, t0 + RESET_END_NS),
+                  ("gate", t0 + GATE_NS[0], t0 + GATE_NS[1]),
+                  ("prev", t0 + PREVIOUS_ROW_NS[0], t0 + PREVIOUS_ROW_NS[1]),
+                  ("sel", t0 + ROW_SEL_NS[0], t0 + ROW_SEL_NS[1]),
+                  ("clamp", clamp_on, t0 + CLAMP_FALL_NS),
+                  ("rst", t0 + READ_RESET_NS[0], t0 + READ_RESET_NS[1]),
+                  ("read", t0 + OUT_SAMPLE_NS, 0.0)]
+        items += [("photon", t0 + FIRST_EVENT_NS + EVENT_PERIOD_NS * k, 0.0)
+                  for k in range(events)]
+    last = COLUMN_FRAME_NS * (len(counts) - 1) + OUT_SAMPLE_NS
+    items.append(("end", last + COLUMN_MARGIN_NS, 0.0))
     return sorted(items, key=lambda item: item[1])
 
 
@@ -68,12 +108,13 @@ def write_stimulus(path, items):
 
 
 # Level changes for the model's testbench. A photon is a 2 ps pulse; one
-# within 4 ps of the last is the same avalanche and is dropped.
+# within 4 ps of the last is the same avalanche and is dropped. The row
+# before has no model: its SEL moves COL only while this row's SEL is low.
 def write_changes(path, items):
     changes = []
     photons = []
     for kind, t1, t2 in items:
-        if kind in ("rst", "gate", "sel"):
+        if kind in ("rst", "gate", "sel", "clamp"):
             changes += [(t1, PINS[kind], 1), (t2, PINS[kind], 0)]
         elif kind == "photon":
             if photons and t1 - photons[-1] < 0.004:
@@ -107,10 +148,15 @@ def build(run_dir):
             "verilator": [os.path.join(obj, "Volacount_pixel_tb")]}
 
 
-def simulate(command, run_dir, name, tables, changes):
+def simulate(command, run_dir, name, tables, changes, column=None):
+    """Rows of (time, COL, STORE), or with a column table (time, COL, STORE,
+    OUT), and the packets counted."""
     out = os.path.join(run_dir, f"{name}.txt")
     log = os.path.join(run_dir, f"{name}.log")
-    run(command + [f"+tables={tables}", f"+changes={changes}", f"+out={out}"], log)
+    plusargs = [f"+tables={tables}", f"+changes={changes}", f"+out={out}"]
+    if column:
+        plusargs.append(f"+column={column}")
+    run(command + plusargs, log)
     packets = None
     with open(log) as text:
         for line in text:
@@ -118,7 +164,7 @@ def simulate(command, run_dir, name, tables, changes):
                 packets = int(line.split()[2])
     if packets is None:
         raise BenchError(f"{log} has no packets line")
-    return read_columns(out, 3), packets
+    return read_columns(out, 4 if column else 3), packets
 
 
 def read_columns(path, columns):
@@ -203,6 +249,18 @@ def compare(transistor, model, name="model"):
     return 1000 * error, 100 * max(residuals)
 
 
+# Rows are (time, COL, STORE, OUT), one a frame at OUT's sample time.
+def compare_out(transistor, model, name="model"):
+    if len(model) != len(transistor):
+        raise BenchError(f"{name}: {len(model)} OUT reads against {len(transistor)} on transistors")
+    if not transistor:
+        raise BenchError(f"{name}: no OUT reads to compare")
+    for tr, md in zip(transistor, model):
+        if abs(tr[0] - md[0]) > 0.001:
+            raise BenchError(f"{name}: OUT read at {md[0]:g} ns against {tr[0]:g} ns on transistors")
+    return 1000 * max(abs(md[3] - tr[3]) for tr, md in zip(transistor, model))
+
+
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -210,9 +268,27 @@ def main():
     if not (run_dir and header and netlist):
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
+    # The column frame on transistors needs no tables and is the bench's
+    # longest run, so it runs beside the rest from the start.
+    reads = column_frame()
+    column_dir = os.path.join(run_dir, "column")
+    os.makedirs(column_dir, exist_ok=True)
+    column_stimulus = os.path.join(column_dir, "stimulus.txt")
+    write_stimulus(column_stimulus, reads)
+    with ThreadPoolExecutor(1) as background:
+        column_replay = background.submit(characterise.replay, column_dir, header, netlist,
+                                          column_stimulus, True)
+        try:
+            figures(run_dir, header, netlist, reads, column_dir, column_replay)
+        finally:
+            characterise.STOP.set()
+
+
+def figures(run_dir, header, netlist, reads, column_dir, column_replay):
     # transistor tables
     characterise.characterise(run_dir, header, netlist)
     tables = os.path.join(run_dir, "tables.txt")
+    column = os.path.join(run_dir, "column.txt")
     dead_ns = read_dead_ns(tables)
 
     # independent count on transistors
@@ -226,7 +302,7 @@ def main():
     changes = os.path.join(run_dir, "count_changes.txt")
     write_changes(changes, frame)
     sims = build(run_dir)
-    results = {name: simulate(command, run_dir, f"model_col_{name}", tables, changes)
+    results = {name: simulate(command, run_dir, f"model_col_{name}", tables, changes, column)
                for name, command in sims.items()}
 
     for name, (rows, packets) in results.items():
@@ -238,6 +314,23 @@ def main():
         print(f"error_mv = {error_mv:.4g}")
         print(f"step_residual_pct = {residual_pct:.4g}")
         print(f"packets_{name} = {packets}")
+
+    # the column frame's OUT, in both simulators
+    column_replay.result()
+    transistor_out = read_columns(os.path.join(column_dir, "transistor_out.txt"), 4)
+    column_changes = os.path.join(column_dir, "changes.txt")
+    write_changes(column_changes, reads)
+    for name, command in sims.items():
+        rows, _ = simulate(command, column_dir, f"model_out_{name}", tables, column_changes,
+                           column)
+        out_error_mv = compare_out(transistor_out, rows, name)
+        with open(os.path.join(run_dir, f"compare_column_{name}.txt"), "w") as out:
+            out.write("# count col_transistor_v col_model_v out_transistor_v out_model_v "
+                      "error_mv\n")
+            for count, tr, md in zip(COLUMN_COUNTS, transistor_out, rows):
+                out.write(f"{count} {tr[1]:.6f} {md[1]:.6f} {tr[3]:.6f} {md[3]:.6f} "
+                          f"{1000 * (md[3] - tr[3]):.3f}\n")
+        print(f"out_error_mv = {out_error_mv:.4g}")
 
     differ = max(abs(a[1] - b[1]) + abs(a[2] - b[2])
                  for a, b in zip(results["icarus"][0], results["verilator"][0]))

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -14,12 +15,15 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import measure
 
 PIXEL       = "cells/olacount_pixel.spice"
-BENCH_PARTS = [
-    "benches/lib/spad.spice",
-    "benches/lib/sources.spice",
-    "benches/lib/frame.spice",
-]
-PIXEL_SUBCKT = re.compile(r"^\s*\.subckt\s+olacount_pixel\s", re.IGNORECASE | re.MULTILINE)
+READOUT     = "cells/olacount_readout.spice"
+COLUMN      = "cells/olacount_column.spice"
+BENCH_PARTS = {
+    "pixel":  ["benches/lib/spad.spice", "benches/lib/sources.spice",
+               "benches/lib/frame.spice"],
+    "column": ["benches/lib/spad.spice", "benches/lib/sources.spice",
+               "benches/lib/column_frame.spice"],
+    "alone":  ["benches/lib/sources.spice"],
+}
 
 # The same init lines as signoff's own runs.
 SPICEINIT = [
@@ -33,6 +37,11 @@ SPICEINIT = [
 MAX_PARALLEL  = 2
 SENTINEL      = -999
 NS_PER_US     = 1000.0
+
+# Every deck of a bench, from whichever thread, takes one of these slots, so
+# that at most MAX_PARALLEL ngspice processes run at once; STOP ends them all.
+SLOTS = threading.BoundedSemaphore(MAX_PARALLEL)
+STOP  = threading.Event()
 
 # meas cannot find a value at the stop time itself, so the replay runs a
 # little past its last read.
@@ -55,15 +64,15 @@ RESET_FALL_NS   = 500.0
 HOLD_START_NS   = 1500.0
 HOLD_END_NS     = 3500.0
 SEL_ON_NS       = 3600.0
-SEL_OFF_NS      = 4000.0
-COL_READ_NS     = 3980.0
-SEL_SETTLED_NS  = 4550.0
-STEP_BEFORE_NS  = 4590.0
-GATE_ON_NS      = 4600.0
-PHOTON_NS       = 4620.0
-GATE_OFF_NS     = 4650.0
-STEP_AFTER_NS   = 5000.0
-LEVEL_STOP_NS   = 5010.0
+SEL_OFF_NS      = 4200.0
+COL_READ_NS     = 4180.0
+SEL_SETTLED_NS  = 4750.0
+STEP_BEFORE_NS  = 4790.0
+GATE_ON_NS      = 4800.0
+PHOTON_NS       = 4820.0
+GATE_OFF_NS     = 4850.0
+STEP_AFTER_NS   = 5200.0
+LEVEL_STOP_NS   = 5210.0
 ANODE_LEVEL_V   = 0.5
 
 # ---- aperture runs (ns) ----------------------------------------------------
@@ -90,19 +99,30 @@ REFERENCE_PHOTON_NS = 20.0
 # Decks and runs
 # ============================================================================
 
-def includes(header, netlist):
-    """Files a deck includes. The pixel's own wiring comes in only when the
-    netlist does not already hold the pixel (an extracted tile)."""
+def _holds(text, subckt):
+    return re.search(rf"^\s*\.subckt\s+{subckt}\s", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def includes(header, netlist, frame="pixel"):
+    """Files a deck includes: the frame's parts, and each cell's own wiring
+    where the netlist does not already hold it (the pixel as an extracted
+    tile, the column block, the followers of the column's other rows)."""
     with open(netlist) as text:
-        has_pixel = PIXEL_SUBCKT.search(text.read()) is not None
-    parts = BENCH_PARTS if has_pixel else [PIXEL] + BENCH_PARTS
+        cells = text.read()
+    parts = list(BENCH_PARTS[frame])
+    if frame != "alone" and not _holds(cells, "olacount_pixel"):
+        parts.insert(0, PIXEL)
+    if frame == "column" and not _holds(cells, "olacount_readout"):
+        parts.append(READOUT)
+    if not _holds(cells, "olacount_column"):
+        parts.append(COLUMN)
     return [os.path.abspath(header), os.path.abspath(netlist)] + \
         [os.path.join(ROOT, part) for part in parts]
 
 
-def _deck(run_dir, name, header, netlist, title, body):
+def _deck(run_dir, name, header, netlist, title, body, frame="pixel"):
     lines = [f"OLACOUNT model bench: {title}"]
-    lines += [f".include {path}" for path in includes(header, netlist)]
+    lines += [f".include {path}" for path in includes(header, netlist, frame)]
     lines += body + [".end", ""]
     path = os.path.join(run_dir, name + ".sp")
     with open(path, "w") as deck:
@@ -132,21 +152,29 @@ def _run(run_dir, names):
     logs = {}
     try:
         while pending or active:
-            while pending and len(active) < MAX_PARALLEL:
+            if STOP.is_set():
+                raise RuntimeError(f"runs in {run_dir} stopped")
+            while pending and len(active) < MAX_PARALLEL and SLOTS.acquire(blocking=False):
                 name = pending.pop(0)
-                with open(os.path.join(run_dir, name + ".log"), "w") as log:
-                    active[name] = subprocess.Popen(
-                        ["ngspice", "-b", name + ".sp"], cwd=run_dir,
-                        stdout=log, stderr=subprocess.STDOUT)
+                try:
+                    with open(os.path.join(run_dir, name + ".log"), "w") as log:
+                        active[name] = subprocess.Popen(
+                            ["ngspice", "-b", name + ".sp"], cwd=run_dir,
+                            stdout=log, stderr=subprocess.STDOUT)
+                except OSError:
+                    SLOTS.release()
+                    raise
             for name, process in list(active.items()):
                 if process.poll() is not None:
                     del active[name]
+                    SLOTS.release()
                     logs[name] = _check_log(run_dir, name, process.returncode)
             time.sleep(0.1)
     finally:
         for process in active.values():
             process.kill()
             process.wait()
+            SLOTS.release()
     return logs
 
 
@@ -341,6 +369,139 @@ def level_tables(values):
     reset_v = values["r_base_0"] + values["r_hold_start_0"]
     recovery_ns = (values["r_anode_back"] - values["r_anode_rise"]) * 1e9
     return reset_v, recovery_ns, step, droop, follower
+
+
+# ============================================================================
+# Read reset: RST pulsed while SEL is high
+# ============================================================================
+# The timing of the column bench: SEL 650 ns ahead of a 200 ns reset, SEL's
+# fall 550 ns after it. STORE is read twice once SEL is low, and the level is
+# carried back to the reset's fall on the droop between the two reads.
+READ_SEL_ON_NS     = 1000.0
+READ_RESET_ON_NS   = 1650.0
+READ_RESET_OFF_NS  = 1850.0
+READ_SEL_OFF_NS    = 2400.0
+READ_STORE_NS      = 2900.0
+READ_STORE_LATE_NS = 3900.0
+READ_STOP_NS       = 3910.0
+
+
+def _read_reset_deck(run_dir, header, netlist):
+    body = ["* ---- sources",
+            "VGATE gsrc 0 0",
+            "VPH   ph   0 0"]
+    body += _pwl("VRST", "rsrc", _pulse_points(
+        [(0.0, RESET_FALL_NS), (READ_RESET_ON_NS, READ_RESET_OFF_NS)], "{vdd}"))
+    body += _pwl("VSEL", "ssrc", _pulse_points([(READ_SEL_ON_NS, READ_SEL_OFF_NS)], "{vdd}"))
+    body += ["", ".control",
+             "save v(xdut.store)",
+             f"tran 100p {READ_STOP_NS:.6f}n 0 10n"]
+    body += _store_base("r_reset_sel", READ_STORE_NS)
+    body += _find("r_reset_sel_late", "store_offset", READ_STORE_LATE_NS)
+    body += [".endc"]
+    expected = ["r_reset_sel", "r_reset_sel_late"]
+    return _deck(run_dir, "read_reset", header, netlist, "reset with SEL high", body), expected
+
+
+def read_reset(values):
+    """The SEL-low level that a reset with SEL high leaves, at the reset's fall."""
+    slope = values["r_reset_sel_late"] / (READ_STORE_LATE_NS - READ_STORE_NS)
+    return values["r_reset_sel"] - slope * (READ_STORE_NS - READ_RESET_OFF_NS)
+
+
+# ============================================================================
+# Column block alone: clamp level and OUT against COL's change
+# ============================================================================
+# COL comes from a source through 30 kohm, about the follower's own output
+# resistance, with the line's 0.3 pF. Each cycle clamps with COL dV below its
+# top level, steps COL up to the top as the read reset does, 250 ns after
+# CLAMP's fall, and reads OUT 500 ns later, so that OUT is read 750 ns after
+# the fall as in the column bench. The top level at the source is VDD - 0.69
+# V, which leaves COL near the reset read's level (about VDD - 0.75 V) once
+# the sink's 2 uA has crossed the 30 kohm. The table holds OUT against COL's
+# change as measured, so the sink's own slope does not enter it.
+COLUMN_STEPS_V       = [round(-0.05 + 0.05 * k, 3) for k in range(15)]
+COLUMN_DRIVE_R       = "30k"
+COLUMN_TOP_BELOW_VDD = 0.69
+COLUMN_START_NS      = 500.0
+COLUMN_CYCLE_NS      = 2000.0
+COLUMN_MOVE_NS       = 100.0
+COLUMN_CLAMP_NS      = 1000.0
+COLUMN_STEP_NS       = 1250.0
+COLUMN_READ_NS       = 1750.0
+COLUMN_LEAD_NS       = 50.0
+
+
+def _levels(changes, start):
+    """A level that starts at start and moves with 100 ps edges centred on
+    each (time, level) change."""
+    half = EDGE_NS / 2
+    points = [(0.0, start)]
+    for t_ns, level in changes:
+        points += [(t_ns - half, points[-1][1]), (t_ns + half, level)]
+    return points
+
+
+def _column_deck(run_dir, header, netlist):
+    top = f"{{vdd - {COLUMN_TOP_BELOW_VDD}}}"
+    starts = [COLUMN_START_NS + k * COLUMN_CYCLE_NS for k in range(len(COLUMN_STEPS_V))]
+    held = [f"{{vdd - {COLUMN_TOP_BELOW_VDD + step:.6g}}}" for step in COLUMN_STEPS_V]
+    moves = []
+    for k, start in enumerate(starts):
+        if k:
+            moves.append((start + COLUMN_MOVE_NS, held[k]))
+        moves.append((start + COLUMN_STEP_NS, top))
+    clamps = [(0.0, starts[0] + COLUMN_CLAMP_NS)]
+    clamps += [(start, start + COLUMN_CLAMP_NS) for start in starts[1:]]
+    stop_ns = starts[-1] + COLUMN_CYCLE_NS
+
+    body = ["VDD     vdd   0 {vdd}",
+            "XCOLUMN col ibias vref clamp out vdd 0 olacount_column",
+            "XIBIAS  vdd ibias olacount_ibias",
+            "XVREF   vref 0 olacount_vref",
+            "CLINE   col 0 0.3p",
+            "COUT    out 0 0.5p",
+            f"RDRIVE  drive col {COLUMN_DRIVE_R}",
+            "RC      csrc clamp 1k",
+            "",
+            "* ---- sources"]
+    body += _pwl("VDRIVE", "drive", _levels(moves, held[0]))
+    body += _pwl("VCL", "csrc", _pulse_points(clamps, "{vdd}"))
+    body += ["", ".control",
+             "save v(col) v(out)",
+             f"tran 100p {stop_ns:.6f}n 0 10n"]
+    expected = []
+    for k, start in enumerate(starts):
+        lead = start + COLUMN_CLAMP_NS - COLUMN_LEAD_NS
+        body += _find(f"r_held_{k}", "v(col)", lead)
+        body += _find(f"r_clamp_{k}", "v(out)", lead)
+        body += _find(f"r_col_{k}", "v(col)", start + COLUMN_READ_NS)
+        body += _find(f"r_out_{k}", "v(out)", start + COLUMN_READ_NS)
+        expected += [f"r_{key}_{k}" for key in ("held", "clamp", "col", "out")]
+    body += [".endc"]
+    name = _deck(run_dir, "column", header, netlist, "column block, CDS steps", body, "alone")
+    return name, expected
+
+
+def column_table(values):
+    """The clamp level (the mean over the cycles) and OUT against COL's change
+    from the COL held at CLAMP's fall, in rising change."""
+    cycles = len(COLUMN_STEPS_V)
+    clamp_v = sum(values[f"r_clamp_{k}"] for k in range(cycles)) / cycles
+    table = [(values[f"r_col_{k}"] - values[f"r_held_{k}"], values[f"r_out_{k}"])
+             for k in range(cycles)]
+    for (dv0, _), (dv1, _) in zip(table, table[1:]):
+        if dv1 <= dv0:
+            raise RuntimeError(f"column.sp: COL's change {1000 * dv1:.3f} mV does not "
+                               f"follow {1000 * dv0:.3f} mV")
+    return clamp_v, table
+
+
+def format_column(clamp_v, table):
+    """The column file that model/olacount_column.sv reads."""
+    lines = [f"clamp_v {_number(clamp_v)}", f"out {len(table)}"]
+    lines += [f"{_number(dv)} {_number(out)}" for dv, out in table]
+    return "\n".join(lines) + "\n"
 
 
 # ============================================================================
@@ -595,15 +756,22 @@ def _number(value):
 
 
 def characterise(run_dir, header, netlist):
-    """Measure the pixel at the corner of header and netlist; write run_dir/tables.txt."""
+    """Measure the pixel and the column block at the corner of header and
+    netlist; write run_dir/tables.txt and run_dir/column.txt."""
     os.makedirs(run_dir, exist_ok=True)
     level_name, level_keys = _level_deck(run_dir, header, netlist)
     open_name, open_keys = _aperture_deck(run_dir, header, netlist, "open")
     close_name, close_keys = _aperture_deck(run_dir, header, netlist, "close")
-    logs = _run(run_dir, [level_name, open_name, close_name])
+    read_name, read_keys = _read_reset_deck(run_dir, header, netlist)
+    column_name, column_keys = _column_deck(run_dir, header, netlist)
+    logs = _run(run_dir, [level_name, open_name, close_name, read_name, column_name])
 
     reset_v, recovery_ns, step, droop, follower = level_tables(
         _results(logs[level_name], level_name, level_keys))
+    reset_sel_v = read_reset(_results(logs[read_name], read_name, read_keys))
+    clamp_v, column = column_table(_results(logs[column_name], column_name, column_keys))
+    with open(os.path.join(run_dir, "column.txt"), "w") as text:
+        text.write(format_column(clamp_v, column))
     opening = aperture_table(_results(logs[open_name], open_name, open_keys), open_name, "open")
     closing = aperture_table(_results(logs[close_name], close_name, close_keys), close_name,
                              "close")
@@ -616,15 +784,16 @@ def characterise(run_dir, header, netlist):
     tables = {"step": step, "droop": droop, "sf": follower, "open": opening,
               "close": closing, "rearm": rearm, "restart": restart}
     with open(os.path.join(run_dir, "tables.txt"), "w") as text:
-        text.write(format_tables(reset_v, dead_ns, tables))
+        text.write(format_tables(reset_v, dead_ns, tables, reset_sel_v))
 
 
 TABLE_ORDER = ["step", "droop", "sf", "open", "close", "rearm", "restart"]
 
 
-def format_tables(reset_v, dead_ns, tables):
+def format_tables(reset_v, dead_ns, tables, reset_sel_v):
     """The tables file that model/olacount_pixel.sv reads, in its order."""
-    lines = [f"reset_v {_number(reset_v)}", f"dead_ns {_number(dead_ns)}"]
+    lines = [f"reset_v {_number(reset_v)}", f"reset_sel_v {_number(reset_sel_v)}",
+             f"dead_ns {_number(dead_ns)}"]
     for label in TABLE_ORDER:
         rows = tables[label]
         lines.append(f"{label} {len(rows)}")
@@ -633,7 +802,8 @@ def format_tables(reset_v, dead_ns, tables):
 
 
 def _stimulus(stimulus_path):
-    items = {"rst": [], "gate": [], "sel": [], "photon": [], "read": [], "end": []}
+    items = {"rst": [], "gate": [], "sel": [], "photon": [], "read": [], "end": [],
+             "clamp": [], "prev": []}
     with open(stimulus_path) as stimulus:
         for number, line in enumerate(stimulus, 1):
             fields = line.split()
@@ -655,30 +825,49 @@ def _stimulus(stimulus_path):
     return items, end_ns
 
 
-def replay(run_dir, header, netlist, stimulus_path):
-    """Run the stimulus on the pixel; write run_dir/transistor_col.txt."""
+def replay(run_dir, header, netlist, stimulus_path, column=False):
+    """Run the stimulus on the pixel; write run_dir/transistor_col.txt (time,
+    COL, STORE). With column, run it on the column bench's frame, CLAMP and
+    the row before driven too, and write run_dir/transistor_out.txt (time,
+    COL, STORE, OUT)."""
     os.makedirs(run_dir, exist_ok=True)
     items, end_ns = _stimulus(stimulus_path)
     reads = sorted(t for t, _ in items["read"])
+    if not column and (items["clamp"] or items["prev"]):
+        raise ValueError(f"{stimulus_path}: CLAMP and the row before are driven only "
+                         f"on the column frame")
+    probes = ["col", "store", "out"] if column else ["col", "store"]
+    vectors = {"col": "v(col)", "store": "v(xdut.store)", "out": "v(out)"}
 
     body = ["* ---- sources"]
     body += _pwl("VRST", "rsrc", _pulse_points(items["rst"], "{vdd}"))
     body += _pwl("VGATE", "gsrc", _pulse_points(items["gate"], "{vdd}"))
     body += _pwl("VSEL", "ssrc", _pulse_points(items["sel"], "{vdd}"))
     body += _pwl("VPH", "ph", _photon_points([t for t, _ in items["photon"]]))
+    longest = "10n"
+    if column:
+        body += _pwl("VCL", "csrc", _pulse_points(items["clamp"], "{vdd}"))
+        body += _pwl("VSELP", "psrc", _pulse_points(items["prev"], "{vdd}"))
+        # The line's 63 other followers take most of the time: KLU solves
+        # their matrix faster to the same result, and the longest step is the
+        # column bench's own.
+        body.append(".option klu")
+        longest = "20n"
     body += ["", ".control",
-             "save v(xdut.store) v(col)",
-             f"tran 100p {end_ns + END_MARGIN_NS:.6f}n 0 10n"]
+             "save " + " ".join(vectors[probe] for probe in probes),
+             f"tran 100p {end_ns + END_MARGIN_NS:.6f}n 0 {longest}"]
     expected = []
     for index, t_ns in enumerate(reads):
-        body += _find(f"r_col_{index}", "v(col)", t_ns)
-        body += _find(f"r_store_{index}", "v(xdut.store)", t_ns)
-        expected += [f"r_col_{index}", f"r_store_{index}"]
+        for probe in probes:
+            body += _find(f"r_{probe}_{index}", vectors[probe], t_ns)
+            expected.append(f"r_{probe}_{index}")
     body += [".endc"]
-    name = _deck(run_dir, "replay", header, netlist, "replay of the model stimulus", body)
+    name = _deck(run_dir, "replay", header, netlist, "replay of the model stimulus", body,
+                 "column" if column else "pixel")
     values = _results(_run(run_dir, [name])[name], name, expected)
 
-    with open(os.path.join(run_dir, "transistor_col.txt"), "w") as output:
+    output_name = "transistor_out.txt" if column else "transistor_col.txt"
+    with open(os.path.join(run_dir, output_name), "w") as output:
         for index, t_ns in enumerate(reads):
-            output.write(f"{_number(t_ns)} {_number(values[f'r_col_{index}'])} "
-                         f"{_number(values[f'r_store_{index}'])}\n")
+            row = [t_ns] + [values[f"r_{probe}_{index}"] for probe in probes]
+            output.write(" ".join(_number(value) for value in row) + "\n")

@@ -29,6 +29,7 @@ module olacount_pixel (
   localparam int AGAIN = 7;     // recovery offset of a restart against its age (ns)
 
   real reset_v;
+  real reset_sel_v;
   real dead_ns;
   int  rows [8];
   real tx   [8][ROWS];
@@ -42,8 +43,9 @@ module olacount_pixel (
 
   // typical values, in place of tables
   task automatic typical();
-    reset_v = 1.806;
-    dead_ns = 10.4;
+    reset_v     = 1.806;
+    reset_sel_v = 1.793;
+    dead_ns     = 10.4;
     for (int id = 0; id < 8; id++) rows[id] = 0;
     set_row(STEP,  0, 1.806,  0.0094);
     set_row(STEP,  1, 1.0,    0.0094);
@@ -117,8 +119,9 @@ module olacount_pixel (
     if ($value$plusargs("tables=%s", path)) begin
       fd = $fopen(path, "r");
       if (fd == 0) $fatal(1, "olacount_pixel: tables file %s not found", path);
-      reset_v = value_of(fd, "reset_v");
-      dead_ns = value_of(fd, "dead_ns");
+      reset_v     = value_of(fd, "reset_v");
+      reset_sel_v = value_of(fd, "reset_sel_v");
+      dead_ns     = value_of(fd, "dead_ns");
       read_table(fd, "step", STEP);
       read_table(fd, "droop", DROOP);
       read_sf(fd);
@@ -161,9 +164,16 @@ module olacount_pixel (
   always #(UPDATE_NS) settle();
 
   // ---- reset -----------------------------------------------------------------
+  // A reset with SEL high is tabled as the level that SEL's fall leaves, so
+  // the level held while SEL is high is that less the residue the fall adds.
+  function automatic real reset_level();
+    if (!sel) return reset_v;
+    return reset_sel_v - lookup(RESID, reset_sel_v);
+  endfunction
+
   always @(rst) begin
     settle();
-    v_store = reset_v;
+    v_store = reset_level();
     settle();
   end
 

@@ -2,7 +2,8 @@
 // olacount_pixel_tb.sv    replays a stimulus on the pixel model
 // ----------------------------------------------------------------------------
 // +changes=FILE holds '<t_ns> <pin> <value>' lines in time order, pins
-// 0 RST, 1 GATE, 2 SEL, 3 PHOTON, 4 read (COL and STORE written to +out=FILE).
+// 0 RST, 1 GATE, 2 SEL, 3 PHOTON, 4 read (COL, STORE and OUT written to
+// +out=FILE), 5 CLAMP (high until the changes take it low).
 `timescale 1ns/1ps
 
 module olacount_pixel_tb;
@@ -11,10 +12,13 @@ module olacount_pixel_tb;
   logic gate   = 1'b0;
   logic rst    = 1'b0;
   logic sel    = 1'b0;
+  logic clamp  = 1'b1;
   real  col;
   real  store;
+  real  out;
 
-  olacount_pixel dut (.photon, .gate, .rst, .sel, .col, .store);
+  olacount_pixel  dut    (.photon, .gate, .rst, .sel, .col, .store);
+  olacount_column column (.col, .clamp, .out);
 
   initial begin
     string in_path, out_path;
@@ -39,9 +43,10 @@ module olacount_pixel_tb;
         2: sel    = value[0];
         3: photon = value[0];
         4: begin
-          $fdisplay(fd_out, "%.3f %.9f %.9f", t, col, store);
+          $fdisplay(fd_out, "%.3f %.9f %.9f %.9f", t, col, store, out);
           reads++;
         end
+        5: clamp  = value[0];
         default: $fatal(1, "olacount_pixel_tb: unknown pin %0d", pin);
       endcase
     end

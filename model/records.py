@@ -27,7 +27,7 @@ INL_MAX_PCT = 2.0
 def linearity(sims, work, tables, lowest_v, counts):
     frame = bench.count_frame(counts)
     frame = [item for item in frame if item[0] != "photon" or
-             (item[1] - 500.0) % 1000.0 == 0.0]
+             (item[1] - 500.0) % bench.COUNT_PERIOD_NS == 0.0]
     changes = os.path.join(work, "linearity_changes.txt")
     bench.write_changes(changes, frame)
     rows, _ = bench.simulate(sims["verilator"], work, "linearity", tables, changes)

@@ -2,7 +2,7 @@
 // olacount_seq.sv    frame sequencer and row read of one array column
 // ---------------------------------------------------------------------------
 // The sequencer runs at 100 MHz. A 10 ns step puts the core's 1 us reset wait
-// at 100 cycles and the column's 0.4 us settling at 40, and closes with room
+// at 100 cycles and the column's 0.6 us signal phase at 60, and closes with room
 // at the slow corner on sky130hd. Gate edges finer than 10 ns come from the
 // delay line after GATE.
 //
@@ -39,10 +39,13 @@ module olacount_seq #(
   localparam logic [2:0] ADDRESS_SELECT  = 3'd6;
   localparam logic [2:0] ADDRESS_ROWS    = 3'd7;
 
-  // The core needs 1 us after RST falls before GATE opens, and the column
-  // needs 0.4 us to settle. Both floors hold whatever the registers say.
+  // The core needs 1 us after RST falls before GATE opens. The column needs
+  // 0.6 us of signal phase: on the first row after the windows COL rises from
+  // ground, the clamped amplifier leaves its range, and its input comes back
+  // within 0.02 mV only after about 0.6 us (2.5 mV at 0.4 us, ff_hot). Both
+  // floors hold whatever the registers say.
   localparam logic [9:0] WAIT_LEAST   = 10'd100;
-  localparam logic [9:0] SELECT_LEAST = 10'd40;
+  localparam logic [9:0] SELECT_LEAST = 10'd60;
 
   localparam int         ROW_BITS     = $clog2(ROWS_MAX);
 

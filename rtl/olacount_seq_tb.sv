@@ -13,7 +13,7 @@ module olacount_seq_tb;
   localparam real CLOCK_NS     = 10.0;
   localparam real TOLERANCE_NS = 0.001;
   localparam int  WAIT_LEAST   = 100;
-  localparam int  SELECT_LEAST = 40;
+  localparam int  SELECT_LEAST = 60;
   localparam int  ROWS_MAX     = 64;
 
   // row read phases, cycles
@@ -143,8 +143,14 @@ module olacount_seq_tb;
 
   // ---- column levels ------------------------------------------------------
   // Each read pixel's count comes from its own two levels: the signal as
-  // CLAMP falls and the reset level at SAMPLE.
+  // CLAMP falls and the reset level at SAMPLE. A read reset leaves STORE
+  // lower than the frame's reset (the reset is taken with SEL high), so the
+  // difference carries a zero-count level. The bench's first frame has no
+  // windows and is its dark frame: its difference is that level, which later
+  // counts take off.
   real column_step_v = 0.00845;
+  real zero_v        = 0.0;
+  bit  zero_known    = 1'b0;
   int  placed        = 0;
   real signal_level;
   real last_signal_level;
@@ -157,7 +163,14 @@ module olacount_seq_tb;
 
   task automatic check_count(input int row, input real signal, input real reset_level);
     check(reset_level > 0.1, $sformatf("column %0.4f V at the reset read of row %0d", reset_level, row));
-    counted = nearest((reset_level - signal) / column_step_v);
+    if (!zero_known) begin
+      check(placed == 0, "the dark frame placed photons");
+      zero_v     = reset_level - signal;
+      zero_known = 1'b1;
+      check(zero_v < 3.0 * column_step_v && zero_v > -3.0 * column_step_v,
+            $sformatf("zero-count level %0.4f V, more than three steps", zero_v));
+    end
+    counted = nearest((reset_level - signal - zero_v) / column_step_v);
     check(counted == placed,
           $sformatf("row %0d count %0d (column %0.4f V against %0.4f V), placed %0d",
                     row, counted, signal, reset_level, placed));
@@ -613,28 +626,28 @@ module olacount_seq_tb;
     armed = 1'b1;
     repeat (5) @(posedge clock);
 
-    // no windows, least wait, least select, one row
+    // no windows, least wait, least select, one row: the dark frame
     run_frame(20, 0, 0, 5, 10, 0, 1);
 
     // least wait, four wide windows
-    run_frame(50, 0, 4, 10, 30, 40, 2);
+    run_frame(50, 0, 4, 10, 30, 60, 2);
 
     // longer wait, one short window
     run_frame(100, 150, 1, 2, 5, 60, 3);
 
     // one cycle under the floor, tight windows
-    run_frame(10, 99, 8, 6, 7, 45, 1);
+    run_frame(10, 99, 8, 6, 7, 65, 1);
 
     // period not above the width: one cycle low between windows
     run_frame(30, 100, 3, 20, 20, 0, 4);
 
     // one-cycle windows
-    run_frame(0, 10, 5, 1, 8, 41, 2);
+    run_frame(0, 10, 5, 1, 8, 61, 2);
 
     // back to back: two frames, repeat cleared during the second, and a
     // START written mid-frame that must be ignored
     frames_before = frames_done;
-    program_frame(25, 120, 6, 12, 25, 50, 3);
+    program_frame(25, 120, 6, 12, 25, 70, 3);
     start_frames(1'b1);
     @(posedge sample);
     @(negedge whole_reset);
@@ -644,7 +657,7 @@ module olacount_seq_tb;
     check(frames_done == frames_before + 2, $sformatf("%0d repeated frames ran, expected 2", frames_done - frames_before));
 
     // many windows
-    run_frame(40, 0, 20, 9, 16, 40, 2);
+    run_frame(40, 0, 20, 9, 16, 60, 2);
 
     // ---- boundary frames ----------------------------------------------
     // least of every register: RESET and GATE 0 count as 1, WAIT and SELECT
@@ -652,25 +665,25 @@ module olacount_seq_tb;
     run_frame(0, 0, 1, 0, 0, 0, 0);
 
     // each floor at its edge, ROWS one above its greatest
-    run_frame(10, 101, 2, 3, 6, 39, 2);
+    run_frame(10, 101, 2, 3, 6, 59, 2);
     run_frame(10, 99, 1, 3, 6, 1, 65);
 
     // greatest of every timing register; GATE 1023 leaves PERIOD 1023 one
     // cycle short, so the period takes the width plus one
     run_frame(1023, 1023, 2, 1023, 1023, 1023, 2);
-    run_frame(20, 0, 3, 1022, 1023, 40, 1023);
+    run_frame(20, 0, 3, 1022, 1023, 60, 1023);
 
     // windows across the top bit and at the register's greatest, ROWS at
     // its greatest
-    run_frame(20, 0, 127, 1, 2, 40, 64);
-    run_frame(20, 0, 128, 1, 2, 40, 1);
-    run_frame(20, 0, 255, 2, 4, 40, 2);
+    run_frame(20, 0, 127, 1, 2, 60, 64);
+    run_frame(20, 0, 128, 1, 2, 60, 1);
+    run_frame(20, 0, 255, 2, 4, 60, 2);
 
     // ---- writes during a frame ------------------------------------------
     // Every timing register written while RST is high; the frame keeps its
     // programmed timing, and so does the next, started without a write.
     frames_before = frames_done;
-    program_frame(40, 120, 3, 8, 20, 50, 2);
+    program_frame(40, 120, 3, 8, 20, 70, 2);
     start_frames(1'b0);
     write_register(1, 5);
     write_register(2, 300);
@@ -688,7 +701,7 @@ module olacount_seq_tb;
 
     // ROWS written while row 0 is read, and SELECT while row 1 is
     frames_before = frames_done;
-    program_frame(20, 0, 1, 2, 4, 40, 3);
+    program_frame(20, 0, 1, 2, 4, 60, 3);
     start_frames(1'b0);
     @(posedge sel[0]);
     write_register(7, 1);

@@ -75,11 +75,11 @@ class Frame(unittest.TestCase):
     def test_reads_and_counts(self):
         self.assertEqual(len(self.reads), 49)
         inside = [t for t in self.photons if any(a < t < b for a, b in self.gates)]
-        counted = [t for t in inside if (t - 500.0) % 1000.0 == 0.0]
+        counted = [t for t in inside if (t - 500.0) % 1200.0 == 0.0]
         self.assertEqual(len(counted), 48)
         # the dead-time photons are the only others inside a gate
         self.assertEqual(sorted(set(inside) - set(counted)),
-                         [500.0 + 1000.0 * k + 3.0 for k in range(4, 49, 8)])
+                         [500.0 + 1200.0 * k + 3.0 for k in range(4, 49, 8)])
 
     def test_edges_in_two_ns_gates(self):
         inside, outside = [], []
@@ -150,7 +150,7 @@ def level_values():
     for level in range(characterise.LEVEL_COUNT):
         base = 1.8 - 0.1 * level
         hold_end = 2 * DROOP_V_PER_US
-        sel_after = hold_end + DROOP_V_PER_US * 1.05 + RESIDUE_V
+        sel_after = hold_end + DROOP_V_PER_US * 1.25 + RESIDUE_V
         before = sel_after + DROOP_V_PER_US * 0.04
         after = before - STEP_V + DROOP_V_PER_US * 0.41
         values.update({f"r_base_{level}": base, f"r_peak_{level}": 1.3,
@@ -169,7 +169,7 @@ class LevelTables(unittest.TestCase):
         self.assertEqual(len(step), characterise.LEVEL_COUNT)
         for level in range(characterise.LEVEL_COUNT):
             base = 1.8 - 0.1 * level
-            self.assertAlmostEqual(step[level][0], base - 0.00279, places=9)
+            self.assertAlmostEqual(step[level][0], base - 0.00299, places=9)
             self.assertAlmostEqual(step[level][1], STEP_V, places=9)
             self.assertAlmostEqual(droop[level][0], base - 0.001, places=9)
             self.assertAlmostEqual(droop[level][1], DROOP_V_PER_US, places=9)
@@ -292,7 +292,7 @@ class ModelOnTables(unittest.TestCase):
         try:
             tables = os.path.join(folder, "tables.txt")
             with open(tables, "w") as out:
-                out.write(characterise.format_tables(1.8, 1.5, TABLES))
+                out.write(characterise.format_tables(1.8, 1.5, TABLES, 1.79))
             changes = os.path.join(folder, "changes.txt")
             bench.write_changes(changes, items)
             vvp = os.path.join(folder, "model.vvp")
@@ -303,6 +303,276 @@ class ModelOnTables(unittest.TestCase):
         self.assertEqual(packets, 2)
         self.assertAlmostEqual(reads[0][2], 1.8, places=9)
         self.assertAlmostEqual(1000 * (reads[0][2] - reads[1][2]), 24.0, places=6)
+
+
+
+# ---- column read --------------------------------------------------------------
+# OUT on transistors at 1.27, 1.25, 0.85 and 0.43 V; the model is off by
+# +0.4, -1.2, +0.8 and 0 mV, so the worst is 1.2 mV. The second model holds
+# the same errors in the other order.
+
+def out_rows(out_mv):
+    return [(14150.0 + 16600.0 * k, 1.045, 1.806, v / 1000) for k, v in enumerate(out_mv)]
+
+
+OUT_TRANSISTOR = out_rows([1270, 1250, 850, 430])
+OUT_MODEL      = out_rows([1270.4, 1248.8, 850.8, 430])
+OUT_REVERSED   = out_rows([1270, 1250.8, 848.8, 430.4])
+
+
+class CompareOut(unittest.TestCase):
+
+    def test_worst_error(self):
+        self.assertAlmostEqual(bench.compare_out(OUT_TRANSISTOR, OUT_MODEL), 1.2, places=6)
+
+    def test_worst_in_the_other_order(self):
+        self.assertAlmostEqual(bench.compare_out(OUT_TRANSISTOR, OUT_REVERSED), 1.2, places=6)
+        self.assertAlmostEqual(bench.compare_out(OUT_MODEL, OUT_TRANSISTOR), 1.2, places=6)
+
+    def test_out_alone_is_compared(self):
+        model = [(t, col + 0.1, store - 0.1, out) for t, col, store, out in OUT_TRANSISTOR]
+        self.assertEqual(bench.compare_out(OUT_TRANSISTOR, model), 0.0)
+
+    def test_lengths_differ(self):
+        with self.assertRaisesRegex(bench.BenchError, "3 OUT reads against 4"):
+            bench.compare_out(OUT_TRANSISTOR, OUT_MODEL[:3])
+
+    def test_times_differ(self):
+        shifted = OUT_MODEL[:2] + [(47200.0,) + tuple(OUT_MODEL[2][1:])] + OUT_MODEL[3:]
+        with self.assertRaisesRegex(bench.BenchError, "47200 ns against 47350 ns"):
+            bench.compare_out(OUT_TRANSISTOR, shifted)
+
+    def test_no_reads(self):
+        with self.assertRaisesRegex(bench.BenchError, "no OUT reads"):
+            bench.compare_out([], [])
+
+
+class ColumnFrame(unittest.TestCase):
+
+    def setUp(self):
+        self.items = bench.column_frame()
+
+    def of(self, kind):
+        return [(t1, t2) for k, t1, t2 in self.items if k == kind]
+
+    def test_four_frames_and_their_counts(self):
+        reads = [t for t, _ in self.of("read")]
+        self.assertEqual(reads, [14150.0, 30750.0, 47350.0, 63950.0])
+        gates = self.of("gate")
+        photons = [t for t, _ in self.of("photon")]
+        counted = [sum(1 for t in photons if a < t < b) for a, b in gates]
+        self.assertEqual(counted, [0, 1, 24, 48])
+        self.assertEqual(len(photons), 73)
+        self.assertEqual(photons[-1], 49800.0 + 1600.0 + 47 * 200.0)
+        self.assertEqual(self.of("end"), [(64000.0, 0.0)])
+
+    def test_read_timing_in_each_frame(self):
+        rows = self.of("sel")
+        clamps = self.of("clamp")
+        resets = self.of("rst")
+        for frame, (sel_on, sel_off) in enumerate(rows):
+            t0 = 16600.0 * frame
+            self.assertEqual((sel_on - t0, sel_off - t0), (12800.0, 16200.0))
+            self.assertEqual(clamps[frame][1] - t0, 13400.0)
+            self.assertEqual(clamps[frame][0], t0 - 300.0 if frame else 0.0)
+            self.assertEqual(resets[2 * frame], (t0, t0 + 500.0))
+            self.assertEqual(resets[2 * frame + 1], (t0 + 13450.0, t0 + 13650.0))
+            self.assertEqual(self.of("prev")[frame], (t0 + 11400.0, t0 + 12700.0))
+
+    def test_changes_drive_clamp_and_leave_the_row_before(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "changes.txt")
+            bench.write_changes(path, self.items)
+            with open(path) as text:
+                changes = [line.split() for line in text]
+        clamp = [(float(t), int(v)) for t, pin, v in changes if pin == "5"]
+        self.assertEqual(clamp[:3], [(0.0, 1), (13400.0, 0), (16300.0, 1)])
+        self.assertEqual(len(clamp), 8)
+        self.assertEqual(sorted({pin for _, pin, _ in changes}), ["0", "1", "2", "3", "4", "5"])
+        self.assertFalse(any(float(t) == 11400.0 for t, _, _ in changes))
+
+
+# ---- read reset and column tables -----------------------------------------------
+# STORE 1.7930 V 500 ns after SEL's fall and 0.2 mV lower 1 us later: back at
+# the reset's fall, 1050 ns before the first read, it stood 0.21 mV higher.
+
+class ReadReset(unittest.TestCase):
+
+    def test_level_at_the_reset_fall(self):
+        values = {"r_reset_sel": 1.7930, "r_reset_sel_late": -0.0002}
+        self.assertAlmostEqual(characterise.read_reset(values), 1.79321, places=9)
+
+    def test_rising_store(self):
+        values = {"r_reset_sel": 1.7930, "r_reset_sel_late": 0.0001}
+        self.assertAlmostEqual(characterise.read_reset(values), 1.792895, places=9)
+
+
+# Each cycle holds COL at 1.05 V less the step, with 0.5 mV more as the sink
+# leaves it, and reads COL back at 1.0502 V; OUT is 1.25 V less twice the
+# change. The clamp level reads 1.2 V plus 0.1 mV a cycle.
+
+def column_values():
+    values = {}
+    for k, step in enumerate(characterise.COLUMN_STEPS_V):
+        held = 1.05 - step + 0.0005
+        values.update({f"r_held_{k}": held, f"r_col_{k}": 1.0502,
+                       f"r_out_{k}": 1.25 - 2 * (1.0502 - held),
+                       f"r_clamp_{k}": 1.2 + 0.0001 * k})
+    return values
+
+
+class ColumnTable(unittest.TestCase):
+
+    def test_known_table(self):
+        clamp_v, table = characterise.column_table(column_values())
+        steps = characterise.COLUMN_STEPS_V
+        self.assertEqual(len(table), 15)
+        self.assertEqual((steps[0], steps[-1]), (-0.05, 0.65))
+        self.assertAlmostEqual(clamp_v, 1.2007, places=9)
+        for (dv, out), step in zip(table, steps):
+            self.assertAlmostEqual(dv, step - 0.0003, places=9)
+            self.assertAlmostEqual(out, 1.25 - 2 * (step - 0.0003), places=9)
+
+    def test_change_out_of_order(self):
+        values = column_values()
+        values["r_held_6"] = values["r_held_4"]
+        with self.assertRaisesRegex(RuntimeError, "does not follow"):
+            characterise.column_table(values)
+
+    def test_missing_read(self):
+        values = column_values()
+        del values["r_out_9"]
+        with self.assertRaises(KeyError):
+            characterise.column_table(values)
+
+    def test_file(self):
+        text = characterise.format_column(1.2, [(-0.05, 1.35), (0.0, 1.25), (0.65, -0.05)])
+        self.assertEqual(text, "clamp_v 1.2\nout 3\n-0.05 1.35\n0 1.25\n0.65 -0.05\n")
+
+    def test_tables_file_holds_the_read_reset(self):
+        text = characterise.format_tables(1.8, 10.0, TABLES, 1.79)
+        self.assertTrue(text.startswith("reset_v 1.8\nreset_sel_v 1.79\ndead_ns 10\nstep 2\n"))
+
+
+class ColumnIncludes(unittest.TestCase):
+
+    def includes_for(self, text, frame):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = os.path.join(folder, "cells.spice")
+            with open(netlist, "w") as out:
+                out.write(text)
+            return [os.path.relpath(path, ROOT) for path in
+                    characterise.includes(os.path.join(folder, "header.spice"), netlist,
+                                          frame)[2:]]
+
+    TILE   = ".subckt olacount_pixel ANODE GATE RST SEL IREF COL VDD VSS\n.ends\n"
+    COLUMN = ".subckt olacount_column COL IBIAS VREF CLAMP OUT VDD VSS\n.ends\n"
+    AMP    = ".subckt olacount_column_amp INN INP OUT IBIAS VDD VSS\n.ends\n"
+
+    def test_tile_and_column(self):
+        found = self.includes_for(self.TILE + self.COLUMN, "pixel")
+        self.assertEqual(found, ["benches/lib/spad.spice", "benches/lib/sources.spice",
+                                 "benches/lib/frame.spice"])
+
+    def test_column_added(self):
+        found = self.includes_for(self.TILE + self.AMP, "pixel")
+        self.assertEqual(found[-1], "cells/olacount_column.spice")
+        self.assertNotIn("cells/olacount_pixel.spice", found)
+
+    def test_column_frame(self):
+        found = self.includes_for(self.TILE + self.COLUMN, "column")
+        self.assertEqual(found, ["benches/lib/spad.spice", "benches/lib/sources.spice",
+                                 "benches/lib/column_frame.spice",
+                                 "cells/olacount_readout.spice"])
+        readout = ".subckt olacount_readout STORE SEL COL VDD VSS\n.ends\n"
+        found = self.includes_for(self.TILE + self.COLUMN + readout, "column")
+        self.assertNotIn("cells/olacount_readout.spice", found)
+
+    def test_column_alone(self):
+        self.assertEqual(self.includes_for(self.AMP, "alone"),
+                         ["benches/lib/sources.spice", "cells/olacount_column.spice"])
+
+    def test_clamp_only_on_the_column_frame(self):
+        with tempfile.TemporaryDirectory() as folder:
+            stimulus = os.path.join(folder, "stimulus.txt")
+            bench.write_stimulus(stimulus, [("clamp", 0.0, 100.0), ("read", 50.0, 0.0),
+                                            ("end", 200.0, 0.0)])
+            with self.assertRaisesRegex(ValueError, "only on the column frame"):
+                characterise.replay(folder, "header.spice", "cells.spice", stimulus)
+
+
+# ---- the model's column on known tables --------------------------------------------
+# COL = STORE - 0.75 V, a 10 mV step, and a residue of 2 mV at SEL's fall. A
+# reset with SEL high leaves 1.81 V once SEL is low, so COL reads 1.058 V
+# while SEL is still high. OUT is 1.25 V less twice COL's change from the
+# clamp's fall, so one event and the read reset give 1.214 V.
+
+READ_TABLES = dict(TABLES, sf=[(1.9, 1.15, 0.002), (1.0, 0.25, 0.002)])
+COLUMN_TABLE = [(-0.05, 1.35), (0.0, 1.25), (0.3, 0.65), (0.65, -0.05)]
+READ_ITEMS = [("rst", 0.0, 100.0), ("gate", 150.0, 170.0), ("photon", 160.0, 0.0),
+              ("read", 190.0, 0.0), ("sel", 200.0, 1000.0), ("clamp", 0.0, 300.0),
+              ("read", 350.0, 0.0), ("rst", 400.0, 450.0), ("read", 900.0, 0.0),
+              ("read", 1100.0, 0.0)]
+
+
+class ColumnModel(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp()
+        cls.vvp = os.path.join(cls.folder, "model.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", cls.vvp] + bench.MODEL, check=True)
+        cls.changes = os.path.join(cls.folder, "changes.txt")
+        bench.write_changes(cls.changes, sorted(READ_ITEMS, key=lambda item: item[1]))
+        cls.tables = cls.write("tables.txt", characterise.format_tables(1.8, 1.5, READ_TABLES,
+                                                                         1.81))
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    @classmethod
+    def write(cls, name, text):
+        path = os.path.join(cls.folder, name)
+        with open(path, "w") as out:
+            out.write(text)
+        return path
+
+    def run_model(self, column_text, tables=None):
+        column = self.write("column.txt", column_text)
+        return bench.simulate(["vvp", "-n", self.vvp], self.folder, "model",
+                              tables or self.tables, self.changes, column)
+
+    def test_known_reads(self):
+        reads, packets = self.run_model(characterise.format_column(1.2, COLUMN_TABLE))
+        self.assertEqual(packets, 1)
+        expected = [(190.0, 0.0, 1.79, 1.2), (350.0, 1.04, 1.79, 1.25),
+                    (900.0, 1.058, 1.808, 1.214), (1100.0, 0.0, 1.81, 1.35)]
+        self.assertEqual(len(reads), 4)
+        for got, want in zip(reads, expected):
+            for g, w in zip(got, want):
+                self.assertAlmostEqual(g, w, places=6)
+
+    def test_garbled_column_files(self):
+        for text in ("clamp 1.2\nout 1\n0 1.25\n",
+                     "clamp_v 1.2\nout 2\n0 1.25\n",
+                     "clamp_v 1.2\nout 2\n0.1 1.05\n0 1.25\n",
+                     "clamp_v 1.2\nout 1\n0 1.25\n0.1 1.05\n",
+                     "clamp_v 1.2\nout 0\n",
+                     "clamp_v 1.2\nout 2\n0 x\n0.1 1.05\n"):
+            with self.subTest(text=text), self.assertRaisesRegex(bench.BenchError, "failed"):
+                self.run_model(text)
+
+    def test_missing_column_file(self):
+        with self.assertRaisesRegex(bench.BenchError, "failed"):
+            bench.simulate(["vvp", "-n", self.vvp], self.folder, "model", self.tables,
+                           self.changes, os.path.join(self.folder, "absent.txt"))
+
+    def test_tables_without_read_reset(self):
+        text = characterise.format_tables(1.8, 1.5, READ_TABLES, 1.81)
+        tables = self.write("old_tables.txt", text.replace("reset_sel_v 1.81\n", ""))
+        with self.assertRaisesRegex(bench.BenchError, "failed"):
+            self.run_model(characterise.format_column(1.2, COLUMN_TABLE), tables)
 
 
 if __name__ == "__main__":

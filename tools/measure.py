@@ -19,6 +19,16 @@ COUNTED_LOW_MV     = 5
 COUNTED_HIGH_MV    = 15
 REFERENCE_FLOOR_MV = 0.7
 
+# Column reads. The count read back is referred to fixed levels, since a
+# sample run knows no other sample: OUT to VREF through C1/C2 = 2 and a
+# follower gain of 0.87, COL to VDD - 0.75 V. Only the spread over samples is
+# judged, so these levels move the mean and not the sigma.
+COLUMN_COUNTS      = [0, 1, 24, 48]
+FOLLOWER_GAIN      = 0.87
+COLUMN_GAIN        = 2 * FOLLOWER_GAIN
+COL_ZERO_BELOW_VDD = 0.75
+PACKET_FLOOR_MV    = 1
+
 
 class SampleError(ValueError):
     pass
@@ -51,9 +61,12 @@ def steps_mv(store_v):
     return [1000 * (store_v[k - 1] - store_v[k]) for k in range(1, len(store_v))]
 
 
-def inl_pct(col_v, full_scale_counts=FULL_SCALE_COUNTS):
+def inl_pct(col_v, full_scale_counts=FULL_SCALE_COUNTS, counts=None):
     col_v = check_finite(col_v, "inl_pct", 3)
-    counts = list(range(len(col_v)))
+    if counts is None:
+        counts = list(range(len(col_v)))
+    if len(counts) != len(col_v):
+        raise SampleError(f"inl_pct: {len(counts)} counts for {len(col_v)} levels")
     count_mean, col_mean, slope = fit_line(counts, col_v)
     full_scale = abs(slope) * full_scale_counts
     if full_scale == 0:
@@ -249,7 +262,54 @@ def interval_figures(folder):
     return notes + figures
 
 
+def column_figures(folder):
+    names = ["count", "store_before_v", "store_after_v", "col_signal_v", "col_reset_v",
+             "out_clamp_v", "out_v", "out_final_v"]
+    table = read_samples(os.path.join(folder, "column_samples.txt"), names, len(COLUMN_COUNTS))
+    if table["count"] != COLUMN_COUNTS:
+        raise SampleError(f"frames of {table['count']} counts, the bench reads {COLUMN_COUNTS}")
+    out = table["out_v"]
+    out_steps = [1000 * (out[0] - out[k]) / n for k, n in enumerate(COLUMN_COUNTS) if n > 0]
+    store_steps = [1000 * (b - a) / n for b, a, n in
+                   zip(table["store_before_v"], table["store_after_v"], COLUMN_COUNTS) if n > 0]
+    if min(out_steps) < PACKET_FLOOR_MV or min(store_steps) < PACKET_FLOOR_MV:
+        raise SampleError(f"no packet: OUT steps {out_steps}, STORE steps {store_steps} (mV)")
+    out_step = out_steps[-1]
+    cds = [r - s for r, s in zip(table["col_reset_v"], table["col_signal_v"])]
+    gain = (out[0] - out[-1]) / (cds[-1] - cds[0])
+    settle = [100 * abs(v - f) / out_step * 1000 for v, f in zip(out, table["out_final_v"])]
+    return ([("out_step_mv", step) for step in out_steps]
+            + [("out_inl_pct", inl_pct(out, counts=COLUMN_COUNTS))]
+            + [("out_settle_pct", value) for value in settle]
+            + [("store_step_mv", step) for step in store_steps]
+            + [("column_gain",  gain),
+               ("out_zero_mv",  1000 * (out[0] - table["out_clamp_v"][0])),
+               ("out_clamp_v",  table["out_clamp_v"][0]),
+               ("out_full_v",   out[-1])])
+
+
+def cds_figures(folder):
+    names = ["events", "store_before_v", "store_after_v", "col_signal_v", "col_reset_v",
+             "out_v", "vref_v", "vdd_v"]
+    row = {name: values[0] for name, values in
+           read_samples(os.path.join(folder, "cds_samples.txt"), names, 1).items()}
+    events = row["events"]
+    if events <= 0:
+        raise SampleError(f"{events:g} events in the frame")
+    step = (row["store_before_v"] - row["store_after_v"]) / events
+    if 1000 * step < PACKET_FLOOR_MV:
+        raise SampleError(f"no packet: a mean step of {1000 * step:g} mV")
+    count_out = (row["vref_v"] - row["out_v"]) / (COLUMN_GAIN * step)
+    count_col = (row["vdd_v"] - COL_ZERO_BELOW_VDD - row["col_signal_v"]) / (FOLLOWER_GAIN * step)
+    return [("count_error_out", count_out - events),
+            ("count_error_col", count_col - events),
+            ("step_mv",         1000 * step),
+            ("cds_mv",          1000 * (row["col_reset_v"] - row["col_signal_v"]))]
+
+
 BENCHES = {
+    "column":   column_figures,
+    "cds":      cds_figures,
     "count":    count_figures,
     "core":     core_figures,
     "mismatch": mismatch_figures,

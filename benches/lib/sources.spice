@@ -19,3 +19,17 @@ I1  VDD IREF {iref*iref_scale}
 R1  VDD IREF 100meg
 C1  VDD IREF 50f
 .ends olacount_iref
+* ---- column bias and reference ---------------------------------------------
+* IBIAS pushes 2 uA into the column block from its supply; VREF is a DC level
+* from a source of 1 kohm, decoupled at the block.
+.param vref = 1.3
+.subckt olacount_ibias VDD IBIAS
+I1  VDD IBIAS 2u
+R1  VDD IBIAS 100meg
+C1  VDD IBIAS 50f
+.ends olacount_ibias
+.subckt olacount_vref VREF VSS
+V1  src VSS {vref}
+R1  src VREF 1k
+C1  VREF VSS 2p
+.ends olacount_vref
