@@ -50,14 +50,16 @@ test: unit layout
 	$(PYTHON) tools/figures.py
 	@$(MAKE) --no-print-directory pending
 
-# the count bench and the model bench's aperture tables at the five corners,
-# from the last `make test`
+# the count bench, the model bench's aperture tables and the column bench at
+# the five corners, from the last `make test`
 RUN := build/signoff/olacount/spec
 corners-plot: deps
 	$(PYTHON) tools/plot_count.py doc/plots/count_corners.png "count bench, five corners (make test)" \
 		$(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(RUN)/count/$(c)/count_samples.txt=$(c))
 	$(PYTHON) tools/plot_aperture.py doc/plots/aperture.png \
 		"model bench, the tile extracted, five corners (make test)" $(RUN)/model
+	$(PYTHON) tools/plot_column.py doc/plots/column_out.png "column bench, five corners (make test)" \
+		$(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(RUN)/column/$(c)=$(c))
 
 # ---- crossings, once and outside CI ------------------------------------------
 # Six runs at once, each with its own folder build/crossings/CORNER/BENCH and

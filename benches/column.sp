@@ -33,7 +33,7 @@ VWIN  win   0 PWL(0 0
 BPH   ph    0 V = v(train)*v(win)
 
 .control
-save v(xdut.store) v(col) v(out)
+save v(xdut.store) v(col) v(out) v(sel) v(clamp) v(rst)
 tran 100p 66.4u 0 20n
 
 * ---- reads, frame by frame -------------------------------------------------
@@ -94,6 +94,10 @@ if bad > 0
   echo "ERROR: $&bad reads of the column bench failed"
   quit 1
 end
+
+* ---- waveforms of the read, for the datasheet's plot (tools/plot_column.py) --
+set wr_singlescale
+wrdata column_read.txt v(sel) v(clamp) v(rst) v(col) v(out)
 
 * ---- samples for the post script (tools/measure.py) ------------------------
 setscale counts

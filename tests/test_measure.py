@@ -286,6 +286,55 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.stdout, "")
         self.assertIn("the lone steps lie 0.654366 % off their line", result.stderr)
 
+    def test_column(self):
+        result = run_cli("column", "column")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        found = figures(result.stdout)
+        self.assertEqual(found["out_step_mv"], [17.5, 17.4792, 17.5])
+        # one read 0.5 mV off the line at 24 counts: 0.728652 x 0.5 mV over
+        # 48 x 17.498 mV
+        self.assertAlmostEqual(found["out_inl_pct"][0], 0.0433768, places=6)
+        self.assertEqual(found["out_settle_pct"], [0, 0.571429, 2, 1.14286])
+        self.assertEqual(found["store_step_mv"], [10, 10.05, 10])
+        self.assertAlmostEqual(found["column_gain"][0], 0.84 / 0.4176, places=5)
+        self.assertEqual(found["out_zero_mv"], [22])
+        self.assertEqual(found["out_full_v"], [0.482])
+
+    def test_column_inl_counts_are_the_reads(self):
+        # the same levels taken as counts 0 to 3 would bend the line
+        levels = [1.322, 1.3045, 0.9025, 0.482]
+        self.assertAlmostEqual(measure.inl_pct(levels, counts=[0, 1, 24, 48]), 0.0433768, places=6)
+        self.assertGreater(measure.inl_pct(levels), 1)
+        with self.assertRaisesRegex(ValueError, "3 counts for 4 levels"):
+            measure.inl_pct(levels, counts=[0, 1, 24])
+
+    def test_column_bad_inputs(self):
+        for case, message in [("column_wrong_counts", "frames of [0.0, 1.0, 12.0, 48.0] counts"),
+                              ("column_truncated", "3 samples, the bench writes 4"),
+                              ("column_no_packet", "no packet: OUT steps [0.0, 0.0, 0.0]")]:
+            result = run_cli("column", case)
+            self.assertEqual(result.returncode, 1, case)
+            self.assertEqual(result.stdout, "")
+            self.assertIn(message, result.stderr)
+
+    def test_cds(self):
+        result = run_cli("cds", "cds")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        found = figures(result.stdout)
+        # OUT reads 15.5 counts and COL 17 against 16 given
+        self.assertAlmostEqual(found["count_error_out"][0], -0.5, places=5)
+        self.assertAlmostEqual(found["count_error_col"][0], 1.0, places=5)
+        self.assertEqual(found["step_mv"], [10])
+        self.assertEqual(found["cds_mv"], [127.9])
+
+    def test_cds_bad_inputs(self):
+        for case, message in [("cds_no_packet", "no packet: a mean step of 0 mV"),
+                              ("cds_no_events", "0 events in the frame")]:
+            result = run_cli("cds", case)
+            self.assertEqual(result.returncode, 1, case)
+            self.assertEqual(result.stdout, "")
+            self.assertIn(message, result.stderr)
+
     def test_garbled_prints_no_figure(self):
         result = run_cli("count", "count_garbled")
         self.assertEqual(result.returncode, 1)

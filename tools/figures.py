@@ -72,6 +72,25 @@ ROWS = [
     ("model",    "burst_drop_transistor_mv", 0,  "C1: burst at n x tau = 1, STORE drop on transistors (mV)"),
     ("model",    "burst_error_mv",      0,       "C1: burst, model against transistors (mV)"),
     ("model",    "poisson_departure_pct", LARGEST, "model's Poisson trains against exp(-n tau), worst (%)"),
+    ("model",    "out_error_mv",        LARGEST, "model's OUT against transistors, column frame (mV)"),
+    ("column",   "column_gain",         0,       "DR20: OUT's change over COL's between the two samples"),
+    ("column",   "out_zero_mv",         0,       "DR20: OUT at 0 counts above its clamp level (mV)"),
+    ("column",   "out_clamp_v",         0,       "OUT's clamp level, VREF 1.3 V plus the offset (V)"),
+    ("column",   "out_full_v",          0,       "OUT at 48 counts (V)"),
+    ("column",   "store_step_mv",       LARGEST, "STORE's step in the column frame, 48 counts (mV)"),
+    ("wait",     "wait_loss_counts",    LARGEST, "STORE's loss while 63 rows are read, 85 C (counts)"),
+    ("startup",  "column_settle_us",    0,       "column: clamped OUT within 1 mV after power-up (us)"),
+    ("blocks/column_ac",   "dc_gain_db",   0,    "DR30: amplifier's open-loop gain (dB)"),
+    ("blocks/column_ac",   "pm_open_deg",  0,    "DR30: phase margin, clamp open (degrees)"),
+    ("blocks/column_ac",   "pm_clamp_deg", 0,    "DR30: phase margin, clamp closed (degrees)"),
+    ("blocks/column_ac",   "ugf_open_mhz", 0,    "DR30: loop's unity-gain frequency, clamp open (MHz)"),
+    ("blocks/column_ac",   "iamp_ua",      0,    "amplifier's current (uA)"),
+    ("blocks/column_ac",   "out_noise_uv", 0,    "amplifier's noise at OUT, 1 kHz to 100 MHz, clamp open (uV rms)"),
+    ("blocks/column_ac",   "gain_bottom_db", 0,  "DR30: open-loop gain at OUT's lowest level (dB)"),
+    ("blocks/column_step", "gain",         0,    "column alone: OUT's change over COL's, 20 mV step"),
+    ("blocks/column_step", "settle_ns",    0,    "column alone: OUT within 0.5 mV after a COL step (ns)"),
+    ("blocks/column_step", "inject_mv",    0,    "clamp's charge injection at OUT (mV)"),
+    ("blocks/column_step", "startup_ns",   0,    "column alone: clamped OUT within 1 mV after power-up (ns)"),
 ]
 
 # ---- rows per corner: bench, figure, which value, label, limit -------------
@@ -104,11 +123,23 @@ SPEC_ROWS = [
     ("model",          "dead_time_ns",    0,        "dead time (ns)",                              "5 to 40"),
     ("model",          "poisson_departure_pct", LARGEST, "model against exp(-n tau), worst (%)",   "5"),
     ("model",          "simulators_differ_mv", 0,   "model, Icarus against Verilator (mV)",        "0.001"),
+    ("model",          "out_error_mv",    LARGEST,  "model against transistors, OUT (mV)",         "5"),
+    ("column",         "out_step_mv",     RANGE,    "OUT's step per count through CDS (mV)",       "12 to 23"),
+    ("column",         "out_inl_pct",     0,        "INL at OUT (% FS)",                           "1"),
+    ("column",         "out_settle_pct",  LARGEST,  "OUT at its sample against 2 us later (% of a step)", "5"),
+    ("wait",           "wait_loss_counts", LARGEST, "loss while 63 rows are read, 85 C (counts)",  "0.5"),
+    ("blocks/column_ac",   "dc_gain_db",   0,       "column amplifier's gain (dB)",                "60 min"),
+    ("blocks/column_ac",   "pm_open_deg",  0,       "phase margin, clamp open (degrees)",          "60 min"),
+    ("blocks/column_ac",   "pm_clamp_deg", 0,       "phase margin, clamp closed (degrees)",        "60 min"),
+    ("blocks/column_ac",   "iamp_ua",      0,       "column amplifier's current (uA)",             "20"),
+    ("blocks/column_step", "gain",         0,       "column gain, 20 mV step",                     "1.98 to 2.02"),
+    ("blocks/column_step", "settle_ns",    0,       "column settling to 0.5 mV (ns)",              "300"),
+    ("blocks/column_step", "startup_ns",   0,       "column start-up (ns)",                        "1500"),
 ]
 ONE_CORNER = {"pair": "ss_cold", "power": "tt",
               "count:_iref_6e-07": "ss_cold", "count:_iref_4e-07": "ff_hot"}
-# droop's row runs it at 85 C at every corner (its run folder says so)
-SUFFIX = {"droop": "_temp_85"}
+# the droop and wait rows run at 85 C at every corner (their run folders say so)
+SUFFIX = {"droop": "_temp_85", "wait": "_temp_85"}
 
 
 def values(bench, corner, name):

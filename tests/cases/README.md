@@ -30,3 +30,7 @@ following table.
 | interval | lone steps 10 + 0.002 (STORE - 1700 mV) mV, tested steps off that line by known amounts, outside events at 0.1%, -0.4%, 0.2%, 0% and 0.3% of it | deviations as written, lone slope 0.2%, outside 0.4% |
 | interval_no_packet | every step 0.5 mV, on a flat line | error, a lone event took no packet |
 | interval_scattered | lone steps of 10 mV with the third at 10.08 mV | error, the lone steps lie 0.654% off their line |
+| column | reads of 0, 1, 24 and 48 counts: OUT = 1.322 - 17.5 mV x n, the 24-count read 0.5 mV high; OUT 2 us later off by 0, 0.1, 0.35 and -0.2 mV; STORE steps 10, 10.05 and 10 mV; COL 1.05 - 8.7 mV x n at the signal, 1.038 V at the reset | OUT steps 17.5, 17.479 and 17.5 mV, INL 0.0434% (0.7287 x 0.5 mV over 48 x 17.498 mV), settling 0, 0.571, 2 and 1.143% of a step, gain 0.84 / 0.4176, zero 22 mV above the clamp level |
+| column_wrong_counts, column_truncated, column_no_packet | a read of 12 counts in place of 24; three reads; OUT flat | error, each |
+| cds | 16 events of 10 mV; COL 8.7 mV under VDD - 0.75 V - 16 x 8.7 mV; OUT at VREF - 15.5 x 17.4 mV | count error -0.5 at OUT and +1 at COL, step 10 mV |
+| cds_no_packet, cds_no_events | STORE unchanged; 0 events | error, each |
