@@ -21,13 +21,15 @@ count: deps layout
 		$(COUNT_RUN)/count_samples.txt
 
 # every drawn block, then the pixel tile that places them: build/gds/*.gds,
-# doc/plots/core_layout.png, shaper_layout.png and pixel_layout.png
+# doc/plots/core_layout.png, shaper_layout.png, column_layout.png and
+# pixel_layout.png
 # (klayout.db, which $PYTHON_EXE has)
 layout:
 	$(or $(PYTHON_EXE),python3) layout/olacount_core.py
 	$(or $(PYTHON_EXE),python3) layout/olacount_quench.py
 	$(or $(PYTHON_EXE),python3) layout/olacount_readout.py
 	$(or $(PYTHON_EXE),python3) layout/olacount_shaper.py
+	$(or $(PYTHON_EXE),python3) layout/olacount_column.py
 	$(or $(PYTHON_EXE),python3) layout/olacount_pixel.py
 
 # the sequencer through the stock flow on sky130hd, in build/flow

@@ -20,16 +20,17 @@ XMT2  TAIL IBIAS VSS VSS      sky130_fd_pr__nfet_01v8         W=2    L=2    ad=0
 XMT3  TAIL IBIAS VSS VSS      sky130_fd_pr__nfet_01v8         W=2    L=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ tail unit 3
 
 * ---- input pair and load ---------------------------------------------------
-XM1   D1 INN TAIL VSS         sky130_fd_pr__nfet_01v8         W=16   L=1    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ 16 um2, weak inversion: gm/ID near its peak
-XM2   X INP TAIL VSS          sky130_fd_pr__nfet_01v8         W=16   L=1    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ matched to M1
-XM3   D1 D1 VDD VDD           sky130_fd_pr__pfet_01v8_lvt     W=8    L=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 16 um2 at L 2: at W 4 L 1 this pair set most of the offset
-XM4   X D1 VDD VDD            sky130_fd_pr__pfet_01v8_lvt     W=8    L=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to M3
+* Drawn as fingers of W 4 that share their diffusion, and so are the junctions.
+XM1   D1 INN TAIL VSS         sky130_fd_pr__nfet_01v8         W=16   L=1    ad=2.24   as=2.24   pd=17.12 ps=17.12  $ 16 um2, weak inversion: gm/ID near its peak
+XM2   X INP TAIL VSS          sky130_fd_pr__nfet_01v8         W=16   L=1    ad=2.24   as=2.24   pd=17.12 ps=17.12  $ matched to M1
+XM3   D1 D1 VDD VDD           sky130_fd_pr__pfet_01v8_lvt     W=8    L=2    ad=1.12   as=1.12   pd=8.56  ps=8.56   $ 16 um2 at L 2: at W 4 L 1 this pair set most of the offset
+XM4   X D1 VDD VDD            sky130_fd_pr__pfet_01v8_lvt     W=8    L=2    ad=1.12   as=1.12   pd=8.56  ps=8.56   $ matched to M3
 
 * ---- output stage: 12 uA ---------------------------------------------------
 * M5 has four times M4's W/L at four times its current, so X rests near
 * D1's level and M4 stays in saturation at every corner. L 1, not 2, for
 * the second pole.
-XM5   OUT X VDD VDD           sky130_fd_pr__pfet_01v8_lvt     W=16   L=1    ad=4.64   as=4.64   pd=32.58 ps=32.58
+XM5   OUT X VDD VDD           sky130_fd_pr__pfet_01v8_lvt     W=16   L=1    ad=2.24   as=3.44   pd=17.12 ps=25.72
 XMS1  OUT IBIAS VSS VSS       sky130_fd_pr__nfet_01v8         W=2    L=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ sink unit 1 of 6
 XMS2  OUT IBIAS VSS VSS       sky130_fd_pr__nfet_01v8         W=2    L=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ sink unit 2
 XMS3  OUT IBIAS VSS VSS       sky130_fd_pr__nfet_01v8         W=2    L=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ sink unit 3

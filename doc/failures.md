@@ -2,7 +2,7 @@
 
 Each design failure met while building OLACOUNT (items 1 to 18 in the first
 cut, items 19 to 33 in the corners issue, items 34 on with the model and the
-sequencer): what failed, its cause and its fix. Runs are `signoff sim` of the bench named, on
+sequencer, items 54 on with the shared column): what failed, its cause and its fix. Runs are `signoff sim` of the bench named, on
 the schematic, unless said otherwise.
 
 ## Shaper
@@ -320,3 +320,56 @@ are its first-step values on the schematic.
     refused them (make test, 2026-12-21). Fix: no pair is closer than 1 ns,
     the same avalanche; the fault then reads a dead time of 2.9 to 3.8 ns
     against the 5 ns floor at tt and ff_hot (scratch copy with the patch).
+
+## Shared column
+
+54. **The column bench's 1-count frame took no packet.** The frames were
+    16.5 us long and the photon train runs every 200 ns from the start of
+    the run, so in the second and fourth frames the photons fell 100 ns off
+    the window that was to keep one or 48 of them (STORE moved 0.41 mV in
+    the 1-count frame). Fix: 16.6 us frames, a whole number of photon
+    periods.
+55. **The 62 deselected followers of the line took most of the CDS bench's
+    time.** As 62 instances the bench ran 71 s at tt against 13 s without
+    them, for one sample of 150. Fix: one instance with m = 62, which only
+    loads the line; the count error read the same to 0.0002 count.
+56. **The first amplifier did not regulate at ss_cold.** With pfet_01v8
+    mirror loads a diode needs VSG 1.10 to 1.18 V at 2 uA at ss_cold, which
+    at 1.62 V left the input pair in triode at VREF 1.25 V (first-stage gain
+    about 0.9). Fix: pfet_01v8_lvt loads and output device, VREF 1.3 V.
+57. **With the clamp closed the loop had 38 to 57 degrees of margin.** The
+    clamp gives the loop a feedback factor of 1 with C1 on OUT, where the
+    read phase has C2/(C1 + C2). Fix: a 260 kohm poly resistor (XRC) in
+    series with the clamp switch, so that above about 1 MHz the clamp phase
+    feeds back through C2 as the read phase does; one compensation then
+    serves both (66 to 80 degrees at the five corners, column_ac bench).
+58. **An xhigh_po nulling resistor gave a false operating point.** At
+    sf_hot the column_step bench converged with the compensation node at
+    1e15 V and aborted; the xhigh_po model's resistance turns negative at
+    tens of volts. Fix: res_high_po for RZ. XRC keeps xhigh_po, whose
+    260 kohm would take 285 um of high_po; the column benches converge with
+    it at the five corners.
+59. **COL settled too late once the column loaded it.** Every SEL pulse
+    lifts COL from ground by up to 1.3 V; through C1 that throws the
+    clamped amplifier out of its range, and it comes back through XRC with
+    about R x (C1 + C2), 160 ns. COL was 1.4 mV and the amplifier's input
+    2.5 mV off at 0.4 us (ff_hot, scratch bench), and the model's per-step
+    row read 2.35% on the count frame read at 0.38 us. A 60 kohm XRC settles
+    in time but leaves 48.7 degrees with the clamp closed (fs_hot). Fix: the
+    signal phase is at least 0.6 us (the sequencer's floor 60 cycles), where
+    the input is within 0.013 mV at every corner; the count bench and the
+    model's level runs read COL 0.58 us into a 0.6 us SEL pulse.
+60. **STORE read 0.35 us after SEL fell was not settled.** Moving the count
+    bench's photons to make room for the longer SEL pulse put the STORE read
+    0.35 us after SEL fell: the follower's gate charge was not back, and the
+    first step read 5.6 mV at ff_hot. Fix: the count period grows from 1 us
+    to 1.2 us, so STORE is read 0.55 us after SEL falls as before.
+61. **The sequencer bench read every count one low.** A read reset is taken
+    with SEL high, so it leaves STORE about 12 mV under the frame's reset
+    level (the model now tables it), and the bench's count (reset level less
+    signal, over a step) came out one short. Fix: the bench's first frame has
+    no windows and serves as its dark frame; later counts take its level
+    off.
+62. **A fault patch applied only with fuzz.** The tile's LVS fault was
+    written before a comment was added above its line, so `git apply`
+    refused it and `patch` needed fuzz 1. Fix: its context regenerated.
