@@ -58,6 +58,10 @@ PHOTON_WIDTH_NS = 0.05
 # recovery is timed at ANODE_LEVEL_V on its way up and back down; the decks
 # probe only the pixel's ports and its nets store, p and p_n, whose names
 # survive an extracted tile.
+# After SEL's fall the column's sink takes COL down from as high as 1.32 V
+# (ff_hot, reset level), and STORE follows COL through the follower's gate
+# until COL settles some 0.6 us later. The reads after the pulse wait 1.05 us:
+# at 0.55 us the residue read 0.127 mV against a settled 0 (ff_hot).
 LEVEL_COUNT     = 8
 LEVEL_SPAN_V    = 1.2
 RESET_FALL_NS   = 500.0
@@ -66,13 +70,13 @@ HOLD_END_NS     = 3500.0
 SEL_ON_NS       = 3600.0
 SEL_OFF_NS      = 4200.0
 COL_READ_NS     = 4180.0
-SEL_SETTLED_NS  = 4750.0
-STEP_BEFORE_NS  = 4790.0
-GATE_ON_NS      = 4800.0
-PHOTON_NS       = 4820.0
-GATE_OFF_NS     = 4850.0
-STEP_AFTER_NS   = 5200.0
-LEVEL_STOP_NS   = 5210.0
+SEL_SETTLED_NS  = 5250.0
+STEP_BEFORE_NS  = 5290.0
+GATE_ON_NS      = 5300.0
+PHOTON_NS       = 5320.0
+GATE_OFF_NS     = 5350.0
+STEP_AFTER_NS   = 5700.0
+LEVEL_STOP_NS   = 5710.0
 ANODE_LEVEL_V   = 0.5
 
 # ---- aperture runs (ns) ----------------------------------------------------
@@ -372,18 +376,97 @@ def level_tables(values):
 
 
 # ============================================================================
+# Drift runs: the step against the time since a reset
+# ============================================================================
+# The VBS tie's release leaves VBS up to 2.1 mV under VB, and the pseudo-
+# resistor takes it back over tens of microseconds at 85 C and milliseconds
+# when cold; T_W, and with it the step, follows. The step table holds VBS as
+# it stands at its own event, 4.82 us after a reset. One run takes a real
+# reset and then lone events in reference gates at DRIFT_TIMES_US after RST's
+# fall, SEL low, and refers each step to the step table at its own level.
+DRIFT_TIMES_US = [1.2, 2.5, (PHOTON_NS - RESET_FALL_NS) / NS_PER_US, 8.0, 13.0, 20.0, 30.0,
+                  45.0, 60.0, 80.0]
+
+
+def drift_photons_ns():
+    return [RESET_FALL_NS + t_us * NS_PER_US for t_us in DRIFT_TIMES_US]
+
+
+def _drift_deck(run_dir, header, netlist):
+    photons = drift_photons_ns()
+    gate_lead = PHOTON_NS - GATE_ON_NS
+    gate_tail = GATE_OFF_NS - PHOTON_NS
+    before = PHOTON_NS - STEP_BEFORE_NS
+    after = STEP_AFTER_NS - PHOTON_NS
+    body = ["* ---- sources",
+            "VSEL  ssrc 0 0"]
+    body += _pwl("VRST", "rsrc", _reset_points("{vdd}"))
+    body += _pwl("VGATE", "gsrc", _pulse_points(
+        [(t_ns - gate_lead, t_ns + gate_tail) for t_ns in photons], "{vdd}"))
+    body += _pwl("VPH", "ph", _photon_points(photons))
+    body += ["", ".control",
+             "save v(xdut.store) v(anode)",
+             f"tran 100p {photons[-1] + after + 10:.6f}n 0 10n"]
+    body += _store_base("r_base", photons[0] - before)
+    expected = ["r_base"]
+    for index, t_ns in enumerate(photons):
+        body += _find(f"r_before_{index}", "store_offset", t_ns - before)
+        body += _find(f"r_after_{index}", "store_offset", t_ns + after)
+        body += _peak(f"r_peak_{index}", "v(anode)", t_ns, t_ns + 10)
+        expected += [f"r_{key}_{index}" for key in ("before", "after", "peak")]
+    body += [".endc"]
+    return _deck(run_dir, "drift", header, netlist, "steps after a reset", body), expected
+
+
+def interpolate(table, x):
+    """A table's y at x, linear between rows and held flat beyond the end
+    rows, as the model reads it."""
+    if len(table) == 1:
+        return table[0][1]
+    rows = sorted(table)
+    if x <= rows[0][0]:
+        return rows[0][1]
+    for (x0, y0), (x1, y1) in zip(rows, rows[1:]):
+        if x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return rows[-1][1]
+
+
+def drift_table(values, step, droop):
+    """The step's relative change against the time since RST fell (us): each
+    event's step, the droop between its reads taken out, against the step
+    table at its level."""
+    span_us = (STEP_AFTER_NS - STEP_BEFORE_NS) / NS_PER_US
+    table = []
+    for index, t_us in enumerate(DRIFT_TIMES_US):
+        peak = values[f"r_peak_{index}"]
+        if peak < 0.5:
+            raise RuntimeError(f"drift.sp: no avalanche at {t_us:g} us (anode peak {peak:g} V)")
+        before = values["r_base"] + values[f"r_before_{index}"]
+        after = values["r_base"] + values[f"r_after_{index}"]
+        size = before - after + interpolate(droop, before) * span_us
+        tabled = interpolate(step, before)
+        if tabled <= 0:
+            raise RuntimeError(f"drift.sp: the step table holds {tabled:g} V at {before:g} V")
+        table.append((t_us, size / tabled - 1))
+    return table
+
+
+# ============================================================================
 # Read reset: RST pulsed while SEL is high
 # ============================================================================
 # The timing of the column bench: SEL 650 ns ahead of a 200 ns reset, SEL's
-# fall 550 ns after it. STORE is read twice once SEL is low, and the level is
-# carried back to the reset's fall on the droop between the two reads.
+# fall 550 ns after it. STORE is read twice once SEL is low and COL has
+# settled, and the level is carried back to the reset's fall on the droop
+# between the two reads. A first read 0.5 us after SEL's fall caught COL's
+# tail at ff_hot and put the level 0.9 mV high.
 READ_SEL_ON_NS     = 1000.0
 READ_RESET_ON_NS   = 1650.0
 READ_RESET_OFF_NS  = 1850.0
 READ_SEL_OFF_NS    = 2400.0
-READ_STORE_NS      = 2900.0
-READ_STORE_LATE_NS = 3900.0
-READ_STOP_NS       = 3910.0
+READ_STORE_NS      = 3450.0
+READ_STORE_LATE_NS = 4450.0
+READ_STOP_NS       = 4460.0
 
 
 def _read_reset_deck(run_dir, header, netlist):
@@ -760,14 +843,17 @@ def characterise(run_dir, header, netlist):
     netlist; write run_dir/tables.txt and run_dir/column.txt."""
     os.makedirs(run_dir, exist_ok=True)
     level_name, level_keys = _level_deck(run_dir, header, netlist)
+    drift_name, drift_keys = _drift_deck(run_dir, header, netlist)
     open_name, open_keys = _aperture_deck(run_dir, header, netlist, "open")
     close_name, close_keys = _aperture_deck(run_dir, header, netlist, "close")
     read_name, read_keys = _read_reset_deck(run_dir, header, netlist)
     column_name, column_keys = _column_deck(run_dir, header, netlist)
-    logs = _run(run_dir, [level_name, open_name, close_name, read_name, column_name])
+    logs = _run(run_dir, [level_name, drift_name, open_name, close_name, read_name,
+                          column_name])
 
     reset_v, recovery_ns, step, droop, follower = level_tables(
         _results(logs[level_name], level_name, level_keys))
+    drift = drift_table(_results(logs[drift_name], drift_name, drift_keys), step, droop)
     reset_sel_v = read_reset(_results(logs[read_name], read_name, read_keys))
     clamp_v, column = column_table(_results(logs[column_name], column_name, column_keys))
     with open(os.path.join(run_dir, "column.txt"), "w") as text:
@@ -781,13 +867,13 @@ def characterise(run_dir, header, netlist):
     with open(os.path.join(run_dir, "recovery_ns.txt"), "w") as note:
         note.write(f"{_number(recovery_ns)}\n")
 
-    tables = {"step": step, "droop": droop, "sf": follower, "open": opening,
-              "close": closing, "rearm": rearm, "restart": restart}
+    tables = {"step": step, "drift": drift, "droop": droop, "sf": follower,
+              "open": opening, "close": closing, "rearm": rearm, "restart": restart}
     with open(os.path.join(run_dir, "tables.txt"), "w") as text:
         text.write(format_tables(reset_v, dead_ns, tables, reset_sel_v))
 
 
-TABLE_ORDER = ["step", "droop", "sf", "open", "close", "rearm", "restart"]
+TABLE_ORDER = ["step", "drift", "droop", "sf", "open", "close", "rearm", "restart"]
 
 
 def format_tables(reset_v, dead_ns, tables, reset_sel_v):

@@ -4,7 +4,8 @@
 // Times in ns, levels in volts. Tables come from the model bench's transistor
 // runs at one corner (+tables=FILE); without the plusarg the typical values
 // below stand in. The step against the interval to the previous event is
-// flat within 0.25% from 20 ns to 10 us, so the model has no history term.
+// flat within 0.25% from 20 ns to 10 us; the step's one history term is the
+// time since the last reset.
 `timescale 1ns/1ps
 
 module olacount_pixel (
@@ -27,13 +28,14 @@ module olacount_pixel (
   localparam int CLOSE = 5;     // share of a step against photon time less gate fall (ns)
   localparam int REARM = 6;     // share of a step against the recovery's age (ns)
   localparam int AGAIN = 7;     // recovery offset of a restart against its age (ns)
+  localparam int DRIFT = 8;     // step's relative change against the time since RST fell (us)
 
   real reset_v;
   real reset_sel_v;
   real dead_ns;
-  int  rows [8];
-  real tx   [8][ROWS];
-  real ty   [8][ROWS];
+  int  rows [9];
+  real tx   [9][ROWS];
+  real ty   [9][ROWS];
 
   task automatic set_row(input int id, input int i, input real x, input real y);
     tx[id][i] = x;
@@ -46,7 +48,7 @@ module olacount_pixel (
     reset_v     = 1.806;
     reset_sel_v = 1.793;
     dead_ns     = 10.4;
-    for (int id = 0; id < 8; id++) rows[id] = 0;
+    for (int id = 0; id < 9; id++) rows[id] = 0;
     set_row(STEP,  0, 1.806,  0.0094);
     set_row(STEP,  1, 1.0,    0.0094);
     set_row(DROOP, 0, 1.806,  0.0);
@@ -60,6 +62,10 @@ module olacount_pixel (
     set_row(REARM, 0, 10.3,   0.0);
     set_row(REARM, 1, 10.5,   1.0);
     set_row(AGAIN, 0,  0.0,   0.0);
+    set_row(DRIFT, 0,  1.2,   0.0005);
+    set_row(DRIFT, 1,  4.8,   0.0001);
+    set_row(DRIFT, 2, 20.0,  -0.0016);
+    set_row(DRIFT, 3, 80.0,  -0.0060);
   endtask
 
   // The packet is settled once P has ended, and the gate's edges up to then
@@ -123,6 +129,7 @@ module olacount_pixel (
       reset_sel_v = value_of(fd, "reset_sel_v");
       dead_ns     = value_of(fd, "dead_ns");
       read_table(fd, "step", STEP);
+      read_table(fd, "drift", DRIFT);
       read_table(fd, "droop", DROOP);
       read_sf(fd);
       read_table(fd, "open", OPEN);
@@ -171,11 +178,22 @@ module olacount_pixel (
     return reset_sel_v - lookup(RESID, reset_sel_v);
   endfunction
 
+  // The VBS tie's release leaves T_W a little long, and it recovers over
+  // tens of microseconds (85 C) to milliseconds: the step carries a relative
+  // change against the time since RST last fell. Before the first reset the
+  // table's last row holds.
+  real t_released = -1.0e30;
+
   always @(rst) begin
     settle();
     v_store = reset_level();
+    if (!rst) t_released = $realtime;
     settle();
   end
+
+  function automatic real step_at(input real t_event);
+    return lookup(STEP, v_store) * (1.0 + lookup(DRIFT, (t_event - t_released) / 1000.0));
+  endfunction
 
   // ---- readout ---------------------------------------------------------------
   // The follower's gate charge leaves STORE while SEL is high and returns, less
@@ -224,7 +242,7 @@ module olacount_pixel (
     #(LATENCY_NS);
     settle();
     taken   = share * aperture(t_event);
-    v_store = v_store - taken * lookup(STEP, v_store);
+    v_store = v_store - taken * step_at(t_event);
     if (taken >= 0.5) packets++;
     settle();
   endtask

@@ -145,14 +145,21 @@ STEP_V         = 0.0094
 RESIDUE_V      = 0.0003
 
 
+def us_between(start_ns, end_ns):
+    return (end_ns - start_ns) / 1000
+
+
 def level_values():
     values = {"r_anode_rise": 4.6201e-6, "r_anode_back": 4.6301e-6}
+    settle_us = us_between(characterise.HOLD_END_NS, characterise.SEL_SETTLED_NS)
+    lead_us = us_between(characterise.SEL_SETTLED_NS, characterise.STEP_BEFORE_NS)
+    span_us = us_between(characterise.STEP_BEFORE_NS, characterise.STEP_AFTER_NS)
     for level in range(characterise.LEVEL_COUNT):
         base = 1.8 - 0.1 * level
         hold_end = 2 * DROOP_V_PER_US
-        sel_after = hold_end + DROOP_V_PER_US * 1.25 + RESIDUE_V
-        before = sel_after + DROOP_V_PER_US * 0.04
-        after = before - STEP_V + DROOP_V_PER_US * 0.41
+        sel_after = hold_end + DROOP_V_PER_US * settle_us + RESIDUE_V
+        before = sel_after + DROOP_V_PER_US * lead_us
+        after = before - STEP_V + DROOP_V_PER_US * span_us
         values.update({f"r_base_{level}": base, f"r_peak_{level}": 1.3,
                        f"r_hold_start_{level}": 0.0, f"r_hold_end_{level}": hold_end,
                        f"r_col_{level}": base - 0.75, f"r_sel_after_{level}": sel_after,
@@ -167,9 +174,11 @@ class LevelTables(unittest.TestCase):
         self.assertAlmostEqual(reset_v, 1.8, places=12)
         self.assertAlmostEqual(recovery_ns, 10.0, places=6)
         self.assertEqual(len(step), characterise.LEVEL_COUNT)
+        before = -0.002 - 0.001 * us_between(characterise.HOLD_END_NS,
+                                             characterise.STEP_BEFORE_NS) + RESIDUE_V
         for level in range(characterise.LEVEL_COUNT):
             base = 1.8 - 0.1 * level
-            self.assertAlmostEqual(step[level][0], base - 0.00299, places=9)
+            self.assertAlmostEqual(step[level][0], base + before, places=9)
             self.assertAlmostEqual(step[level][1], STEP_V, places=9)
             self.assertAlmostEqual(droop[level][0], base - 0.001, places=9)
             self.assertAlmostEqual(droop[level][1], DROOP_V_PER_US, places=9)
@@ -182,6 +191,73 @@ class LevelTables(unittest.TestCase):
         values["r_peak_3"] = 0.2
         with self.assertRaisesRegex(RuntimeError, "no avalanche at level 3"):
             characterise.level_tables(values)
+
+
+# The drift run: ten lone events after a reset, STORE falling from 1.9 V. The
+# step table reads 10 mV at 1.9 V and 9.8 mV at 1.7 V, the droop -1 mV/us.
+# Each event is given a known change against the table at its own level,
+# larger just after the reset and smaller later.
+
+DRIFT_STEP  = [(1.9, 0.0100), (1.7, 0.0098)]
+DRIFT_DROOP = [(1.9, -0.001), (1.0, -0.001)]
+DRIFT_CHANGE = [0.015, 0.01, 0.0, -0.002, -0.004, -0.006, -0.008, -0.01, -0.011, -0.012]
+
+
+def drift_values(changes=DRIFT_CHANGE):
+    span_us = us_between(characterise.STEP_BEFORE_NS, characterise.STEP_AFTER_NS)
+    values = {"r_base": 1.9}
+    level = 1.9
+    for index, change in enumerate(changes):
+        tabled = 0.0100 - 0.0002 * (1.9 - level) / 0.2
+        after = level - tabled * (1 + change) + DRIFT_DROOP[0][1] * span_us
+        values.update({f"r_before_{index}": level - 1.9, f"r_after_{index}": after - 1.9,
+                       f"r_peak_{index}": 1.3})
+        level = after - 0.0005
+    return values
+
+
+class DriftTable(unittest.TestCase):
+
+    def test_known_changes_of_both_signs(self):
+        table = characterise.drift_table(drift_values(), DRIFT_STEP, DRIFT_DROOP)
+        self.assertEqual([t for t, _ in table], characterise.DRIFT_TIMES_US)
+        for (_, got), want in zip(table, DRIFT_CHANGE):
+            self.assertAlmostEqual(got, want, places=9)
+        self.assertGreater(table[0][1], 0)
+        self.assertLess(table[-1][1], 0)
+
+    def test_photons_at_the_tabled_times(self):
+        photons = characterise.drift_photons_ns()
+        self.assertEqual(photons[0], characterise.RESET_FALL_NS + 1200.0)
+        self.assertEqual(photons[-1], characterise.RESET_FALL_NS + 80000.0)
+        self.assertIn(characterise.PHOTON_NS, photons)
+
+    def test_no_avalanche(self):
+        values = drift_values()
+        values["r_peak_4"] = 0.3
+        with self.assertRaisesRegex(RuntimeError, "no avalanche at 13 us"):
+            characterise.drift_table(values, DRIFT_STEP, DRIFT_DROOP)
+
+    def test_missing_read(self):
+        values = drift_values()
+        del values["r_after_7"]
+        with self.assertRaises(KeyError):
+            characterise.drift_table(values, DRIFT_STEP, DRIFT_DROOP)
+
+    def test_step_table_without_a_step(self):
+        with self.assertRaisesRegex(RuntimeError, "step table holds"):
+            characterise.drift_table(drift_values(), [(1.9, 0.0), (1.7, -0.001)], DRIFT_DROOP)
+
+    def test_interpolate_as_the_model(self):
+        falling = [(1.9, 0.010), (1.7, 0.0098), (1.5, 0.0090)]
+        self.assertAlmostEqual(characterise.interpolate(falling, 1.8), 0.0099, places=12)
+        self.assertAlmostEqual(characterise.interpolate(falling, 1.6), 0.0094, places=12)
+        self.assertEqual(characterise.interpolate(falling, 2.0), 0.010)
+        self.assertEqual(characterise.interpolate(falling, 1.0), 0.0090)
+        rising = [(1.2, 0.002), (80.0, -0.01)]
+        self.assertAlmostEqual(characterise.interpolate(rising, 40.6), -0.004, places=12)
+        self.assertEqual(characterise.interpolate(rising, 0.5), 0.002)
+        self.assertEqual(characterise.interpolate([(3.0, 0.5)], 9.0), 0.5)
 
 
 # The aperture runs: a priming window, then references and tests in turn.
@@ -269,6 +345,7 @@ class Includes(unittest.TestCase):
 
 TABLES = {
     "step":    [(1.8, 0.01), (1.0, 0.01)],
+    "drift":   [(0.0, 0.0)],
     "droop":   [(1.8, 0.0)],
     "sf":      [(1.8, 1.05, 0.0), (1.0, 0.25, 0.0)],
     "open":    [(-0.1, 0.0), (0.1, 1.0)],
@@ -303,6 +380,61 @@ class ModelOnTables(unittest.TestCase):
         self.assertEqual(packets, 2)
         self.assertAlmostEqual(reads[0][2], 1.8, places=9)
         self.assertAlmostEqual(1000 * (reads[0][2] - reads[1][2]), 24.0, places=6)
+
+
+# The step is 10% larger 1 us after RST's fall and 10% smaller from 11 us,
+# linear between. A read reset starts the time again.
+
+DRIFT_TABLES = dict(TABLES, drift=[(1.0, 0.1), (11.0, -0.1)])
+DRIFT_ITEMS = [("rst", 0.0, 100.0), ("read", 1000.0, 0.0),
+               ("gate", 1090.0, 1110.0), ("photon", 1100.0, 0.0), ("read", 2000.0, 0.0),
+               ("gate", 6090.0, 6110.0), ("photon", 6100.0, 0.0), ("read", 7000.0, 0.0),
+               ("gate", 20090.0, 20110.0), ("photon", 20100.0, 0.0), ("read", 21000.0, 0.0),
+               ("rst", 30000.0, 30100.0), ("read", 31000.0, 0.0),
+               ("gate", 31090.0, 31110.0), ("photon", 31100.0, 0.0), ("read", 32000.0, 0.0),
+               ("gate", 33590.0, 33610.0), ("photon", 33600.0, 0.0), ("read", 34000.0, 0.0)]
+
+
+class DriftModel(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp()
+        cls.vvp = os.path.join(cls.folder, "model.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", cls.vvp] + bench.MODEL, check=True)
+        cls.changes = os.path.join(cls.folder, "changes.txt")
+        bench.write_changes(cls.changes, sorted(DRIFT_ITEMS, key=lambda item: item[1]))
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def run_model(self, text):
+        tables = os.path.join(self.folder, "tables.txt")
+        with open(tables, "w") as out:
+            out.write(text)
+        return bench.simulate(["vvp", "-n", self.vvp], self.folder, "model", tables,
+                              self.changes)
+
+    def test_steps_against_the_time_since_reset(self):
+        reads, packets = self.run_model(characterise.format_tables(1.8, 1.5, DRIFT_TABLES,
+                                                                   1.79))
+        self.assertEqual(packets, 5)
+        store = [row[2] for row in reads]
+        self.assertAlmostEqual(store[0], 1.8, places=9)
+        steps = [1000 * (store[k] - store[k + 1]) for k in (0, 1, 2, 4, 5)]
+        for got, want in zip(steps, [11.0, 10.0, 9.0, 11.0, 10.5]):
+            self.assertAlmostEqual(got, want, places=6)
+
+    def test_tables_without_drift(self):
+        text = characterise.format_tables(1.8, 1.5, DRIFT_TABLES, 1.79)
+        self.assertIn("step 2\n1.8 0.01\n1 0.01\ndrift 2\n1 0.1\n11 -0.1\ndroop 1\n", text)
+        for garbled in (text.replace("drift 2\n1 0.1\n11 -0.1\n", ""),
+                        text.replace("11 -0.1\n", "11 x\n"),
+                        text.replace("drift 2\n", "drift 0\n")):
+            with self.subTest(garbled=garbled[:60]), \
+                    self.assertRaisesRegex(bench.BenchError, "failed"):
+                self.run_model(garbled)
 
 
 
@@ -393,18 +525,18 @@ class ColumnFrame(unittest.TestCase):
 
 
 # ---- read reset and column tables -----------------------------------------------
-# STORE 1.7930 V 500 ns after SEL's fall and 0.2 mV lower 1 us later: back at
-# the reset's fall, 1050 ns before the first read, it stood 0.21 mV higher.
+# STORE 1.7930 V 1.05 us after SEL's fall and 0.2 mV lower 1 us later: back
+# at the reset's fall, 1.6 us before the first read, it stood 0.32 mV higher.
 
 class ReadReset(unittest.TestCase):
 
     def test_level_at_the_reset_fall(self):
         values = {"r_reset_sel": 1.7930, "r_reset_sel_late": -0.0002}
-        self.assertAlmostEqual(characterise.read_reset(values), 1.79321, places=9)
+        self.assertAlmostEqual(characterise.read_reset(values), 1.79332, places=9)
 
     def test_rising_store(self):
         values = {"r_reset_sel": 1.7930, "r_reset_sel_late": 0.0001}
-        self.assertAlmostEqual(characterise.read_reset(values), 1.792895, places=9)
+        self.assertAlmostEqual(characterise.read_reset(values), 1.79284, places=9)
 
 
 # Each cycle holds COL at 1.05 V less the step, with 0.5 mV more as the sink
