@@ -39,11 +39,13 @@ XMS5  OUT IBIAS VSS VSS       sky130_fd_pr__nfet_01v8         W=2    L=2    ad=0
 XMS6  OUT IBIAS VSS VSS       sky130_fd_pr__nfet_01v8         W=2    L=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ sink unit 6: 0.25 V at OUT keeps it saturated
 
 * ---- compensation ----------------------------------------------------------
-* RZ (about 36 kohm) puts the zero near the second pole of the clamp phase.
+* RZ (about 40 kohm) puts a left-half-plane zero just above the crossover:
+* 36 kohm left 60.5 degrees with the clamp closed on the extraction (ss_cold,
+* fs_hot), 40 kohm about 4 more.
 * It is high_po, whose model is linear: xhigh_po's model turns negative at
 * tens of volts, where an sf_hot operating point converged (CZ at 1e15 V).
 * CC's bottom plates are on OUT, which is driven.
-XRZ   X CZ VSS                sky130_fd_pr__res_high_po_0p35  L=36
+XRZ   X CZ VSS                sky130_fd_pr__res_high_po_0p35  L=40
 XCC1  CZ OUT                  sky130_fd_pr__cap_mim_m3_1      W=6.9 L=6.9         $ CC about 300 fF, three units
 XCC2  CZ OUT                  sky130_fd_pr__cap_mim_m3_1      W=6.9 L=6.9
 XCC3  CZ OUT                  sky130_fd_pr__cap_mim_m3_1      W=6.9 L=6.9

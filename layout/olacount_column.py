@@ -15,7 +15,7 @@
 # top plates, is shielded from them by the bottom plates.
 #
 # The poly resistors are drawn as the kit's fixed layouts draw them, cut into
-# series segments that fit the block: RZ in two of L 18, RC in four of
+# series segments that fit the block: RZ in two of L 20, RC in four of
 # L 8.75. LVS merges series resistors; each cut adds one end resistance.
 import os
 
@@ -506,11 +506,11 @@ box("met2", RC_X[3] - 0.16, HEAD_Y - 0.16, NS_X + 0.16, HEAD_Y + 0.16)
 box("met2", NS_X - 0.16, NS_UP - 0.16, NS_X + 0.16, HEAD_Y + 0.16)
 
 # ============================================================================
-# RZ: two L 18 segments up the right margin, X and CZ heads at the bottom
+# RZ: two L 20 segments up the right margin, X and CZ heads at the bottom
 # ============================================================================
 RZ_X  = (27.80, 28.80)
 RZ_Y0 = 1.70
-rz_y1 = resistor(RZ_X, RZ_Y0, 18.0, "rpm")
+rz_y1 = resistor(RZ_X, RZ_Y0, 20.0, "rpm")
 box("li", RZ_X[0] - 0.175, rz_y1 - 2.16, RZ_X[1] + 0.175, rz_y1)
 
 # X: M5's gate bar to the X head
