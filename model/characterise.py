@@ -87,11 +87,21 @@ ANODE_LEVEL_V   = 0.5
 # after the opening, 30 ns before the closing), so each table holds one edge
 # alone and reads 1 at the reference by definition. The extracted tile's
 # packet follows the opening edge by up to 2% for some 20 ns (ff_hot), so
-# the opening table runs on towards the reference.
+# the opening table runs on towards the reference, and past it: an event
+# 80 ns or more into a long gate takes 0.3% less than the reference (ss_cold).
+# A window that closes before its event's shaper has re-armed leaves the
+# gate latch slow to open the next window: 0.2 ns after that opening an
+# event takes 0.8% less than after a window closed later (ss_cold, 1.2 us
+# apart). The held table is the opening table measured so, each reference
+# closing HELD_CLOSE_NS after its photon, inside the dead time at every
+# corner.
 APERTURE_OFFSETS_NS = {
-    "open":  [-1.0, -0.5, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.5, 1.0, 2.0, 3.0, 5.0, 10.0],
+    "open":  [-1.0, -0.5, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.5, 1.0, 2.0, 3.0, 5.0, 10.0,
+              40.0, 80.0],
     "close": [-1.0, -0.5, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.5, 1.0],
+    "held":  [-0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.5, 1.0, 2.0, 5.0],
 }
+HELD_CLOSE_NS       = 5.0
 FIRST_WINDOW_NS     = 1500.0
 WINDOW_NS           = 200.0
 READ_LEAD_NS        = 50.0
@@ -599,11 +609,12 @@ def _aperture_deck(run_dir, header, netlist, edge):
         start = FIRST_WINDOW_NS + window * WINDOW_NS
         test = window >= 2 and window % 2 == 0
         if not test:
-            gates.append((start, start + REFERENCE_GATE_NS))
+            close = REFERENCE_PHOTON_NS + HELD_CLOSE_NS if edge == "held" else REFERENCE_GATE_NS
+            gates.append((start, start + close))
             photons.append(start + REFERENCE_PHOTON_NS)
             continue
         photon = start + REFERENCE_PHOTON_NS + offsets[window // 2 - 1]
-        if edge == "open":
+        if edge in ("open", "held"):
             gates.append((start + REFERENCE_PHOTON_NS,
                           photon + REFERENCE_GATE_NS - REFERENCE_PHOTON_NS))
         else:
@@ -638,7 +649,7 @@ def _aperture_deck(run_dir, header, netlist, edge):
 
 def aperture_table(values, name, edge):
     """Share of a packet against the photon's time less the edge's, with the
-    reference's own distance to the edge as the last row."""
+    reference's own distance to the edge as a row of its own."""
     offsets = APERTURE_OFFSETS_NS[edge]
     windows = 2 * len(offsets) + 2
     for index in range(windows):
@@ -653,9 +664,9 @@ def aperture_table(values, name, edge):
         window = 2 * index + 2
         reference = (steps[window - 1] + steps[window + 1]) / 2
         table.append((offset, measure.aperture_pct(steps[window], reference) / 100))
-    if edge == "open":
-        return table + [(REFERENCE_PHOTON_NS, 1.0)]
-    return [(REFERENCE_PHOTON_NS - REFERENCE_GATE_NS, 1.0)] + table
+    if edge == "close":
+        return [(REFERENCE_PHOTON_NS - REFERENCE_GATE_NS, 1.0)] + table
+    return sorted(table + [(REFERENCE_PHOTON_NS, 1.0)])
 
 
 # ============================================================================
@@ -682,6 +693,15 @@ PAIR_GROUP      = 12
 # a second photon closer than this is the same avalanche
 PAIR_LEAST_NS   = 1.0
 PAIR_WINDOW_NS  = 300.0
+# The coarse sweep ends some 1% short of a whole packet (ss_cold), and the
+# model joins the last pair to the lone event linearly: pairs out to 120 ns
+# keep a train of events 200 ns apart from taking 0.99 of a packet each.
+PAIR_TAIL_NS    = [30.0, 60.0, 120.0]
+# Each window opens PAIR_LEAD_NS before its first photon, so a second photon
+# sits later in the window than the lone references: its share is taken
+# against the opening table's ratio at the two distances, which the model
+# applies on its own (0.994 at 120 ns, ss_cold).
+PAIR_LEAD_NS    = 10.0
 # a lone event takes a whole packet by definition
 LONE_INTERVAL_NS = 1000.0
 
@@ -713,7 +733,7 @@ def _pair_shares(pair_dir, header, netlist, intervals):
         start = FIRST_WINDOW_NS + window * PAIR_WINDOW_NS
         second = intervals[window // 2] if window % 2 else None
         stop = start + (second or 0.0) + 20.0
-        lines += [f"gate {start - 10.0} {stop}", f"photon {start} 0"]
+        lines += [f"gate {start - PAIR_LEAD_NS} {stop}", f"photon {start} 0"]
         if second is not None:
             lines.append(f"photon {start + second} 0")
         lines.append(f"read {start + PAIR_WINDOW_NS - READ_LEAD_NS} 0")
@@ -726,12 +746,26 @@ def _pair_shares(pair_dir, header, netlist, intervals):
     return extra_shares(_store_reads(pair_dir), len(intervals))
 
 
+def pair_groups(intervals):
+    """The intervals in the fewest replays of at most PAIR_GROUP pairs, as
+    even in size as they go, in order."""
+    count = -(-len(intervals) // PAIR_GROUP)
+    size, extra = divmod(len(intervals), count) if count else (0, 0)
+    groups, first = [], 0
+    for index in range(count):
+        last = first + size + (index < extra)
+        groups.append(intervals[first:last])
+        first = last
+    return groups
+
+
 def _grouped_shares(run_dir, name, header, netlist, intervals):
-    shares = []
-    for first in range(0, len(intervals), PAIR_GROUP):
-        folder = os.path.join(run_dir, f"{name}_{first // PAIR_GROUP}")
-        shares += _pair_shares(folder, header, netlist, intervals[first:first + PAIR_GROUP])
-    return shares
+    groups = pair_groups(intervals)
+    with ThreadPoolExecutor(MAX_PARALLEL) as pool:
+        shares = pool.map(lambda item: _pair_shares(
+            os.path.join(run_dir, f"{name}_{item[0]}"), header, netlist, item[1]),
+            enumerate(groups))
+        return [share for group in shares for share in group]
 
 
 def half_packet(table):
@@ -751,19 +785,33 @@ def fine_intervals(low, high, coarse):
     return [t for t in fine if min(abs(t - c) for c in coarse) > FINE_STEP_NS / 5]
 
 
-def dead_time(run_dir, header, netlist, recovery_ns):
+def in_window(opening, intervals, shares):
+    """Pair shares with the opening table's part taken out: each divided by
+    the table at the second photon's distance from the window's opening
+    against the table at the lone references' distance."""
+    if len(shares) != len(intervals):
+        raise RuntimeError(f"{len(shares)} pair shares for {len(intervals)} intervals")
+    lone = interpolate(opening, PAIR_LEAD_NS)
+    return [share * lone / interpolate(opening, PAIR_LEAD_NS + t)
+            for t, share in zip(intervals, shares)]
+
+
+def dead_time(run_dir, header, netlist, recovery_ns, opening):
     """Sweep photon pairs about the anode's recovery; return the counting dead
     time (ns) and the second photon's share of a packet against the interval."""
     coarse = [recovery_ns + offset for offset in PAIR_OFFSETS_NS
               if recovery_ns + offset >= PAIR_LEAST_NS]
-    table = list(zip(coarse, _grouped_shares(run_dir, "pairs", header, netlist, coarse)))
+    coarse += [t for t in PAIR_TAIL_NS if t > coarse[-1]]
+    table = list(zip(coarse, in_window(
+        opening, coarse, _grouped_shares(run_dir, "pairs", header, netlist, coarse))))
     found = half_packet(table)
     if found is None:
         raise RuntimeError(f"pairs: the second photon never crosses half a packet between "
                            f"{coarse[0]:g} and {coarse[-1]:g} ns, see {run_dir}/pairs_*")
 
     fine = fine_intervals(found[0], found[1], coarse)
-    table += zip(fine, _grouped_shares(run_dir, "pairs_fine", header, netlist, fine))
+    table += zip(fine, in_window(
+        opening, fine, _grouped_shares(run_dir, "pairs_fine", header, netlist, fine)))
     table.sort()
     with open(os.path.join(run_dir, "pair_shares.txt"), "w") as text:
         text.write("# interval_ns second_share\n")
@@ -798,10 +846,10 @@ def _restart_offset(restart_dir, header, netlist, age_ns, dead_ns):
         if window % 2:
             second = start + age_ns
             third = second + intervals[window // 2]
-            lines += [f"gate {start - 10.0} {third + 20.0}",
+            lines += [f"gate {start - PAIR_LEAD_NS} {third + 20.0}",
                       f"photon {second} 0", f"photon {third} 0"]
         else:
-            lines.append(f"gate {start - 10.0} {start + 20.0}")
+            lines.append(f"gate {start - PAIR_LEAD_NS} {start + 20.0}")
         lines.append(f"read {start + PAIR_WINDOW_NS - READ_LEAD_NS} 0")
     lines.append(f"end {FIRST_WINDOW_NS + windows * PAIR_WINDOW_NS} 0")
     stimulus = os.path.join(restart_dir, "stimulus.txt")
@@ -846,10 +894,11 @@ def characterise(run_dir, header, netlist):
     drift_name, drift_keys = _drift_deck(run_dir, header, netlist)
     open_name, open_keys = _aperture_deck(run_dir, header, netlist, "open")
     close_name, close_keys = _aperture_deck(run_dir, header, netlist, "close")
+    held_name, held_keys = _aperture_deck(run_dir, header, netlist, "held")
     read_name, read_keys = _read_reset_deck(run_dir, header, netlist)
     column_name, column_keys = _column_deck(run_dir, header, netlist)
-    logs = _run(run_dir, [level_name, drift_name, open_name, close_name, read_name,
-                          column_name])
+    logs = _run(run_dir, [level_name, drift_name, open_name, close_name, held_name,
+                          read_name, column_name])
 
     reset_v, recovery_ns, step, droop, follower = level_tables(
         _results(logs[level_name], level_name, level_keys))
@@ -861,19 +910,21 @@ def characterise(run_dir, header, netlist):
     opening = aperture_table(_results(logs[open_name], open_name, open_keys), open_name, "open")
     closing = aperture_table(_results(logs[close_name], close_name, close_keys), close_name,
                              "close")
+    held = aperture_table(_results(logs[held_name], held_name, held_keys), held_name, "held")
 
-    dead_ns, rearm = dead_time(run_dir, header, netlist, recovery_ns)
+    dead_ns, rearm = dead_time(run_dir, header, netlist, recovery_ns, opening)
     restart = restarts(run_dir, header, netlist, dead_ns)
     with open(os.path.join(run_dir, "recovery_ns.txt"), "w") as note:
         note.write(f"{_number(recovery_ns)}\n")
 
     tables = {"step": step, "drift": drift, "droop": droop, "sf": follower,
-              "open": opening, "close": closing, "rearm": rearm, "restart": restart}
+              "open": opening, "held": held, "close": closing, "rearm": rearm,
+              "restart": restart}
     with open(os.path.join(run_dir, "tables.txt"), "w") as text:
         text.write(format_tables(reset_v, dead_ns, tables, reset_sel_v))
 
 
-TABLE_ORDER = ["step", "drift", "droop", "sf", "open", "close", "rearm", "restart"]
+TABLE_ORDER = ["step", "drift", "droop", "sf", "open", "held", "close", "rearm", "restart"]
 
 
 def format_tables(reset_v, dead_ns, tables, reset_sel_v):

@@ -3,9 +3,9 @@
 // ----------------------------------------------------------------------------
 // Times in ns, levels in volts. Tables come from the model bench's transistor
 // runs at one corner (+tables=FILE); without the plusarg the typical values
-// below stand in. The step against the interval to the previous event is
-// flat within 0.25% from 20 ns to 10 us; the step's one history term is the
-// time since the last reset.
+// below stand in. The step's history terms are the time since the last
+// reset, the interval to the previous photon (re-arm table) and whether the
+// last window closed inside the dead time (held table).
 `timescale 1ns/1ps
 
 module olacount_pixel (
@@ -29,13 +29,15 @@ module olacount_pixel (
   localparam int REARM = 6;     // share of a step against the recovery's age (ns)
   localparam int AGAIN = 7;     // recovery offset of a restart against its age (ns)
   localparam int DRIFT = 8;     // step's relative change against the time since RST fell (us)
+  localparam int HELD  = 9;     // OPEN after a window closed inside the dead time
+  localparam int COUNT = 10;
 
   real reset_v;
   real reset_sel_v;
   real dead_ns;
-  int  rows [9];
-  real tx   [9][ROWS];
-  real ty   [9][ROWS];
+  int  rows [COUNT];
+  real tx   [COUNT][ROWS];
+  real ty   [COUNT][ROWS];
 
   task automatic set_row(input int id, input int i, input real x, input real y);
     tx[id][i] = x;
@@ -48,7 +50,7 @@ module olacount_pixel (
     reset_v     = 1.806;
     reset_sel_v = 1.793;
     dead_ns     = 10.4;
-    for (int id = 0; id < 9; id++) rows[id] = 0;
+    for (int id = 0; id < COUNT; id++) rows[id] = 0;
     set_row(STEP,  0, 1.806,  0.0094);
     set_row(STEP,  1, 1.0,    0.0094);
     set_row(DROOP, 0, 1.806,  0.0);
@@ -57,6 +59,8 @@ module olacount_pixel (
     set_row(RESID, 0, 1.806,  0.0);
     set_row(OPEN,  0, -0.1,   0.0);
     set_row(OPEN,  1,  0.1,   1.0);
+    set_row(HELD,  0, -0.1,   0.0);
+    set_row(HELD,  1,  0.1,   1.0);
     set_row(CLOSE, 0, -0.1,   1.0);
     set_row(CLOSE, 1,  0.1,   0.0);
     set_row(REARM, 0, 10.3,   0.0);
@@ -133,6 +137,7 @@ module olacount_pixel (
       read_table(fd, "droop", DROOP);
       read_sf(fd);
       read_table(fd, "open", OPEN);
+      read_table(fd, "held", HELD);
       read_table(fd, "close", CLOSE);
       read_table(fd, "rearm", REARM);
       read_table(fd, "restart", AGAIN);
@@ -207,16 +212,34 @@ module olacount_pixel (
   end
 
   // ---- gate aperture ---------------------------------------------------------
-  real t_open  = -1.0e30;
-  real t_close = -1.0e30;
+  // A window that closes before the last photon's shaper has re-armed leaves
+  // the gate latch slow to open the next one: that window's opening follows
+  // the held table up to its last row, the reference's distance.
+  real t_open      = -1.0e30;
+  real t_close     = -1.0e30;
+  real last_photon = -1.0e30;
+  bit  held_close  = 1'b0;
+  bit  held_open   = 1'b0;
 
-  always @(posedge gate) t_open  = $realtime;
-  always @(negedge gate) t_close = $realtime;
+  always @(posedge gate) begin
+    t_open    = $realtime;
+    held_open = held_close;
+  end
+
+  always @(negedge gate) begin
+    t_close    = $realtime;
+    held_close = (t_close - last_photon < dead_ns);
+  end
+
+  function automatic real opening(input real x);
+    if (held_open && x < tx[HELD][rows[HELD]-1]) return lookup(HELD, x);
+    return lookup(OPEN, x);
+  endfunction
 
   function automatic real aperture(input real t_event);
     real share;
     if (t_open < -1.0e29) return 0.0;
-    share = lookup(OPEN, t_event - t_open);
+    share = opening(t_event - t_open);
     if (t_close > t_open)
       share = share * lookup(CLOSE, t_event - t_close);
     return share;
@@ -230,7 +253,6 @@ module olacount_pixel (
   // photon counted at less than half a packet leaves the next recovery an
   // offset in age. An event is counted when it takes half a packet or more,
   // its recovery share and its gate aperture together.
-  real last_photon = -1.0e30;
   real age_offset  = 0.0;
   real t_photon;
   real age;

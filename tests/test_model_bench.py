@@ -265,8 +265,9 @@ class DriftTable(unittest.TestCase):
 # the mean of its own two neighbours.
 SHARES = {
     "open":  [0.0, 0.01, 0.02, 0.05, 0.2, 0.5, 0.8, 0.95, 0.98, 0.99, 1.0, 1.01, 1.02, 1.015,
-              1.005],
+              1.005, 0.998, 0.996],
     "close": [1.02, 1.01, 0.99, 0.98, 0.9, 0.5, 0.2, 0.05, 0.02, 0.01, 0.0],
+    "held":  [0.0, 0.01, 0.5, 0.9, 0.97, 0.99, 1.0, 1.01, 1.02, 1.015],
 }
 
 
@@ -288,11 +289,13 @@ def aperture_values(edge):
 class ApertureTable(unittest.TestCase):
 
     def test_known_shares_opening(self):
-        table = characterise.aperture_table(aperture_values("open"), "open", "open")
-        offsets = characterise.APERTURE_OFFSETS_NS["open"]
-        self.assertEqual([offset for offset, _ in table], offsets + [20.0])
-        for (_, got), want in zip(table, SHARES["open"] + [1.0]):
-            self.assertAlmostEqual(got, want, places=9)
+        for edge in ("open", "held"):
+            table = characterise.aperture_table(aperture_values(edge), edge, edge)
+            rows = sorted(zip(characterise.APERTURE_OFFSETS_NS[edge] + [20.0],
+                              SHARES[edge] + [1.0]))
+            self.assertEqual([offset for offset, _ in table], [offset for offset, _ in rows])
+            for (_, got), (_, want) in zip(table, rows):
+                self.assertAlmostEqual(got, want, places=9)
 
     def test_known_shares_closing(self):
         table = characterise.aperture_table(aperture_values("close"), "close", "close")
@@ -306,6 +309,91 @@ class ApertureTable(unittest.TestCase):
         values["r_peak_5"] = 0.1
         with self.assertRaisesRegex(RuntimeError, "no avalanche in window 5"):
             characterise.aperture_table(values, "open", "open")
+
+
+# The held deck's references close HELD_CLOSE_NS after their photons, inside
+# the dead time; its tests keep the opening deck's gates.
+
+def gate_edges(deck_path):
+    """(rise, fall) times in ns of VGATE's pulses, from the deck's PWL."""
+    with open(deck_path) as deck:
+        text = deck.read()
+    block = text.split("VGATE gsrc 0 PWL(")[1].split("+ )")[0]
+    points = [line.split()[1:] for line in block.strip().split("\n")]
+    levels = [(float(t.rstrip("n")), value) for t, value in points]
+    rises = [t + characterise.EDGE_NS / 2 for (t, a), (_, b) in zip(levels, levels[1:])
+             if a == "0" and b != "0"]
+    falls = [t + characterise.EDGE_NS / 2 for (t, a), (_, b) in zip(levels, levels[1:])
+             if a != "0" and b == "0"]
+    return list(zip(rises, falls))
+
+
+class HeldDeck(unittest.TestCase):
+
+    def gates_of(self, edge):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = os.path.join(folder, "cells.spice")
+            with open(netlist, "w") as out:
+                out.write("* leaves\n")
+            name, _ = characterise._aperture_deck(folder, os.path.join(folder, "h.spice"),
+                                                  netlist, edge)
+            return gate_edges(os.path.join(folder, name + ".sp"))
+
+    def test_references_close_inside_the_dead_time(self):
+        gates = self.gates_of("held")
+        offsets = characterise.APERTURE_OFFSETS_NS["held"]
+        self.assertEqual(len(gates), 2 * len(offsets) + 2)
+        for window, (rise, fall) in enumerate(gates):
+            start = characterise.FIRST_WINDOW_NS + window * characterise.WINDOW_NS
+            photon = start + characterise.REFERENCE_PHOTON_NS
+            if window >= 2 and window % 2 == 0:
+                photon += offsets[window // 2 - 1]
+                self.assertAlmostEqual(rise, start + characterise.REFERENCE_PHOTON_NS, places=6)
+                self.assertAlmostEqual(fall - photon, 30.0, places=6)
+            else:
+                self.assertAlmostEqual(rise, start, places=6)
+                self.assertAlmostEqual(fall - photon, characterise.HELD_CLOSE_NS, places=6)
+
+    def test_opening_deck_unchanged(self):
+        for window, (rise, fall) in enumerate(self.gates_of("open")):
+            if window < 2 or window % 2:
+                start = characterise.FIRST_WINDOW_NS + window * characterise.WINDOW_NS
+                self.assertAlmostEqual(fall - rise, characterise.REFERENCE_GATE_NS, places=6)
+                self.assertAlmostEqual(rise, start, places=6)
+
+
+# ---- pair groups --------------------------------------------------------------
+
+class PairGroups(unittest.TestCase):
+
+    def test_even_groups_in_order(self):
+        for count, sizes in ((26, [9, 9, 8]), (12, [12]), (13, [7, 6]), (25, [9, 8, 8]),
+                             (1, [1]), (0, [])):
+            intervals = [float(k) for k in range(count)]
+            with self.subTest(count=count):
+                groups = characterise.pair_groups(intervals)
+                self.assertEqual([len(group) for group in groups], sizes)
+                self.assertEqual([t for group in groups for t in group], intervals)
+                self.assertTrue(all(len(group) <= characterise.PAIR_GROUP for group in groups))
+
+    def test_shares_in_their_window(self):
+        lead = characterise.PAIR_LEAD_NS
+        for end, share in ((0.99, 0.995), (1.02, 1.01)):
+            opening = [(lead, 1.0), (lead + 120.0, end)]
+            with self.subTest(end=end):
+                got = characterise.in_window(opening, [60.0, 120.0, 500.0],
+                                             [share, end, 0.5])
+                for g, want in zip(got, [1.0, 1.0, 0.5 / end]):
+                    self.assertAlmostEqual(g, want, places=12)
+
+    def test_shares_against_too_few_intervals(self):
+        with self.assertRaisesRegex(RuntimeError, "3 pair shares for 2 intervals"):
+            characterise.in_window([(0.0, 1.0)], [20.0, 30.0], [1.0, 1.0, 1.0])
+
+    def test_tail_beyond_the_coarse_sweep(self):
+        self.assertGreater(min(characterise.PAIR_TAIL_NS), 18.0 + max(characterise.PAIR_OFFSETS_NS))
+        self.assertLess(max(characterise.PAIR_TAIL_NS) + 20.0,
+                        characterise.PAIR_WINDOW_NS - characterise.READ_LEAD_NS)
 
 
 # ---- pixel subcircuit -----------------------------------------------------------
@@ -349,6 +437,7 @@ TABLES = {
     "droop":   [(1.8, 0.0)],
     "sf":      [(1.8, 1.05, 0.0), (1.0, 0.25, 0.0)],
     "open":    [(-0.1, 0.0), (0.1, 1.0)],
+    "held":    [(-0.1, 0.0), (0.1, 1.0)],
     "close":   [(-0.1, 1.0), (0.1, 0.0)],
     "rearm":   [(1.0, 0.0), (2.0, 1.0)],
     "restart": [(0.0, 0.0)],
@@ -380,6 +469,65 @@ class ModelOnTables(unittest.TestCase):
         self.assertEqual(packets, 2)
         self.assertAlmostEqual(reads[0][2], 1.8, places=9)
         self.assertAlmostEqual(1000 * (reads[0][2] - reads[1][2]), 24.0, places=6)
+
+
+# Dead time 1.5 ns. The first window closes 0.5 ns after its photon, inside
+# the dead time, so the next window opens on the held table: 0.2 ns in, its
+# photon takes 0.9 of a packet (1.1 with the second table). A window closed
+# 10 ns after its photon leaves the opening table, and 0.5 ns in, past the
+# held table's last row, the opening table holds as well.
+
+HELD_ITEMS = [("rst", 0.0, 100.0), ("read", 150.0, 0.0),
+              ("gate", 200.0, 201.0), ("photon", 200.5, 0.0), ("read", 300.0, 0.0),
+              ("gate", 400.0, 402.0), ("photon", 400.2, 0.0), ("read", 450.0, 0.0),
+              ("gate", 500.0, 520.0), ("photon", 510.0, 0.0), ("read", 650.0, 0.0),
+              ("gate", 700.0, 702.0), ("photon", 700.2, 0.0), ("read", 750.0, 0.0),
+              ("gate", 800.0, 801.0), ("photon", 800.5, 0.0), ("read", 850.0, 0.0),
+              ("gate", 900.0, 902.0), ("photon", 900.5, 0.0), ("read", 950.0, 0.0)]
+
+
+class HeldModel(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp()
+        cls.vvp = os.path.join(cls.folder, "model.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", cls.vvp] + bench.MODEL, check=True)
+        cls.changes = os.path.join(cls.folder, "changes.txt")
+        bench.write_changes(cls.changes, sorted(HELD_ITEMS, key=lambda item: item[1]))
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def run_model(self, text):
+        tables = os.path.join(self.folder, "tables.txt")
+        with open(tables, "w") as out:
+            out.write(text)
+        return bench.simulate(["vvp", "-n", self.vvp], self.folder, "model", tables,
+                              self.changes)
+
+    def test_held_opening_of_both_signs(self):
+        for held, share in (([(-0.1, 0.0), (0.1, 0.8), (0.3, 1.0)], 0.9),
+                            ([(-0.1, 0.0), (0.1, 1.2), (0.3, 1.0)], 1.1)):
+            with self.subTest(share=share):
+                text = characterise.format_tables(1.8, 1.5, dict(TABLES, held=held), 1.79)
+                reads, packets = self.run_model(text)
+                self.assertEqual(packets, 6)
+                store = [row[2] for row in reads]
+                steps = [1000 * (a - b) for a, b in zip(store, store[1:])]
+                for got, want in zip(steps, [10.0, 10 * share, 10.0, 10.0, 10.0, 10.0]):
+                    self.assertAlmostEqual(got, want, places=6)
+
+    def test_garbled_held_table(self):
+        text = characterise.format_tables(1.8, 1.5, TABLES, 1.79)
+        self.assertIn("held 2\n-0.1 0\n0.1 1\nclose 2\n", text)
+        for garbled in (text.replace("held 2\n-0.1 0\n0.1 1\n", ""),
+                        text.replace("held 2\n-0.1 0\n0.1 1\n", "held 2\n-0.1 0\n0.1 x\n"),
+                        text.replace("held 2\n", "held 0\n")):
+            with self.subTest(garbled=garbled), \
+                    self.assertRaisesRegex(bench.BenchError, "failed"):
+                self.run_model(garbled)
 
 
 # The step is 10% larger 1 us after RST's fall and 10% smaller from 11 us,
