@@ -8,7 +8,8 @@ OLACOUNT design review: findings and the runs that answer them
 The findings DR1 to DR8 come from the review of the plan, DR9 to DR17 from
 the review of the first cut, C1 and C2 from the second review of the plan,
 DR18 to DR26 from the review of the built pixel, and DR27 to DR31 from the
-review of the array plan. Each row gives the failing case, its severity
+review of the array plan; A1 to A4 are the cases of that review that it
+found to hold and that concern the column, each now run. Each row gives the failing case, its severity
 (high: a locked row or the counting function fails; medium: a budget or a
 corner case fails; low: a margin), the fix or the reason for none, the run
 that covers it and its result.
@@ -163,9 +164,9 @@ The table below holds every finding with its answer.
    * - DR20 column offset and row-coupled reset
      - COL's reset level spreads by 21.5 mV
      - high
-     - not answered here: the shared column with correlated double sampling is the next work
-     - none yet
-     - open
+     - the shared column reads each pixel's signal and then its own reset with SEL high (correlated double sampling); the sequencer resets a row with SEL high in its read
+     - row ``cds_count_error`` (CDS bench, 50 fixed-seed samples of the extracted pixel and column at tt, ss_cold and ff_hot); column bench rows ``out_step``, ``out_inl``, ``out_settle``
+     - @@DR20
    * - DR21 the model's aperture never compared
      - model rows blind to a 3 ns shift of the aperture tables
      - medium
@@ -223,15 +224,43 @@ The table below holds every finding with its answer.
    * - DR30 the column amplifier's stability in one loop only
      - clamp closed
      - high
-     - not answered here: the shared column is the next work
-     - none yet
-     - open
+     - a 260 kohm resistor in series with the clamp switch, so both phases feed back C2/(C1 + C2) above about 1 MHz; VREF 1.3 V so that OUT's range fits at 1.62 V; the signal phase at least 0.6 us (doc/failures.md, items 57 and 59)
+     - rows ``column_pm_read``, ``column_pm_clamp``, ``column_dc_gain``, ``column_range``, ``column_range_top`` (loop broken at the amplifier's input on the extracted column, both phases, 0.5 pF on OUT); fault ``clamp_resistor_shorted``
+     - @@DR30
    * - DR31 the array's rows would not fit CI
      - 28.5 minutes of CI
      - medium
      - new rows only where they bind (the IREF ends at one corner each), new faults on short benches (the tile's LVS), long sweeps as make targets (``make gate-rate``)
-     - the CI time of this landing, in its note
-     - ``make test`` took 18.3 minutes on the 8-core machine (87 CPU-minutes)
+     - the CI time of each landing, in its note
+     - ``make test`` took 18.3 minutes on the 8-core machine (87 CPU-minutes) before the column; @@DR31
+
+The cases of the array plan's review that concern the column, with the run
+that now answers each, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 28 34
+
+   * - Case
+     - Plan
+     - Run
+     - Result
+   * - A1 read timing
+     - reset complete by 213 ns leaves 287 ns of a 0.5 us settle; 2 us a row
+     - row ``out_settle`` (column bench, OUT at its sample against 2 us later); row ``column_settle`` (block alone)
+     - @@A1
+   * - A2 ranges at 1.62 V
+     - COL 1.0 to 0.46 V, OUT down to about 0.53 V
+     - rows ``column_range``, ``column_range_top``; column bench (OUT at 48 counts, ``out_full_v``)
+     - @@A2
+   * - A3 droop while a row waits for its read
+     - 0.36 to 0.61 step over 64 rows at 85 C
+     - row ``read_wait`` (wait bench, 88.2 us at 0 and 48 counts, 85 C, every corner)
+     - @@A3
+   * - A4 noise of the two pixel resets
+     - about 0.9 mV at OUT, budget 0.1 count
+     - estimate from .noise (column_ac) and kT/C, doc/datasheet.md section 6
+     - @@A4
 
 3. Budgets moved or missed
 ==========================
@@ -299,3 +328,35 @@ every locked row and every row of the project's own still met.
      - 1.8 uA at 1 MHz
      - 2.32 uA with the gate at 50 MHz, 1.76 uA at 1 MHz
      - the limit 2.5 uA is judged at 50 MHz (DR19)
+   * - Column: C1, C2
+     - 400 fF and 200 fF, MIM units of one geometry
+     - four and two 6.9 x 6.9 um units in one common-centroid array
+     - met
+   * - Column amplifier
+     - 60 dB; 60 degrees in both phases
+     - @@BAMP
+     - a 260 kohm resistor in series with the clamp switch (DR30)
+   * - Column output range
+     - VREF 1.4 V, the range fitting at 1.62 V
+     - VREF 1.3 V; OUT from VREF + 30 mV down to 0.25 V
+     - at 1.4 V the output stage would leave saturation at the top of the range at 1.62 V
+   * - Column settling
+     - OUT within 0.5 mV 0.5 us after RST falls
+     - @@BSETTLE
+     - met; the signal phase needs 0.6 us, not 0.4 us (doc/failures.md, item 59)
+   * - Column current
+     - sink 2 uA, amplifier at most 20 uA
+     - @@BCUR
+     - met
+   * - Column noise
+     - 0.1 count rms at OUT (estimate)
+     - @@BNOISE
+     - met; the amplifier's white noise is the largest term
+   * - Wait for the read
+     - 0.5 count at 85 C, 64 rows
+     - @@BWAIT
+     - met; the row is 1.4 us, not 2 us
+   * - Count error after CDS
+     - 0.25 count sigma, 50 samples
+     - @@BCDS
+     - met

@@ -16,6 +16,12 @@ the blocks included. A real-number SystemVerilog model
 (`model/olacount_pixel.sv`) takes its tables from the extracted tile at each
 corner and runs the long records, and a frame sequencer
 (`rtl/olacount_seq.sv`) goes through the stock OpenROAD flow on sky130hd.
+
+A shared column block (`cells/olacount_column.spice`, drawn 30 x 26.5 um,
+one array column wide) sits under every array column: it sinks the
+followers' current and reads each pixel by correlated double sampling, its
+signal and then its own reset with the row still selected, so that OUT is
+free of the follower's offset. The sequencer reads up to 64 rows into it.
 The three sign-off configurations end `SIGNOFF PASS`.
 
 ## 1. Block diagram
@@ -37,8 +43,11 @@ The three sign-off configurations end `SIGNOFF PASS`.
    |                     C_S = 4 MIM units on STORE; reset PMOS (RST_N slow)
    | STORE (pixel net `store`)
  [olacount_readout]      follower nfet_01v8_lvt, PMOS select in its drain
-   | COL
- column load (bench)     2 uA nfet sink + 0.5 pF
+   | COL (64 rows, 0.3 pF)
+ [olacount_column]       2 uA sink mirrored from IBIAS; C1 (4 MIM units) COL -> N,
+   |                     C2 (2 units) N -> OUT; clamp switch + 260 kohm N -> OUT;
+   |                     two-stage amplifier, N against VREF (1.3 V)
+   | OUT = VREF - (C1/C2) x (reset level - signal level)
 ```
 
 Pixel ports (`cells/olacount_pixel.spice`, the tile's labels): ANODE GATE RST
@@ -47,6 +56,12 @@ SEL IREF COL VDD VSS. GATE, RST and SEL are active high at 0/VDD; IREF sinks
 while SEL is high. The pixel counts with SEL low and is read with SEL high;
 GATE opens no earlier than 1 us after RST falls, in windows down to 2 ns every
 20 ns (50 MHz). The SPAD's excess bias may be 1.0 to 1.5 V.
+
+Column ports (`cells/olacount_column.spice`): COL IBIAS VREF CLAMP OUT VDD
+VSS. IBIAS takes 2 uA into the block; VREF is 1.3 V; CLAMP is active high at
+0/VDD. A row is read in 1.4 us: SEL high with CLAMP high for at least 0.6 us,
+CLAMP low, the row's RST high for 0.2 us with SEL still high, and OUT sampled
+0.5 us after RST falls (`doc/datasheet.md`, section 6).
 
 ## 2. Results
 
@@ -159,12 +174,12 @@ runs the unit tests alone; `make flow` runs the sequencer's flow alone.
 
 | Folder | What |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE with the reasons for sizes beside the devices; `olacount_pixel.spice` wires them |
-| `layout/` | one klayout.db script a block (core, quench, shaper, readout), `olacount_pixel.py` the tile that places them, `draw.py` the layer table and the contact, via, label and picture primitives they share |
-| `benches/` | plain ngspice decks; `benches/lib/` the SPAD model, sources, column load and the shared frame |
+| `cells/` | one block a file, hand-written SPICE with the reasons for sizes beside the devices; `olacount_pixel.spice` wires the pixel's; `olacount_column.spice` is the shared column |
+| `layout/` | one klayout.db script a block (core, quench, shaper, readout, column), `olacount_pixel.py` the tile that places the pixel's, `draw.py` the layer table and the contact, via, label and picture primitives they share |
+| `benches/` | plain ngspice decks, and `column_loop.py`, the column's loop-gain command bench; `benches/lib/` the SPAD model, sources, and the shared frames (the pixel with the column as its load; the pixel on a 64-row line read by the column) |
 | `signoff/` | `olacount.toml` (the pixel), `olacount_blocks.toml` (the drawn blocks and the tile), `olacount_core.toml` (the core), the locked limits copies (never edited), `crossings.toml`, `pending` |
 | `doc/` | datasheet, design review (`design_review.rst`), failures, crossings, figures, records, gate rate, plots |
-| `model/` | the pixel model and its replay testbench; `bench.py` and `characterise.py`, the model bench; `records.py`, the long records |
-| `rtl/`, `flow/` | the frame sequencer, its benches and their script; the stock flow's configuration, constraints and timing script |
-| `tools/` | `measure.py` (step, INL and aperture for the benches' post scripts), the plot scripts, `gate_rate.py` and `figures.py` (the figures tables) |
+| `model/` | the pixel and column models and their replay testbench; `bench.py` and `characterise.py`, the model bench; `records.py`, the long records |
+| `rtl/`, `flow/` | the frame sequencer with the column's row read, its benches and their script; the stock flow's configuration, constraints and timing script |
+| `tools/` | `measure.py` (step, INL, aperture and the column's read for the benches' post scripts), the plot scripts, `gate_rate.py` and `figures.py` (the figures tables) |
 | `tests/` | `test_measure.py` and `test_model_bench.py` with their cases in `tests/cases/`; deliberate-bug patches for the `[[fault]]` entries in `tests/faults/` |

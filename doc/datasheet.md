@@ -8,7 +8,7 @@ inside the gate removes one packet Q = I_DIS x T_W from the storage node
 STORE, and a source follower puts STORE on the column while the row is
 selected. It counts 48 events as steps of 9.1 to 11.3 mV on STORE with no
 trim, and goes on counting, less linearly, until the step falls below 7 mV
-(section 8).
+(section 9).
 
 The discharge current I_DIS (1 uA) is twice the reference current, mirrored
 by two long-channel units of the replica that IREF biases. It is never
@@ -18,13 +18,18 @@ geometry (C_S is four such units), so the packet follows C_S across the MIM
 corner. GATE is sampled by a latch at the event's own edge, so a packet is
 whole or none and the gate's edges are the aperture's edges.
 
+A shared column block under every array column (section 6) reads each
+pixel twice, its signal and then its own reset with the row still selected,
+and outputs the difference on OUT, so the follower's offset and the charge
+that a reset takes from the column cancel.
+
 Every block is drawn, and the pixel is one tile of 30 x 26.6 um that abuts
-in both directions (section 10). Every transistor figure below simulates the
+in both directions (section 11). Every transistor figure below simulates the
 tile extracted whole, the wires between the blocks included, unless it names
 a block alone. A real-number SystemVerilog model, its tables measured on the
-extracted tile at each corner, runs the long records, and a frame sequencer
-drives the pixel's GATE, RST and SEL. Figures are from `make test` on
-2026-12-21 (the run that section 6 names) unless another run is named.
+extracted tile and column at each corner, runs the long records, and a
+frame sequencer drives GATE, each row's RST and SEL, and the column's CLAMP. Figures are from `make test` on
+2026-12-21 (the run that section 7 names) unless another run is named.
 
 ## 2. Pins
 
@@ -42,7 +47,7 @@ The pixel's pins (`cells/olacount_pixel.spice`) are listed below.
 
 ## 3. Operating conditions
 
-The conditions below hold for every figure of section 6.
+The conditions below hold for every figure of section 7.
 
 | Quantity | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -51,13 +56,13 @@ The conditions below hold for every figure of section 6.
 | SPAD excess bias | 1.0 | 1.5 | 1.5 | V |
 | IREF | 0.4 | 0.5 | 0.6 | uA |
 | Gate rate, 2 ns windows | | | 50 | MHz |
-| Column load (bench) | | 2 uA sink, 0.5 pF | | |
+| Column | | olacount_column, VREF 1.3 V, IBIAS 2 uA, 0.3 pF of line, 0.5 pF on OUT | | |
 
 Below 1.0 V of excess bias the anode's peak nears INV1's trip point: at
 0.9 V no packet is taken at ss_cold and fs_hot (doc/failures.md, item 23).
 The step goes as IREF to the power 0.44 to 0.48 (count bench), so a
 column's bias error becomes a gain error that the array must calibrate. The
-pixel's current rises with the gate rate (section 9), and the 2.5 uA limit
+pixel's current rises with the gate rate (section 10), and the 2.5 uA limit
 holds up to about 65 MHz.
 
 ## 4. Frame
@@ -71,23 +76,25 @@ A frame runs as follows. The benches, the model and the sequencer keep to it.
    pixel is dead for 9.6 to 18.0 ns (the interval at which a second photon
    takes half a packet). A photon in that time is lost and starts the
    recovery again.
-3. Read with SEL high. STORE is 12.0 to 16.5 mV higher with SEL high than
-   with it low, the same at every count. COL is sampled at the end of a SEL pulse
-   of at least 0.4 us.
+3. Read with SEL high, row by row, through the shared column (section 6).
+   STORE is 12.0 to 16.5 mV higher with SEL high than with it low, the same
+   at every count. The signal is sampled at the end of a signal phase of at
+   least 0.6 us, and the row is then reset with SEL still high.
 
 From zero supply the first frame after the supply reaches VDD is already
 settled (startup bench, 1.55 us at every corner).
 
 ## 5. Frame sequencer
 
-`rtl/olacount_seq.sv` runs the frame of section 4 from a 100 MHz clock, so
-every time below is a count of 10 ns cycles. Gate edges finer than a cycle
-come from a delay line after GATE, outside the sequencer. The reset is
-synchronous and active low (reset_n); after it RST is high and GATE, SEL,
-SAMPLE and BUSY are low. Registers are written through reg_write,
-reg_address[2:0] and reg_data[9:0]. A write to a timing register from START
-until the frame ends is dropped, so a frame runs with the values it started
-with; CONTROL may be written at any time.
+`rtl/olacount_seq.sv` runs the frame of section 4 for one array column of up
+to 64 rows from a 100 MHz clock, so every time below is a count of 10 ns
+cycles. Gate edges finer than a cycle come from a delay line after GATE,
+outside the sequencer. The reset is synchronous and active low (reset_n);
+after it every RST and CLAMP are high and GATE, every SEL, SAMPLE and BUSY
+are low. Registers are written through reg_write, reg_address[2:0] and
+reg_data[9:0]. A write to a timing register from START until the frame ends
+is dropped, so a frame runs with the values it started with; CONTROL may be
+written at any time.
 
 | Address | Register | Bits | Reset | Function |
 |---|---|---|---|---|
@@ -97,19 +104,128 @@ with; CONTROL may be written at any time.
 | 3 | WINDOWS | 8 | 1 | N, gate windows in a frame; 0 gives a read of the reset level |
 | 4 | GATE | 10 | 1 | GATE high time of each window; 0 counts as 1 |
 | 5 | PERIOD | 10 | 10 | window start to window start, never less than GATE + 1 |
-| 6 | SELECT | 10 | 40 | SEL high time, never less than 40 (0.4 us); SAMPLE is its last cycle |
+| 6 | SELECT | 10 | 60 | signal phase of each row, never less than 60 (0.6 us) |
+| 7 | ROWS | 10 | 64 | rows read in a frame, 1 to 64; 0 reads one row and a value above 64 reads 64 |
+
+The outputs are GATE, one SEL and one RST line a row (sel[63:0],
+rst[63:0]), CLAMP to the column, SAMPLE and BUSY, each from a flop. A row's
+RST is high in the whole reset between frames and in its own read reset.
+Every SEL is low while GATE counts, and CLAMP is high outside the reads.
+After the last window the rows are read in order from row 0, each in
+SELECT + 80 cycles as section 6 shows, and a frame lasts RESET + WAIT +
+N x PERIOD + ROWS x (SELECT + 80) cycles.
 
 The wait and select floors hold whatever is written. The sequencer is
-checked around the pixel model in Icarus and Verilator (3187 checks each,
-boundary values of every register and writes during a frame among them, no
-failure). Its reset test in Icarus finds no unknown state, timer, register or
-output after reset and times a frame at the reset values. It routes through
-the stock OpenROAD flow on sky130hd (120 x 120 um die) with no DRC violation
-or unrouted net. With a 5% derate its setup slack is 1.87 ns at the slow
-corner (ss, -40 C, 1.60 V) and 6.34 ns at the fast one (ff, -40 C, 1.95 V),
-and its hold slack 0.50 ns and 0.088 ns.
+checked around two instances of the pixel model, on row 0 and on the last
+row read, in Icarus and Verilator (@@SEQCHECKS checks each, no failure). The
+bench computes each cycle's SEL, read RST, CLAMP and SAMPLE from the
+register values and compares them, counts every read by CDS from the model's
+levels, and runs boundary values of every register (ROWS 0, 1, 2, 64, 65
+and 1023 among them) and writes during a frame and during a read. Its reset
+test in Icarus finds no unknown state, timer, register or output bit after
+reset and times a 64-row frame at the reset values. It routes through the
+stock OpenROAD flow on sky130hd (160 x 160 um die, since the 128 row flops
+double the cell area) with no DRC violation or unrouted net. With a 5%
+derate its setup slack is @@SETUP ns at the slow corner (ss, -40 C, 1.60 V)
+and @@SETUPF ns at the fast one (ff, -40 C, 1.95 V), and its hold slack
+@@HOLDS ns and @@HOLDF ns.
 
-## 6. Performance
+## 6. Shared column
+
+`cells/olacount_column.spice` is the block under every array column. It
+sinks the followers' current and reads each pixel twice, its signal and
+then its own reset with the row still selected, through a switched-capacitor
+amplifier whose output is the difference (correlated double sampling). The
+follower's offset and the charge that a reset takes from the column are in
+both samples and cancel. The block's pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| COL | in | column line from every pixel's follower; the block sinks 2 uA from it |
+| IBIAS | in | bias current, 2 uA into the pin; the sink and the amplifier's currents are mirrors of it |
+| VREF | in | reference level, 1.3 V; OUT sits there while the clamp is closed |
+| CLAMP | in, 0/VDD | active high: the amplifier in unity feedback, C1 takes the signal level |
+| OUT | out | VREF - (C1/C2) x (reset level - signal level) once the row is read |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+C1 (four MIM units of 6.9 x 6.9 um, about 400 fF) runs from COL to the
+amplifier's inverting input N, and C2 (two units) from N to OUT. The clamp
+switch joins N to OUT through a 260 kohm poly resistor. The amplifier has
+two stages: an nMOS pair (W 16 L 1) with an LVT pMOS mirror, then an LVT
+pMOS common-source stage with a 12 uA sink. It is compensated by three MIM
+units with a 36 kohm nulling resistor and draws 18.6 uA. Because of the
+clamp resistor, the loop feeds back C2/(C1 + C2) of OUT above about 1 MHz
+in both phases, so one compensation serves both. VREF is 1.3 V rather than
+1.4 V, so that at 1.62 V OUT's whole range, from VREF + 30 mV down to
+0.25 V, keeps the output stage and its sink in saturation. C1 and C2 lie
+in one common-centroid array over the devices (section 11).
+
+A row is read in the phases below, counted from its SEL's rise at the
+sequencer's default SELECT of 60 cycles.
+
+| Phase | Cycles | Time (us) | State |
+|---|---|---|---|
+| Signal | SELECT, at least 60 | 0 to 0.6 | SEL and CLAMP high; COL settles to the signal level, N to VREF plus the amplifier's offset |
+| Hold | 5 | 0.6 to 0.65 | CLAMP low; C1 holds the signal level |
+| Read reset | 20 | 0.65 to 0.85 | the row's RST high, SEL still high |
+| Settle | 50 | 0.85 to 1.35 | COL settles to the reset level and OUT to the result; SAMPLE is the last cycle |
+| Gap | 5 | 1.35 to 1.4 | every SEL low |
+
+The signal phase needs its 0.6 us on the first row after the windows. COL
+then rises from ground by up to 1.3 V, which throws the clamped amplifier
+out of its range, and it recovers through the clamp resistor in about
+160 ns. N is within 0.013 mV of its level 0.6 us after SEL rises, against
+2.5 mV at 0.4 us (ff_hot, column block alone on a scratch bench).
+
+The table below gives the column's figures over the five corners from the
+run of section 7. Block figures come from the drawn column alone
+(`signoff/olacount_blocks.toml`), read figures from the extracted tile and
+column on a line of 64 rows (`benches/column.sp`: 0.3 pF of wire, the row
+read before at the other end of the range, 62 deselected followers).
+
+| Quantity | Limit | Value | Bench |
+|---|---|---|---|
+@@COLTABLE
+
+Correlated double sampling removes the follower's offset from the count.
+The CDS bench reads a 16-count frame of 50 fixed-seed mismatch samples of
+pixel and column. Its count error is the count read at OUT (against VREF,
+with the column's design gain of 2 x 0.87 and the sample's own step) less
+the 16 counts given. The same samples read at COL against a fixed level, as
+a single sample would without the column, are listed beside it.
+
+| Corner | Count error at OUT, sigma | At COL, sigma |
+|---|---|---|
+@@CDSTABLE
+
+Its mean is a constant of the array (the SEL-state offset at zero counts and
+the gain's departure from its design value), which one dark frame removes.
+The step's own mismatch is not part of the figure, since test events
+calibrate each pixel's gain.
+
+The noise at OUT is an estimate, because ngspice's devices are silent in
+transient. It is the sum of the terms below at tt, with one count
+17.5 mV at OUT.
+
+| Source | At OUT (mV rms) | Counts |
+|---|---|---|
+| Frame reset and read reset, kT/C on C_S (82 fF) each, uncorrelated, times 2 x 0.87 | 0.55 | 0.032 |
+| Clamp, kT/(C1 + C2) on N, times (C1 + C2)/C2 | 0.25 | 0.014 |
+| Amplifier, .noise at OUT with the clamp open, 1 kHz to 100 MHz (column_ac, extracted) | 0.56 | 0.032 |
+| Total, root of the sum of squares | 0.82 | 0.047 |
+
+A row that is read last waits for the reads of the rows before it with its
+STORE holding. Over 63 reads of 1.4 us (88.2 us) at 85 C it loses at most
+@@WAIT count (wait bench, every corner), so a column of up to @@ROWSMAX rows
+keeps the loss within 0.5 count at the default timing.
+
+OUT against the count at the five corners, and the read of the 48-count
+frame at tt (SEL, CLAMP, RST, COL and OUT), from the same run (`make
+corners-plot`):
+
+![column bench](plots/column_out.png)
+
+## 7. Performance
 
 The table below gives every row of the specification and of the project at
 the five locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, MIM
@@ -163,19 +279,23 @@ every corner where they are judged. The drawn core alone holds its droop to
 The crossings of the ranges that the locked corners do not cover are
 recorded in `doc/crossings.md`.
 
-## 7. Behavioural model
+## 8. Behavioural model
 
-`model/olacount_pixel.sv` is a real-number model of the pixel. Its tables are
+`model/olacount_pixel.sv` is a real-number model of the pixel, and
+`model/olacount_column.sv` of the shared column's read. Their tables are
 measured on the transistors at each corner by the model bench
 (`model/bench.py` with `model/characterise.py`), through the whole event
-chain of SPAD model and the extracted tile:
+chain of SPAD model, extracted tile and extracted column:
 
 | Table | Against | Measured by |
 |---|---|---|
 | step | STORE, 8 levels from the reset level down 1.2 V | one event at each level, STORE read with SEL low; levels below the reset level start by .ic with VBS where a real reset leaves it |
 | droop | STORE, the same levels | a 2 us hold at each level |
-| SF transfer and SEL residue | STORE held with SEL low | a 0.4 us SEL pulse at each level |
+| drift | time since RST fell, 1.2 to 80 us | one real reset, then ten lone events in reference gates, each against the step table at its own level |
+| SF transfer and SEL residue | STORE held with SEL low | a 0.6 us SEL pulse at each level, COL read 0.58 us into it; STORE read 1.05 us after SEL falls, once the column has taken COL down |
 | reset level | | a real reset |
+| read-reset level | | a reset with SEL high, as the column's read gives it |
+| column transfer (`model/olacount_column.sv`) | COL's change after the clamp opens, -0.05 to 0.65 V | the column block alone, COL driven through 30 kohm and 0.3 pF, OUT read 0.5 us after each step |
 | aperture, opening and closing edge | photon time from the edge, -1 to +10 ns (opening) and -30 to +1 ns (closing) | one event per window, each between two references |
 | re-arm share | interval to the previous photon | photon pairs, coarse and then 25 ps steps |
 | restart offset | age of a photon in recovery | three photons, the third swept |
@@ -191,10 +311,10 @@ n x tau = 1 by 3.0 mV at most. The step against the interval to the previous
 event is flat within 0.73% (interval bench), so the model has no history
 term.
 
-## 8. Long records
+## 9. Long records
 
 `make records` runs the model bench at the five corners and then the model
-alone. Its record is `doc/records.md`, with the plots of section 9.
+alone. Its record is `doc/records.md`, with the plots of section 10.
 
 The following table gives, at each corner, where the pixel leaves its linear
 range: the count at which the step first falls below 7 mV, and the largest
@@ -218,7 +338,7 @@ always upward, because a restart in recovery comes short of a full one. Each
 train holds 1,000,000 photons (`make records`, 2026-12-21, on the tables of
 the extracted tile).
 
-## 9. Curves
+## 10. Curves
 
 STORE and COL against the count, and the 48 steps on STORE, at tt
 (`make count`):
@@ -248,7 +368,7 @@ in `doc/gate_rate.md`):
 
 ![current against the gate rate](plots/gate_rate.png)
 
-The pixel tile (30 x 26.6 um, `make layout`, section 10): the core at the
+The pixel tile (30 x 26.6 um, `make layout`, section 11): the core at the
 bottom left with the readout at its right, the row band above them, the
 shaper above the band, the quench under the SPAD region at the right.
 
@@ -266,7 +386,16 @@ and CB on the MIM above them.
 
 ![core layout](plots/core_layout.png)
 
-## 10. Blocks and tile
+The drawn column (30 x 26.5 um, one array column wide): the MIM array over
+the whole block, C1 on the outer units of the top two rows and C2 on the
+middle ones, the compensation units in the bottom row; the device rows under
+it, the clamp corner at the bottom left, the clamp resistor up the left edge
+and the nulling resistor up the right edge; COL comes down on metal5 at the
+tile's x.
+
+![column layout](plots/column_layout.png)
+
+## 11. Blocks and tile
 
 Every block is drawn by its own klayout.db script in `layout/` and checked
 alone in KLayout, Magic and netgen (`signoff/olacount_blocks.toml` and
@@ -280,7 +409,8 @@ the device in its cell file.
 | olacount_shaper | 19.05 x 15.00 | INV1 (LVT pull-down), INV1B; gate latch on GATE closed by A_N; ramp node B with C_D (one 3 x 3 um MIM unit), a drain-side switch and 8 nfet_01v8_lvt W 0.80 L 1 on VBS; LVT inverter detector; NOR3 (its GLB PMOS W 1), buffer, P inverter and P_N transmission gate; VBS pseudo-resistor, a 14 x 14 um MIM, and its reset tie released on a ramp mirrored from VB | T_W at IREF 0.5 uA, 0.68 to 0.92 ns: 0.740 to 0.905 ns |
 | olacount_core | 19.05 x 8.65 | C_S four 3 x 3 um MIM units; reset PMOS W 0.42 L 0.5 with a slow RST_N; SW1, SW2 nfet W 0.42 L 3; MDIS 2 units and MREP 1 unit, nfet W 1 L 4; CB 7 x 7 um MIM | droop over 20 us at 85 C, at most 1 step: 0.041 to 0.095 step |
 | olacount_readout | 2.35 x 8.65 | follower nfet_01v8_lvt W 0.42 L 0.15; drain-side select pfet W 0.42 L 0.5 | COL settled to 0.1 mV after a row change, at most 1 us: 211 to 228 ns |
-| olacount_seq | 120 x 120 (die) | frame sequencer, about 700 sky130_fd_sc_hd cells after the flow's repair | |
+| olacount_column | 30.00 x 26.50 | C1, C2 and the compensation capacitor as nine 6.9 x 6.9 um MIM units in three rows (C1 C2 C1 over C1 C2 C1 in common centroid, the three compensation units below), the devices under them; input pair as dummy A A B B B B A A dummy; mirror load dummy A B B A dummy; the W 2 L 2 bias units in two rows between dummies; clamp and nulling resistors as poly segments along the two side edges | C1/C2, clamp-closed and clamp-open phase margins, gain, current, settling and start-up: @@COLBLOCK |
+| olacount_seq | 160 x 160 (die) | frame sequencer, @@CELLS sky130_fd_sc_hd cells after the flow's repair | |
 
 The tile (`layout/olacount_pixel.py`) places the four blocks and draws only
 what joins them. Its figures are listed below.
@@ -299,7 +429,15 @@ and Magic (signoff's drc on a scratch GDS, 2026-12-21) once 1.15 um is left
 above the shaper (doc/failures.md, item 46); that array is not part of `make
 test`.
 
-## 11. Limitations
+## 12. Limitations
+
+- The column's clamp resistor (res_xhigh_po, 260 kohm) loses its
+  temperature coefficient in ngspice, so its value over temperature is the
+  model's and not the kit's measured one; the clamp-closed margin rises
+  with the resistance.
+- A signal phase shorter than 0.6 us leaves the first row after the windows
+  unsettled (section 6); the sequencer's floor keeps it.
+- The column's noise is an estimate from .noise and kT/C (section 6).
 
 - Budgets of the plan that are missed with every row met
   (doc/design_review.rst, section 3): I_DIS moves 2.46% during a packet at
@@ -315,9 +453,9 @@ test`.
   milliseconds (faster at 85 C). The model takes its tables in the state
   that a reset leaves.
 - The pixel's current reaches the 2.5 uA limit near a 65 MHz gate rate
-  (section 9).
+  (section 10).
 - A photon that re-avalanches an anode in recovery restarts it short of a
   full restart, so at high rates the pixel counts slightly more than the
-  paralyzable relation (section 8).
+  paralyzable relation (section 9).
 - Figures are from simulation: ngspice's devices are silent in transient, and
   no noise figure is given.
