@@ -14,8 +14,9 @@ found to hold and that concern the column, each now run. Each row gives the fail
 corner case fails; low: a margin), the fix or the reason for none, the run
 that covers it and its result.
 
-Every figure is from ``make test`` on 2026-12-21 (the run that ``doc/figures.md``
-and the README quote) unless another run is named. In that run the pixel is
+Every figure is from the ``make test`` of ``bash .ci/run`` on a clean clone on
+2026-12-21 (the run that ``doc/figures.md`` and the README quote) unless
+another run is named. In that run the pixel is
 its drawn tile extracted whole; the core's own rows simulate the extracted
 core alone, and each block's own row the extracted block alone. A slip named
 in a row was applied to a scratch copy of the project, never to the product.
@@ -74,9 +75,9 @@ The table below holds every finding with its answer.
    * - DR7 model fitted to separate benches
      - model row
      - high
-     - model bench through the whole event chain of the extracted tile; levels below the reset level take VBS as a real reset leaves it (doc/failures.md, item 51); per-step residual checked
-     - rows ``model`` and ``model_step`` (model bench, Icarus and Verilator)
-     - COL within 0.16 to 1.45 mV of the transistors (limit 5); each COL step within 0.61 to 0.99% (limit 1); the two simulators agree exactly
+     - model bench through the whole event chain of the extracted tile and column; levels below the reset level take VBS as a real reset leaves it (doc/failures.md, item 51); the step's drift after a reset, the held opening and the long tables (item 65); per-step residual checked; the column's read compared at OUT
+     - rows ``model``, ``model_step`` and ``model_out`` (model bench, Icarus and Verilator)
+     - COL within 0.16 to 0.75 mV of the transistors (limit 5); each COL step within 0.37 to 0.48% (limit 1); OUT within 0.42 to 3.25 mV (limit 5); the two simulators agree exactly
    * - DR8 benches measured the wrong thing
      - probes, 47 steps, aperture
      - high
@@ -166,7 +167,7 @@ The table below holds every finding with its answer.
      - high
      - the shared column reads each pixel's signal and then its own reset with SEL high (correlated double sampling); the sequencer resets a row with SEL high in its read
      - row ``cds_count_error`` (CDS bench, 50 fixed-seed samples of the extracted pixel and column at tt, ss_cold and ff_hot); column bench rows ``out_step``, ``out_inl``, ``out_settle``
-     - @@DR20
+     - count error after CDS 0.133, 0.132 and 0.134 count sigma at tt, ss_cold and ff_hot (limit 0.25), against 2.45, 2.22 and 2.60 counts read at COL on the same samples; OUT steps 17.3 to 20.6 mV, INL at OUT 0.35 to 0.48% FS, OUT at its sample within 0.49% of a step
    * - DR21 the model's aperture never compared
      - model rows blind to a 3 ns shift of the aperture tables
      - medium
@@ -226,13 +227,13 @@ The table below holds every finding with its answer.
      - high
      - a 260 kohm resistor in series with the clamp switch, so both phases feed back C2/(C1 + C2) above about 1 MHz; VREF 1.3 V so that OUT's range fits at 1.62 V; the signal phase at least 0.6 us (doc/failures.md, items 57 and 59)
      - rows ``column_pm_read``, ``column_pm_clamp``, ``column_dc_gain``, ``column_range``, ``column_range_top`` (loop broken at the amplifier's input on the extracted column, both phases, 0.5 pF on OUT); fault ``clamp_resistor_shorted``
-     - @@DR30
+     - clamp closed 63.1 to 76.1 degrees, clamp open 73.6 to 84.4 degrees, gain 65.0 to 72.8 dB, and 62.3 dB or more at both ends of OUT's range, on the extracted column at the five corners; the fault reads 30.2 to 36.8 degrees and is caught
    * - DR31 the array's rows would not fit CI
      - 28.5 minutes of CI
      - medium
      - new rows only where they bind (the IREF ends at one corner each), new faults on short benches (the tile's LVS), long sweeps as make targets (``make gate-rate``)
      - the CI time of each landing, in its note
-     - ``make test`` took 18.3 minutes on the 8-core machine (87 CPU-minutes) before the column; @@DR31
+     - ``make test`` took 18.3 minutes on the 8-core machine (87 CPU-minutes) before the column; with the shared column ``bash .ci/run`` took 49.4 minutes on a clean clone (293 CPU-minutes), over the 30-minute aim; the CDS mismatch run (150 frames) and the model bench, which the quench fault runs a second time at every corner, take most of it
 
 The cases of the array plan's review that concern the column, with the run
 that now answers each, are listed below.
@@ -248,19 +249,19 @@ that now answers each, are listed below.
    * - A1 read timing
      - reset complete by 213 ns leaves 287 ns of a 0.5 us settle; 2 us a row
      - row ``out_settle`` (column bench, OUT at its sample against 2 us later); row ``column_settle`` (block alone)
-     - @@A1
+     - OUT within 0.49% of a step at its sample, 0.5 us after RST falls (column bench, five corners); the block alone settles to 0.5 mV in 196 to 287 ns (limit 300 ns); a row takes 1.4 us, its signal phase at least 0.6 us (doc/failures.md, item 59)
    * - A2 ranges at 1.62 V
      - COL 1.0 to 0.46 V, OUT down to about 0.53 V
      - rows ``column_range``, ``column_range_top``; column bench (OUT at 48 counts, ``out_full_v``)
-     - @@A2
+     - OUT at 48 counts 0.356 V at its lowest (sf_hot) and 0.432 V at ss_cold; open-loop gain 62.3 dB or more at OUT 0.25 V and 63.2 dB or more at VREF + 30 mV
    * - A3 droop while a row waits for its read
      - 0.36 to 0.61 step over 64 rows at 85 C
      - row ``read_wait`` (wait bench, 88.2 us at 0 and 48 counts, 85 C, every corner)
-     - @@A3
+     - 0.20 to 0.24 count over 63 reads of 1.4 us at 85 C (limit 0.5); a column of up to 133 rows keeps 0.5 count
    * - A4 noise of the two pixel resets
      - about 0.9 mV at OUT, budget 0.1 count
      - estimate from .noise (column_ac) and kT/C, doc/datasheet.md section 6
-     - @@A4
+     - 0.82 mV rms at OUT at tt, 0.047 count (budget 0.1): the two resets 0.55 mV, the clamp 0.25 mV, the amplifier 0.56 mV
 
 3. Budgets moved or missed
 ==========================
@@ -334,7 +335,7 @@ every locked row and every row of the project's own still met.
      - met
    * - Column amplifier
      - 60 dB; 60 degrees in both phases
-     - @@BAMP
+     - 65.0 to 72.8 dB; 63.1 to 76.1 degrees clamp closed, 73.6 to 84.4 degrees clamp open
      - a 260 kohm resistor in series with the clamp switch (DR30)
    * - Column output range
      - VREF 1.4 V, the range fitting at 1.62 V
@@ -342,21 +343,21 @@ every locked row and every row of the project's own still met.
      - at 1.4 V the output stage would leave saturation at the top of the range at 1.62 V
    * - Column settling
      - OUT within 0.5 mV 0.5 us after RST falls
-     - @@BSETTLE
+     - OUT within 0.49% of a step (under 0.1 mV) at its sample
      - met; the signal phase needs 0.6 us, not 0.4 us (doc/failures.md, item 59)
    * - Column current
      - sink 2 uA, amplifier at most 20 uA
-     - @@BCUR
+     - sink 2 uA, amplifier 18.5 to 18.7 uA
      - met
    * - Column noise
      - 0.1 count rms at OUT (estimate)
-     - @@BNOISE
+     - 0.82 mV rms, 0.047 count at tt (estimate)
      - met; the amplifier's white noise is the largest term
    * - Wait for the read
      - 0.5 count at 85 C, 64 rows
-     - @@BWAIT
+     - 0.24 count at most, 64 rows at 1.4 us
      - met; the row is 1.4 us, not 2 us
    * - Count error after CDS
      - 0.25 count sigma, 50 samples
-     - @@BCDS
+     - 0.132 to 0.134 count
      - met

@@ -28,8 +28,9 @@ in both directions (section 11). Every transistor figure below simulates the
 tile extracted whole, the wires between the blocks included, unless it names
 a block alone. A real-number SystemVerilog model, its tables measured on the
 extracted tile and column at each corner, runs the long records, and a
-frame sequencer drives GATE, each row's RST and SEL, and the column's CLAMP. Figures are from `make test` on
-2026-12-21 (the run that section 7 names) unless another run is named.
+frame sequencer drives GATE, each row's RST and SEL, and the column's
+CLAMP. Figures are from the `make test` of `bash .ci/run` on a clean clone
+on 2026-12-21 (the run that section 7 names) unless another run is named.
 
 ## 2. Pins
 
@@ -117,7 +118,7 @@ N x PERIOD + ROWS x (SELECT + 80) cycles.
 
 The wait and select floors hold whatever is written. The sequencer is
 checked around two instances of the pixel model, on row 0 and on the last
-row read, in Icarus and Verilator (@@SEQCHECKS checks each, no failure). The
+row read, in Icarus and Verilator (9587 checks each, no failure). The
 bench computes each cycle's SEL, read RST, CLAMP and SAMPLE from the
 register values and compares them, counts every read by CDS from the model's
 levels, and runs boundary values of every register (ROWS 0, 1, 2, 64, 65
@@ -126,9 +127,9 @@ test in Icarus finds no unknown state, timer, register or output bit after
 reset and times a 64-row frame at the reset values. It routes through the
 stock OpenROAD flow on sky130hd (160 x 160 um die, since the 128 row flops
 double the cell area) with no DRC violation or unrouted net. With a 5%
-derate its setup slack is @@SETUP ns at the slow corner (ss, -40 C, 1.60 V)
-and @@SETUPF ns at the fast one (ff, -40 C, 1.95 V), and its hold slack
-@@HOLDS ns and @@HOLDF ns.
+derate its setup slack is 0.548 ns at the slow corner (ss, -40 C, 1.60 V)
+and 6.13 ns at the fast one (ff, -40 C, 1.95 V), and its hold slack
+0.630 ns and 0.111 ns.
 
 ## 6. Shared column
 
@@ -185,7 +186,25 @@ read before at the other end of the range, 62 deselected followers).
 
 | Quantity | Limit | Value | Bench |
 |---|---|---|---|
-@@COLTABLE
+| OUT's step per count through CDS | 12 to 23 mV | 17.27 to 20.58 mV | column |
+| INL at OUT, reads of 0, 1, 24 and 48 counts | 1% FS | 0.35 to 0.48% FS | column |
+| OUT at its sample against 2 us later | 5% of a step | 0.49% at most | column |
+| OUT at 0 counts above its clamp level (SEL-state offset) | | 19.6 to 28.0 mV | column |
+| OUT at 48 counts | | 0.356 V (sf_hot) to 0.496 V | column |
+| OUT's change over COL's between the two samples | | 1.996 to 1.997 | column |
+| Count error after CDS, 16 counts, sigma of 50 samples | 0.25 count | 0.132 to 0.134 count (tt, ss_cold, ff_hot) | cds |
+| STORE's loss while 63 rows are read, 85 C | 0.5 count | 0.20 to 0.24 count | wait |
+| Clamped OUT within 1 mV after power-up, with the pixel | | 0.16 to 0.29 us | startup |
+| Open-loop gain | 60 dB | 65.0 to 72.8 dB | column_ac (block) |
+| Open-loop gain at OUT 0.25 V and at VREF + 30 mV | 60 dB | 62.3 dB at least | column_ac (block) |
+| Phase margin, clamp open | 60 degrees | 73.6 to 84.4 degrees | column_ac (block) |
+| Phase margin, clamp closed | 60 degrees | 63.1 to 76.1 degrees | column_ac (block) |
+| Loop's unity-gain frequency, clamp open | | 9.6 to 13.4 MHz | column_ac (block) |
+| Amplifier's current, the 2 uA sink excluded | 20 uA | 18.5 to 18.7 uA | column_ac (block) |
+| C1/C2, a 20 mV step | 1.98 to 2.02 | 1.996 to 2.001 | column_step (block) |
+| OUT within 0.5 mV after a COL step through 30 kohm | 300 ns | 196 to 287 ns | column_step (block) |
+| Clamp's charge injection at OUT | | -0.93 to -1.21 mV | column_step (block) |
+| Start-up, supply to clamped OUT within 1 mV | 1500 ns | 224 to 315 ns | column_step (block) |
 
 Correlated double sampling removes the follower's offset from the count.
 The CDS bench reads a 16-count frame of 50 fixed-seed mismatch samples of
@@ -196,7 +215,9 @@ a single sample would without the column, are listed beside it.
 
 | Corner | Count error at OUT, sigma | At COL, sigma |
 |---|---|---|
-@@CDSTABLE
+| tt | 0.133 count | 2.45 counts |
+| ss_cold | 0.132 count | 2.22 counts |
+| ff_hot | 0.134 count | 2.60 counts |
 
 Its mean is a constant of the array (the SEL-state offset at zero counts and
 the gain's departure from its design value), which one dark frame removes.
@@ -216,7 +237,7 @@ transient. It is the sum of the terms below at tt, with one count
 
 A row that is read last waits for the reads of the rows before it with its
 STORE holding. Over 63 reads of 1.4 us (88.2 us) at 85 C it loses at most
-@@WAIT count (wait bench, every corner), so a column of up to @@ROWSMAX rows
+0.24 count (wait bench, every corner), so a column of up to 133 rows
 keeps the loss within 0.5 count at the default timing.
 
 OUT against the count at the five corners, and the read of the 48-count
@@ -230,54 +251,70 @@ corners-plot`):
 The table below gives every row of the specification and of the project at
 the five locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, MIM
 low), ff_hot (ff, 1.98 V, 85 C, MIM high), sf_hot and fs_hot (1.98 V, 85 C).
-It is the output of `tools/figures.py` on the logs of `make test` of
+It is the output of `tools/figures.py` on the logs of that run of
 2026-12-21. The source column says what was simulated: "extracted" is the
-pixel as its tile extracted whole (core/ rows the drawn core alone), "model"
-compares the model with such a run at the same corner.
+pixel as its tile extracted whole with the extracted column (core/ rows the
+drawn core alone, blocks/ rows a drawn block alone), "model" compares the
+model with such a run at the same corner.
 
 | Row | limit | bench | source | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| step on STORE, each of 48 counts (mV) | 7 to 13 | count.step_mv | extracted | 9.493 to 9.788 | 10.23 to 10.59 | 9.13 to 9.424 | 10.87 to 11.27 | 9.877 to 10.26 |
-| step at an excess bias of 1.0 V (mV) | 7 to 13 | count:_vex_1.0.step_mv | extracted | 9.294 to 9.579 | 9.55 to 9.871 | 9.01 to 9.3 | 10.74 to 11.13 | 9.129 to 9.484 |
+| step on STORE, each of 48 counts (mV) | 7 to 13 | count.step_mv | extracted | 9.492 to 9.803 | 10.23 to 10.59 | 9.124 to 9.437 | 10.86 to 11.28 | 9.88 to 10.28 |
+| step at an excess bias of 1.0 V (mV) | 7 to 13 | count:_vex_1.0.step_mv | extracted | 9.288 to 9.593 | 9.547 to 9.877 | 9.004 to 9.309 | 10.73 to 11.14 | 9.125 to 9.492 |
 | events counted of 48 | 48 | count.counted | extracted | 48 | 48 | 48 | 48 | 48 |
 | events counted of 48 at 1.0 V | 48 | count:_vex_1.0.counted | extracted | 48 | 48 | 48 | 48 | 48 |
-| step with IREF 0.6 uA (mV) | 7 to 13 | count:_iref_6e-07.step_mv | extracted |  | 11.07 to 11.49 |  |  |  |
+| step with IREF 0.6 uA (mV) | 7 to 13 | count:_iref_6e-07.step_mv | extracted |  | 11.07 to 11.5 |  |  |  |
 | events counted of 48, IREF 0.6 uA | 48 | count:_iref_6e-07.counted | extracted |  | 48 |  |  |  |
-| step with IREF 0.4 uA (mV) | 7 to 13 | count:_iref_4e-07.step_mv | extracted |  |  | 8.278 to 8.532 |  |  |
+| step with IREF 0.4 uA (mV) | 7 to 13 | count:_iref_4e-07.step_mv | extracted |  |  | 8.274 to 8.547 |  |  |
 | events counted of 48, IREF 0.4 uA | 48 | count:_iref_4e-07.counted | extracted |  |  | 48 |  |  |
-| INL at COL (% FS) | 2 (stretch 1) | count.inl_pct | extracted | 0.3813 | 0.4845 | 0.3845 | 0.3858 | 0.4023 |
+| INL at COL (% FS) | 2 (stretch 1) | count.inl_pct | extracted | 0.3871 | 0.4879 | 0.3973 | 0.3979 | 0.3957 |
 | event 1 ns inside a 2 ns gate (% of step) | 90 min | aperture.inside_pct | extracted | 100.4 | 100.4 | 100.4 | 100.5 | 100.3 |
-| events 1 ns outside, larger (% of step) | 10 | aperture.outside_pct | extracted | 0.04082 | 0.0378 | 0.04239 | 0.04426 | 0.04873 |
+| events 1 ns outside, larger (% of step) | 10 | aperture.outside_pct | extracted | 0.04082 | 0.0378 | 0.04239 | 0.04428 | 0.04868 |
 | events 0.2 ns inside an edge (% of step) | 90 min | edges.inside_pct | extracted | 99.7 | 99.82 | 99.65 | 99.63 | 99.56 |
-| events 0.2 ns outside an edge (% of step) | 10 | edges.outside_pct | extracted | 0.2974 | 0.9753 | 0.2341 | 0.2669 | 0.3333 |
+| events 0.2 ns outside an edge (% of step) | 10 | edges.outside_pct | extracted | 0.3179 | 0.9661 | 0.2447 | 0.2936 | 0.353 |
 | two events 60 ns apart (%) | 10 | pair.error_pct | extracted |  | 0.104 |  |  |  |
-| step 60 ns to 10 us after an event (%) | 2 | interval.deviation_pct | extracted | 0.6819 | 0.581 | 0.7255 | 0.7002 | 0.6827 |
-| droop over 20 us at 85 C (steps) | 1 | droop.droop_steps | extracted | 0.04871 | 0.04546 | 0.04912 | 0.04782 | 0.05393 |
+| step 60 ns to 10 us after an event (%) | 2 | interval.deviation_pct | extracted | 0.6821 | 0.5762 | 0.7437 | 0.6988 | 0.6843 |
+| droop over 20 us at 85 C (steps) | 1 | droop.droop_steps | extracted | 0.04881 | 0.04546 | 0.04912 | 0.04791 | 0.05393 |
 | pixel current, gate at 50 MHz (uA) | 2.5 | power.ipix_ua | extracted | 2.32 |  |  |  |  |
 | step settled after power-up (us) | 100 | startup.settle_us | extracted | 1.551 | 1.551 | 1.551 | 1.551 | 1.551 |
 | RST low to reset complete (ns) | 1000 | core/core.rstn_done_ns | extracted | 160.9 | 212.9 | 132.8 | 147.7 | 134.3 |
 | starved ramp's share of T_W (%) | 40 min | pulse.ramp_share_pct | extracted | 77.41 | 82.01 | 78.92 | 79.9 | 72.48 |
 | P/P_N crossing skew (ps) | 30 | pulse.skew_ps | extracted | 11.24 | 16.94 | 16.24 | 14.65 | 24.01 |
 | step change for 20 ps of P/P_N skew (%) | 2 | core/skew.skew_change_pct | extracted | 1.353 | 1.36 | 1.327 | 1.279 | 1.249 |
-| model against transistors, COL (mV) | 5 | model.error_mv | model | 0.8027 | 0.1563 | 1.445 | 0.7716 | 1.166 |
-| model's COL step against transistors' (%) | 1 | model.step_residual_pct | model | 0.6624 | 0.9673 | 0.9933 | 0.6148 | 0.9085 |
-| model against transistors, burst (mV) | 5 | model.burst_error_mv | model | 1.443 | 3.016 | 1.366 | 1.301 | 1.575 |
-| dead time (ns) | 5 to 40 | model.dead_time_ns | model | 11.41 | 18.01 | 9.634 | 11.07 | 9.715 |
-| model against exp(-n tau), worst (%) | 5 | model.poisson_departure_pct | model | 1.74 | 0.9382 | 2.205 | 1.836 | 2.043 |
+| model against transistors, COL (mV) | 5 | model.error_mv | model | 0.1644 | 0.1996 | 0.2335 | 0.2367 | 0.7485 |
+| model's COL step against transistors' (%) | 1 | model.step_residual_pct | model | 0.3671 | 0.4763 | 0.3935 | 0.393 | 0.4831 |
+| model against transistors, burst (mV) | 5 | model.burst_error_mv | model | 1.429 | 1.387 | 1.33 | 1.306 | 0.7902 |
+| dead time (ns) | 5 to 40 | model.dead_time_ns | model | 11.4 | 18.01 | 9.633 | 11.07 | 9.715 |
+| model against exp(-n tau), worst (%) | 5 | model.poisson_departure_pct | model | 1.747 | 0.9086 | 2.176 | 1.803 | 2.013 |
 | model, Icarus against Verilator (mV) | 0.001 | model.simulators_differ_mv | model | 0 | 0 | 0 | 0 | 0 |
+| model against transistors, OUT (mV) | 5 | model.out_error_mv | model | 0.7859 | 0.4183 | 1.659 | 0.8228 | 3.253 |
+| OUT's step per count through CDS (mV) | 12 to 23 | column.out_step_mv | extracted | 17.49 to 17.81 | 18.49 to 18.92 | 17.27 to 17.57 | 20.26 to 20.58 | 18.25 to 18.61 |
+| INL at OUT (% FS) | 1 | column.out_inl_pct | extracted | 0.3598 | 0.4827 | 0.3494 | 0.3463 | 0.3992 |
+| OUT at its sample against 2 us later (% of a step) | 5 | column.out_settle_pct | extracted | 0.4118 | 0.411 | 0.4458 | 0.4392 | 0.4878 |
+| loss while 63 rows are read, 85 C (counts) | 0.5 | wait.wait_loss_counts | extracted | 0.2165 | 0.2016 | 0.2184 | 0.2131 | 0.2375 |
+| column amplifier's gain (dB) | 60 min | blocks/column_ac.dc_gain_db | extracted | 70.92 | 64.98 | 70.16 | 72.8 | 67.98 |
+| phase margin, clamp open (degrees) | 60 min | blocks/column_ac.pm_open_deg | extracted | 78.67 | 73.64 | 84.42 | 80.19 | 74.41 |
+| phase margin, clamp closed (degrees) | 60 min | blocks/column_ac.pm_clamp_deg | extracted | 69.59 | 63.12 | 76.13 | 70.26 | 63.18 |
+| column amplifier's current (uA) | 20 | blocks/column_ac.iamp_ua | extracted | 18.58 | 18.52 | 18.65 | 18.66 | 18.56 |
+| column gain, 20 mV step | 1.98 to 2.02 | blocks/column_step.gain | extracted | 1.999 | 1.996 | 2.001 | 2 | 2 |
+| column settling to 0.5 mV (ns) | 300 | blocks/column_step.settle_ns | extracted | 195.5 | 233.6 | 287 | 218 | 248 |
+| column start-up (ns) | 1500 | blocks/column_step.startup_ns | extracted | 243.2 | 283.2 | 314.8 | 238.2 | 223.8 |
 
-The mismatch rows are statistics of 50 fixed-seed samples of the mismatch
-bench on the extracted tile:
+The mismatch rows are statistics of 50 fixed-seed samples: the mismatch
+bench on the extracted tile, and the CDS bench on the extracted tile and
+column (section 6):
 
 | Quantity | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Step sigma/mean | 8% (stretch 4%, tt) | 3.64% | 4.79% | 3.12% |
+| Count error after CDS, sigma | 0.25 count | 0.133 | 0.132 | 0.134 |
 
 Both stretch rows, INL within 1% FS and uniformity within 4%, are met at
 every corner where they are judged. The drawn core alone holds its droop to
 0.095 step over 20 us at 85 C (`signoff/olacount_core.toml`, SIGNOFF PASS).
 The crossings of the ranges that the locked corners do not cover are
-recorded in `doc/crossings.md`.
+recorded in `doc/crossings.md`, from a run made before the shared column
+that has not been repeated with it.
 
 ## 8. Behavioural model
 
@@ -296,8 +333,9 @@ chain of SPAD model, extracted tile and extracted column:
 | reset level | | a real reset |
 | read-reset level | | a reset with SEL high, as the column's read gives it |
 | column transfer (`model/olacount_column.sv`) | COL's change after the clamp opens, -0.05 to 0.65 V | the column block alone, COL driven through 30 kohm and 0.3 pF, OUT read 0.5 us after each step |
-| aperture, opening and closing edge | photon time from the edge, -1 to +10 ns (opening) and -30 to +1 ns (closing) | one event per window, each between two references |
-| re-arm share | interval to the previous photon | photon pairs, coarse and then 25 ps steps |
+| aperture, opening and closing edge | photon time from the edge, -1 to +80 ns (opening) and -30 to +1 ns (closing) | one event per window, each between two references |
+| held opening edge | photon time from the edge, -1 to +20 ns | as the opening edge, each after a reference window that closes 5 ns after its photon, inside the dead time |
+| re-arm share | interval to the previous photon, to 120 ns | photon pairs, coarse and then 25 ps steps, each share referred to its place in the window |
 | restart offset | age of a photon in recovery | three photons, the third swept |
 
 A packet counts in the model only where its aperture share and its re-arm
@@ -305,16 +343,28 @@ share together reach a half. The model then replays an independent 48-count
 frame in both simulators: a gate window about each event, six events 1.0,
 0.2 or 1.8 ns into 2 ns windows, six photons 0.2 or 1 ns outside 2 ns
 windows, a photon in the dead time of every eighth event and one outside the
-gate after every eighth. COL differs from the transistors' by 1.45 mV at
-most, each COL step by 0.99% at most (ff_hot), and a 60-photon burst at
-n x tau = 1 by 3.0 mV at most. The step against the interval to the previous
-event is flat within 0.73% (interval bench), so the model has no history
-term.
+gate after every eighth. It also replays the column bench's four frames
+(0, 1, 24 and 48 counts, events 200 ns apart in one long gate, each read by
+CDS) and compares OUT. Its figures at each corner are in section 7.
+
+The step carries three terms of history. The VBS tie's release leaves VBS
+up to 2.1 mV under VB, and the step stays slightly larger until the
+pseudo-resistor has brought VBS back, so the tabled step is scaled by the
+drift table against the time since RST last fell. Over 1.2 to 80 us after
+a reset the step falls by 1.19% at ff_hot, 0.65% at tt and 0.14% at
+ss_cold. A window that closes before the shaper has re-armed leaves the
+next opening slow, so an event 0.2 ns into that window takes 0.8% less at
+ss_cold, which the held opening table carries. Beyond the dead time the
+step is flat against the interval to the previous event (interval bench,
+within 0.74%), and an event late in a long gate takes about 0.35% less
+than one 20 ns in, which the opening table's rows to 80 ns carry.
 
 ## 9. Long records
 
 `make records` runs the model bench at the five corners and then the model
-alone. Its record is `doc/records.md`, with the plots of section 10.
+alone. Its record is `doc/records.md`, with the plots of section 10. The
+record below was made before the shared column, the 1.2 us count frame and
+the drift and held tables, and has not been run again since.
 
 The following table gives, at each corner, where the pixel leaves its linear
 range: the count at which the step first falls below 7 mV, and the largest
@@ -409,8 +459,8 @@ the device in its cell file.
 | olacount_shaper | 19.05 x 15.00 | INV1 (LVT pull-down), INV1B; gate latch on GATE closed by A_N; ramp node B with C_D (one 3 x 3 um MIM unit), a drain-side switch and 8 nfet_01v8_lvt W 0.80 L 1 on VBS; LVT inverter detector; NOR3 (its GLB PMOS W 1), buffer, P inverter and P_N transmission gate; VBS pseudo-resistor, a 14 x 14 um MIM, and its reset tie released on a ramp mirrored from VB | T_W at IREF 0.5 uA, 0.68 to 0.92 ns: 0.740 to 0.905 ns |
 | olacount_core | 19.05 x 8.65 | C_S four 3 x 3 um MIM units; reset PMOS W 0.42 L 0.5 with a slow RST_N; SW1, SW2 nfet W 0.42 L 3; MDIS 2 units and MREP 1 unit, nfet W 1 L 4; CB 7 x 7 um MIM | droop over 20 us at 85 C, at most 1 step: 0.041 to 0.095 step |
 | olacount_readout | 2.35 x 8.65 | follower nfet_01v8_lvt W 0.42 L 0.15; drain-side select pfet W 0.42 L 0.5 | COL settled to 0.1 mV after a row change, at most 1 us: 211 to 228 ns |
-| olacount_column | 30.00 x 26.50 | C1, C2 and the compensation capacitor as nine 6.9 x 6.9 um MIM units in three rows (C1 C2 C1 over C1 C2 C1 in common centroid, the three compensation units below), the devices under them; input pair as dummy A A B B B B A A dummy; mirror load dummy A B B A dummy; the W 2 L 2 bias units in two rows between dummies; clamp and nulling resistors as poly segments along the two side edges | C1/C2, clamp-closed and clamp-open phase margins, gain, current, settling and start-up: @@COLBLOCK |
-| olacount_seq | 160 x 160 (die) | frame sequencer, @@CELLS sky130_fd_sc_hd cells after the flow's repair | |
+| olacount_column | 30.00 x 26.50 | C1, C2 and the compensation capacitor as nine 6.9 x 6.9 um MIM units in three rows (C1 C2 C1 over C1 C2 C1 in common centroid, the three compensation units below), the devices under them; input pair as dummy A A B B B B A A dummy; mirror load dummy A B B A dummy; the W 2 L 2 bias units in two rows between dummies; clamp and nulling resistors as poly segments along the two side edges | C1/C2, clamp-closed and clamp-open phase margins, gain, current, settling and start-up: C1/C2 1.996 to 2.001; clamp-closed margin 63.1 to 76.1 degrees, clamp-open 73.6 to 84.4 degrees; 65.0 to 72.8 dB; 18.5 to 18.7 uA; settling 196 to 287 ns; start-up 224 to 315 ns |
+| olacount_seq | 160 x 160 (die) | frame sequencer and row read, sky130_fd_sc_hd cells after the flow's repair | |
 
 The tile (`layout/olacount_pixel.py`) places the four blocks and draws only
 what joins them. Its figures are listed below.

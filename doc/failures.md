@@ -342,7 +342,8 @@ are its first-step values on the schematic.
     read phase has C2/(C1 + C2). Fix: a 260 kohm poly resistor (XRC) in
     series with the clamp switch, so that above about 1 MHz the clamp phase
     feeds back through C2 as the read phase does; one compensation then
-    serves both (66 to 80 degrees at the five corners, column_ac bench).
+    serves both (63 to 76 degrees on the extracted column at the five
+    corners, column_ac bench, with item 64's RZ).
 58. **An xhigh_po nulling resistor gave a false operating point.** At
     sf_hot the column_step bench converged with the compensation node at
     1e15 V and aborted; the xhigh_po model's resistance turns negative at
@@ -373,3 +374,32 @@ are its first-step values on the schematic.
 62. **A fault patch applied only with fuzz.** The tile's LVS fault was
     written before a comment was added above its line, so `git apply`
     refused it and `patch` needed fuzz 1. Fix: its context regenerated.
+63. **The loop bench's operating point settled at 1e9 V.** At ff_hot on the
+    extracted column the clamp resistor's node N converged at 1.5e9 V and
+    OUT at the supply, so the loop never crossed 0 dB; in another run the
+    inverter copy for OUT's range settled with OUT at the supply and read
+    -30 dB. The xhigh_po model's resistance turns negative some 60 V across
+    a segment, and a poor first guess lands there. Fix: every net of that
+    resistor starts at VREF by .nodeset in every copy, and each end of OUT's
+    range has a deck of its own that starts OUT at its level; a run whose
+    OUT is not there fails.
+64. **The clamp-closed margin was 0.5 degree on the extraction.** With RZ
+    at 36 kohm the extracted column read 60.5 degrees at ss_cold and fs_hot,
+    6 to 7 degrees under the schematic (the fingered devices and the
+    wiring). A larger clamp resistor (350 kohm) left the first row's input
+    0.54 mV off at 0.6 us (ff_hot), and a 4 uA tail gained nothing. Fix: RZ
+    40 kohm, two segments of L 20, 63.1 degrees at the worst corner.
+65. **The model's per-step row read 1.56% at ff_hot and 1.04% at ss_cold,
+    and its OUT 5.55 mV at ss_cold.** With the column on COL, COL falls
+    slowly after SEL, and the level runs read STORE 0.55 us after SEL fell,
+    0.11 mV before it had settled; the step also falls by about 1% through a
+    frame as VBS returns to VB after the tie (DR34); a window that closes
+    inside the dead time leaves the next opening 0.8% short at ss_cold; and
+    the re-arm and opening tables ended at 19 and 20 ns, where the model
+    then took a loss at 200 ns intervals and late in a long gate that the
+    transistors do not show. Fix: the level runs read 1.05 us after SEL
+    falls; a drift table against the time since RST fell; a held opening
+    table; the opening table to 80 ns and the re-arm table to 120 ns, each
+    pair's share referred to its place in the window. Per-step 0.37 to
+    0.48%, OUT within 3.3 mV (model bench, five corners).
+
