@@ -74,7 +74,10 @@ Then the drawn blocks alone (`signoff/olacount_blocks.toml`, `SIGNOFF PASS`:
 DRC and LVS clean for the quench, shaper, readout, column and the tile, the
 blocks' own rows, the pitches, the tile's layout fault and the column's
 circuit fault caught), and the drawn core alone
-(`signoff/olacount_core.toml`, `SIGNOFF PASS`). Per-corner values are in
+(`signoff/olacount_core.toml`, `SIGNOFF PASS`). The readout's settling row
+was tightened from 1000 to 600 ns after that run, to the column's 0.6 us
+signal phase; its figure, 228 ns at the worst corner, is the run's. Per-corner
+values are in
 `doc/figures.md`, the crossings of the ranges in `doc/crossings.md`, the
 model's long records in `doc/records.md`, the current against the gate rate
 in `doc/gate_rate.md`.
@@ -130,7 +133,7 @@ in `doc/gate_rate.md`.
 |---|---|---|---|---|---|---|---|
 | Quench current with ANODE held at 1.5 V. At most 40 uA, well under the SPAD's 100 uA latching current at ff_hot. At least 2 uA for a dead time under 40 ns at ss_cold: the recharge charge is fixed, so the dead time goes as 1/I, and the shaper bench gives 14.8 ns there with 5.0 uA at 1.5 V (1.85 uA for 40 ns) | at least 2, at most 40 | 4.9944 | uA | ss_cold | 4.9944 | 7.9193 | met |
 | Pulse width T_W of the drawn shaper alone at IREF 0.5 uA. The step is I_DIS x T_W / C_S, so with I_DIS 1 uA and C_S about 80 fF these limits hold it in the 8.5 to 11.5 mV budget inside the locked 7 to 13 mV window | at least 0.68, at most 0.92 | 0.90545 | ns | sf_hot | 0.73994 | 0.90545 | met |
-| COL within 0.1 mV (1% of a step) of its final level after a row change, with the column sink and 0.5 pF, between rows at the two ends of the STORE range (VDD and 48 x 13 mV below), both ways. A row is read in 2 us (signal, then reset), so each sample must settle within 1 us | at most 1000 | 227.62 | ns | fs_hot | 210.55 | 227.62 | met |
+| COL within 0.1 mV (1% of a step) of its final level after a row change, with a 2 uA sink and 0.5 pF, between rows at the two ends of the STORE range (VDD and 48 x 13 mV below), both ways. The column's signal phase is 0.6 us, so the signal must settle within it | at most 600 | 227.62 | ns | fs_hot | 210.55 | 227.62 | met |
 | Pixel tile pitch along the rows (GATE, RST, SEL) | at most 30 | 30 | um | the bounding box of olacount_pixel | 30 | 30 | met |
 | Pixel tile pitch along the columns (COL, IREF) | at most 30 | 26.6 | um | the bounding box of olacount_pixel | 26.6 | 26.6 | met |
 | Column block's width, equal to the tile's pitch along the rows, so that one block sits under each array column | at least 30, at most 30 | 30 | um | the bounding box of olacount_column | 30 | 30 | met |

@@ -458,7 +458,7 @@ the device in its cell file.
 | olacount_quench | 9.80 x 1.90 | nfet_01v8 W 0.42 L 8.5, gate on VDD | current with ANODE at 1.5 V, 2 to 40 uA: 4.99 to 7.92 uA |
 | olacount_shaper | 19.05 x 15.00 | INV1 (LVT pull-down), INV1B; gate latch on GATE closed by A_N; ramp node B with C_D (one 3 x 3 um MIM unit), a drain-side switch and 8 nfet_01v8_lvt W 0.80 L 1 on VBS; LVT inverter detector; NOR3 (its GLB PMOS W 1), buffer, P inverter and P_N transmission gate; VBS pseudo-resistor, a 14 x 14 um MIM, and its reset tie released on a ramp mirrored from VB | T_W at IREF 0.5 uA, 0.68 to 0.92 ns: 0.740 to 0.905 ns |
 | olacount_core | 19.05 x 8.65 | C_S four 3 x 3 um MIM units; reset PMOS W 0.42 L 0.5 with a slow RST_N; SW1, SW2 nfet W 0.42 L 3; MDIS 2 units and MREP 1 unit, nfet W 1 L 4; CB 7 x 7 um MIM | droop over 20 us at 85 C, at most 1 step: 0.041 to 0.095 step |
-| olacount_readout | 2.35 x 8.65 | follower nfet_01v8_lvt W 0.42 L 0.15; drain-side select pfet W 0.42 L 0.5 | COL settled to 0.1 mV after a row change, at most 1 us: 211 to 228 ns |
+| olacount_readout | 2.35 x 8.65 | follower nfet_01v8_lvt W 0.42 L 0.15; drain-side select pfet W 0.42 L 0.5 | COL settled to 0.1 mV after a row change, at most 0.6 us: 211 to 228 ns |
 | olacount_column | 30.00 x 26.50 | C1, C2 and the compensation capacitor as nine 6.9 x 6.9 um MIM units in three rows (C1 C2 C1 over C1 C2 C1 in common centroid, the three compensation units below), the devices under them; input pair as dummy A A B B B B A A dummy; mirror load dummy A B B A dummy; the W 2 L 2 bias units in two rows between dummies; clamp and nulling resistors as poly segments along the two side edges | C1/C2, clamp-closed and clamp-open phase margins, gain, current, settling and start-up: C1/C2 1.996 to 2.001; clamp-closed margin 63.1 to 76.1 degrees, clamp-open 73.6 to 84.4 degrees; 65.0 to 72.8 dB; 18.5 to 18.7 uA; settling 196 to 287 ns; start-up 224 to 315 ns |
 | olacount_seq | 160 x 160 (die) | frame sequencer and row read, sky130_fd_sc_hd cells after the flow's repair | |
 

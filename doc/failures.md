@@ -1,7 +1,7 @@
 # Design failures
 
 Each design failure met while building OLACOUNT (items 1 to 18 in the first
-cut, items 19 to 33 in the corners issue, items 34 on with the model and the
+cut, items 19 to 33 in the work on the corners, items 34 on with the model and the
 sequencer, items 54 on with the shared column): what failed, its cause and its fix. Runs are `signoff sim` of the bench named, on
 the schematic, unless said otherwise.
 
@@ -100,7 +100,7 @@ the schematic, unless said otherwise.
     VDD - 50 mV at the window's end is a bench error. Tried on a copy with
     400 fF on RST_N: the bench stops with that error and the row is unmet.
 
-## Corners issue: the ratiometric shaper
+## Corners: the ratiometric shaper
 
 Items 19 to 23 were run with a scratch deck of six events 200 ns apart
 (`signoff sim` at the five corners, not kept in the project); the figures
