@@ -8,8 +8,9 @@ OLACOUNT design review: findings and the runs that answer them
 The findings DR1 to DR8 come from the review of the plan, DR9 to DR17 from
 the review of the first cut, C1 and C2 from the second review of the plan,
 DR18 to DR26 from the review of the built pixel, and DR27 to DR31 from the
-review of the array plan; A1 to A4 are the cases of that review that it
-found to hold and that concern the column, each now run. Each row gives the failing case, its severity
+review of the array plan, and DR32 to DR38 from the review of the drawn
+tile; A1 to A4 are the cases of the array plan's review that it found to
+hold and that concern the column, each now run. Each row gives the failing case, its severity
 (high: a locked row or the counting function fails; medium: a budget or a
 corner case fails; low: a margin), the fix or the reason for none, the run
 that covers it and its result.
@@ -234,6 +235,48 @@ The table below holds every finding with its answer.
      - new rows only where they bind (the IREF ends at one corner each), new faults on short benches (the tile's LVS), long sweeps as make targets (``make gate-rate``)
      - the CI time of each landing, in its note
      - ``make test`` took 18.3 minutes on the 8-core machine (87 CPU-minutes) before the column; with the shared column ``bash .ci/run`` took 49.4 minutes on a clean clone (293 CPU-minutes), over the 30-minute aim; the CDS mismatch run (150 frames) and the model bench, which the quench fault runs a second time at every corner, take most of it
+   * - DR32 over 2.5 uA at an 80 MHz gate
+     - 2.66 uA at 80 MHz
+     - high
+     - not answered here: I_DIS = IREF with T_W doubled belongs to the compact tile, the next work
+     - none yet
+     - open
+   * - DR33 fill factor under the 0.35 um imager's
+     - 17.7% of a 30 x 26.6 um tile
+     - medium
+     - not answered here: the compact tile is the next work
+     - none yet
+     - open
+   * - DR34 VBS off VB after the tie, the step drifts through a frame
+     - the model's per-step row near its limit
+     - medium
+     - not mended in the circuit (the compact tile's work); the model now tables the step against the time since RST fell (doc/failures.md, item 65)
+     - row ``model_step`` (model bench)
+     - each COL step within 0.37 to 0.48% (limit 1); the drift is 1.19% at ff_hot over 1.2 to 80 us after a reset
+   * - DR35 a replica of another W/L moves VB
+     - step 0.7 of today's
+     - medium
+     - not answered here: belongs to the compact tile
+     - none yet
+     - open
+   * - DR36 at the least excess bias the anode ends the packet
+     - step 6.7 to 7.7% under its value at 1.5 V
+     - high
+     - not answered here: the true monostable is the next work
+     - none yet
+     - open
+   * - DR37 a channel dummy cannot hold VBS to VB
+     - -1.1 mV at ss_cold, +0.7 mV at ff_hot
+     - medium
+     - not answered here: belongs to the compact tile
+     - none yet
+     - open
+   * - DR38 the MIMs do not set the blocks' outlines
+     - 490 um2 of blocks
+     - medium
+     - not answered here: belongs to the compact tile
+     - none yet
+     - open
 
 The cases of the array plan's review that concern the column, with the run
 that now answers each, are listed below.
