@@ -72,6 +72,11 @@ XC2B  N OUT                   sky130_fd_pr__cap_mim_m3_1      W=6.9 L=6.9       
 * so one compensation gives both phases their margin. The clamp settles
 * with RC x C2, about 50 ns. N rests near VREF, where only a pMOS switch
 * conducts at 1.62 V.
+* COL rising from ground at a row's SEL throws the clamped amplifier out of
+* its range, and it comes back through RC in about 160 ns: the signal phase
+* must last 0.6 us. RC's model (xhigh_po) turns negative some 60 V across a
+* segment, where a poor first guess can settle; the loop bench starts its
+* nets at VREF.
 XRC   N NS VSS                sky130_fd_pr__res_xhigh_po_0p35 L=35
 XSW   NS CLAMP_N OUT VDD      sky130_fd_pr__pfet_01v8         W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ smallest: 0.9 mV of charge injection at OUT
 XIN   CLAMP_N CLAMP VSS VSS   sky130_fd_pr__nfet_01v8         W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
