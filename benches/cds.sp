@@ -2,8 +2,6 @@ OLACOUNT CDS bench: 16 events read through the column, one mismatch sample a run
 * ----------------------------------------------------------------------------
 * cds.sp                   16 counts read at COL and by CDS at OUT
 * ----------------------------------------------------------------------------
-* The frame of column.sp cut to one frame of 16 events, 200 ns apart from
-* 1.6 us; the row before is read from 5.0 us and this row from 6.4 us.
 .include cells/olacount_pixel.spice
 .include cells/olacount_readout.spice
 .include cells/olacount_column.spice
@@ -11,6 +9,7 @@ OLACOUNT CDS bench: 16 events read through the column, one mismatch sample a run
 .include benches/lib/sources.spice
 .include benches/lib/column_frame.spice
 
+* ---- one frame of column.sp, 16 events ---------------------------------------
 .param e = 50p
 VGATE gsrc 0 PWL(0 0 {1.5u-e} 0 {1.5u+e} {vdd} {4.9u-e} {vdd} {4.9u+e} 0)
 VRST  rsrc 0 PWL(0 {vdd} {0.5u-e} {vdd} {0.5u+e} 0

@@ -2,10 +2,6 @@ OLACOUNT column bench: four frames read by CDS at 0, 1, 24 and 48 counts
 * ----------------------------------------------------------------------------
 * column.sp                CDS read of 0, 1, 24 and 48 counts
 * ----------------------------------------------------------------------------
-* Every frame is 16.6 us: reset to 0.5 us, events 200 ns apart from 1.6 us,
-* the row before read from 11.4 us, then this row: SEL at 12.8 us, CLAMP low
-* at 13.4 us, read reset 13.45 to 13.65 us, OUT sampled at 14.15 us. SEL
-* stays high to 16.2 us so that OUT's final level is known.
 .include cells/olacount_pixel.spice
 .include cells/olacount_readout.spice
 .include cells/olacount_column.spice
@@ -13,6 +9,9 @@ OLACOUNT column bench: four frames read by CDS at 0, 1, 24 and 48 counts
 .include benches/lib/sources.spice
 .include benches/lib/column_frame.spice
 
+* ---- frame of 16.6 us, a whole number of photon periods ----------------------
+* SEL stays high 2 us past OUT's sample (14.15 us) so that its final level is
+* known.
 .param e = 50p
 .param frame = 16.6u
 VGATE gsrc 0 PWL(0 0 {1.5u-e} 0 {1.5u+e} {vdd} {11.3u-e} {vdd} {11.3u+e} 0 {frame} 0 r=0)

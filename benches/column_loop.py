@@ -393,67 +393,16 @@ echo "out_v = $&out_v"
 # Run
 # ============================================================================
 
-def run(run_dir, header, netlist):
-    copy, cut = open_copy(netlist)
-    copy_path = os.path.join(run_dir, OPEN_CELL + ".spice")
-    with open(copy_path, "w") as out:
-        out.write(copy)
-
-    deck_path = os.path.join(run_dir, "column_loop.sp")
-    with open(deck_path, "w") as deck:
-        deck.write("OLACOUNT column loop bench: loop gain in both phases, noise, range\n")
-        for path in (header, netlist, copy_path):
-            deck.write(f".include {os.path.abspath(path)}\n")
-        deck.write(nodeset(["xa", "xc", "xq", "xd"], resistor_nodes(netlist)))
-        deck.write(DECK)
-    with open(os.path.join(run_dir, ".spiceinit"), "w") as init:
-        init.write("\n".join(SPICEINIT) + "\n")
-
-    log_path = os.path.join(run_dir, "column_loop.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "column_loop.sp"], cwd=run_dir,
-                                stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as log:
-        text = log.read()
-    errors = [line.strip() for line in text.splitlines()
-              if any(marker in line.lower() for marker in LOG_ERRORS)]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else "no error line"
-        raise BenchError(f"ngspice exited {result.returncode} ({first}), see {log_path}")
-
-    # every figure printed once, measured and finite
-    values = {}
-    for name in LOOP_FIGURES:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise BenchError(f"{name} printed {len(found)} times, see {log_path}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise BenchError(f"{name} = {found[0]} is not a number, see {log_path}")
-        if value == SENTINEL or not math.isfinite(value):
-            raise BenchError(f"measure {name} failed, see {log_path}")
-        values[name] = value
-
-    # the two ends of OUT's range, each its own run
-    for end, vs_offset, out_offset in RANGE_ENDS:
-        gain_db, out_v = run_range(run_dir, header, netlist, copy_path, end, vs_offset)
-        if abs(out_v - VREF - out_offset) > RANGE_TOLERANCE_V:
-            raise BenchError(f"the inverter's OUT sits at {out_v:g} V at the {end} end, "
-                             f"not at VREF {out_offset:+g} V")
-        values[f"gain_{end}_db"] = gain_db
-        values[f"out_{end}_v"] = out_v
-    return values, cut
-
-
-def run_range(run_dir, header, netlist, copy_path, end, vs_offset):
-    name = f"column_range_{end}"
+def write_deck(run_dir, name, title, header, netlist, copy_path, body):
     with open(os.path.join(run_dir, name + ".sp"), "w") as deck:
-        deck.write(f"OLACOUNT column loop bench: open-loop gain at the {end} of OUT's range\n")
+        deck.write(f"OLACOUNT column loop bench: {title}\n")
         for path in (header, netlist, copy_path):
             deck.write(f".include {os.path.abspath(path)}\n")
-        deck.write(nodeset(["xr"], resistor_nodes(netlist)))
-        deck.write(RANGE_DECK.replace("{vref_dc - 0.03}", f"{{vref_dc + {vs_offset}}}"))
+        deck.write(body)
+
+
+def simulate(run_dir, name, figures):
+    """Run one deck; each figure printed once, measured and finite."""
     log_path = os.path.join(run_dir, name + ".log")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=run_dir,
@@ -465,19 +414,48 @@ def run_range(run_dir, header, netlist, copy_path, end, vs_offset):
     if result.returncode != 0 or errors:
         first = errors[0] if errors else "no error line"
         raise BenchError(f"ngspice exited {result.returncode} ({first}), see {log_path}")
-    found = []
-    for figure in ("gain_db", "out_v"):
-        match = re.findall(rf"^{figure}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(match) != 1:
-            raise BenchError(f"{figure} printed {len(match)} times, see {log_path}")
+    values = {}
+    for figure in figures:
+        found = re.findall(rf"^{figure}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"{figure} printed {len(found)} times, see {log_path}")
         try:
-            value = float(match[0])
+            value = float(found[0])
         except ValueError:
-            raise BenchError(f"{figure} = {match[0]} is not a number, see {log_path}")
-        if not math.isfinite(value):
-            raise BenchError(f"{figure} is {value}, see {log_path}")
-        found.append(value)
-    return found[0], found[1]
+            raise BenchError(f"{figure} = {found[0]} is not a number, see {log_path}")
+        if value == SENTINEL or not math.isfinite(value):
+            raise BenchError(f"measure {figure} failed, see {log_path}")
+        values[figure] = value
+    return values
+
+
+def run(run_dir, header, netlist):
+    copy, cut = open_copy(netlist)
+    copy_path = os.path.join(run_dir, OPEN_CELL + ".spice")
+    with open(copy_path, "w") as out:
+        out.write(copy)
+    with open(os.path.join(run_dir, ".spiceinit"), "w") as init:
+        init.write("\n".join(SPICEINIT) + "\n")
+    nodes = resistor_nodes(netlist)
+
+    # loop gain in both phases, noise, current
+    write_deck(run_dir, "column_loop", "loop gain in both phases, noise, current",
+               header, netlist, copy_path, nodeset(["xa", "xc", "xq", "xd"], nodes) + DECK)
+    values = simulate(run_dir, "column_loop", LOOP_FIGURES)
+
+    # the two ends of OUT's range, each its own run
+    for end, vs_offset, out_offset in RANGE_ENDS:
+        name = f"column_range_{end}"
+        body = RANGE_DECK.replace("{vref_dc - 0.03}", f"{{vref_dc + {vs_offset}}}")
+        write_deck(run_dir, name, f"open-loop gain at the {end} of OUT's range",
+                   header, netlist, copy_path, nodeset(["xr"], nodes) + body)
+        found = simulate(run_dir, name, ["gain_db", "out_v"])
+        if abs(found["out_v"] - VREF - out_offset) > RANGE_TOLERANCE_V:
+            raise BenchError(f"the inverter's OUT sits at {found['out_v']:g} V at the {end} "
+                             f"end, not at VREF {out_offset:+g} V")
+        values[f"gain_{end}_db"] = found["gain_db"]
+        values[f"out_{end}_v"] = found["out_v"]
+    return values, cut
 
 
 def main():

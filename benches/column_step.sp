@@ -2,12 +2,7 @@ OLACOUNT column step bench: CDS read of a small and a large reset step
 * ----------------------------------------------------------------------------
 * column_step.sp           column read phases, settling and start-up
 * ----------------------------------------------------------------------------
-* Three columns run side by side. Two read a pixel (COL from a source
-* through RF, which stands for the follower, with 0.3 pF of line): the
-* clamp opens at 0.6 us and COL steps up by dv at 0.65 us. The next row
-* follows: COL falls back by dv at 1.7 us and the clamp closes again from
-* 1.75 to 2.35 us. The third column starts from a supply ramped from zero
-* with the clamp closed throughout.
+* RF stands for the follower that drives COL.
 .param vref_dc = 1.3
 .param rf      = 30k
 .param isink   = 2u

@@ -26,7 +26,8 @@ COUT    out 0 0.5p                                $ downstream sample capacitor
 * the row read before this one, at the bottom of STORE's range, and 62 rows
 * deselected with STORE at mid range. The deselected rows only load the line,
 * so they are one instance with m = 62: as 62 instances the CDS bench ran five
-* times longer for the same count error (-0.604 counts at tt both ways).
+* times longer for the same count error (-0.604 counts at tt both ways, on a
+* scratch run with the first cut of the column).
 CLINE   col 0 0.3p
 VPREV   store_prev 0 {vdd - 0.624}
 VIDLE   store_idle 0 {vdd - 0.312}
