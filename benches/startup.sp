@@ -107,13 +107,16 @@ set dcsteps = "$&dcstep"
 
 * ---- power-up run ----------------------------------------------------------
 * uic with no initial conditions: every node starts at 0 V.
+* Sixteen frames: the last ten give the settled step, so a pixel that took
+* longer than about 18 us to settle stops the run with an error (every
+* corner settled in its first frame on a run of 49 frames).
 alterparam on = 0
 reset
 save v(xdut.store) v(ph) v(gate) v(vdd) v(out)
-tran 10p 148u 0 20n uic
+tran 10p 49.5u 0 20n uic
 let bad = 0
 let vfin = -999
-meas tran vfin FIND v(vdd) AT=147u
+meas tran vfin FIND v(vdd) AT=49u
 if vfin = -999
   echo "ERROR: supply not read"
   quit 1
@@ -128,13 +131,13 @@ end
 
 * ---- column: clamped OUT within 1 mV of its final level ----------------------
 let ofin = -999
-meas tran ofin FIND v(out) AT=147u
+meas tran ofin FIND v(out) AT=49u
 if ofin = -999
   echo "ERROR: OUT not read"
   quit 1
 end
 let tm = time
-let late = (tm gt tsup) * (tm lt 147u) * (abs(v(out) - ofin) ge 1m)
+let late = (tm gt tsup) * (tm lt 49u) * (abs(v(out) - ofin) ge 1m)
 let olast = vecmax(tm * late)
 let column_settle_us = 0
 if olast > tsup
@@ -145,9 +148,9 @@ set r_column = "$&column_settle_us"
 * ---- frame steps -----------------------------------------------------------
 * Mean step of each frame, STORE read 5 ns before its first event and 15 ns
 * after its fourth; GATE must be open at both.
-let nfr = 49
-let fstep = vector(49)
-let tfirst = vector(49)
+let nfr = 16
+let fstep = vector(16)
+let tfirst = vector(16)
 let ghalf = vfin/2
 echo "# frame first_event_us step_mv" > startup_frames.txt
 let k = 0
@@ -200,12 +203,12 @@ while k < nfr
 end
 let tlast = tend + 1n
 let phx = -999
-meas tran phx MAX v(ph) FROM=$&tlast TO=148u
+meas tran phx MAX v(ph) FROM=$&tlast TO=49.5u
 if phx = -999
   let bad = bad + 1
 end
 if phx > 0.5
-  echo "ERROR: more photons than 49 frames of four"
+  echo "ERROR: more photons than 16 frames of four"
   let bad = bad + 1
 end
 if bad > 0
