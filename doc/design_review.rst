@@ -232,9 +232,9 @@ The table below holds every finding with its answer.
    * - DR31 the array's rows would not fit CI
      - 28.5 minutes of CI
      - medium
-     - new rows only where they bind (the IREF ends at one corner each), new faults on short benches (the tile's LVS), long sweeps as make targets (``make gate-rate``)
+     - new rows only where they bind (the IREF ends at one corner each), new faults on short benches (the tile's LVS, the quench's length on the blocks' shaper bench), long sweeps as make targets (``make gate-rate``); the whole column only on the benches that read through it, its sink and C1 elsewhere; a start-up run of 16 frames
      - the CI time of each landing, in its note
-     - ``make test`` took 18.3 minutes on the 8-core machine (87 CPU-minutes) before the column; with the shared column ``bash .ci/run`` took 49.4 minutes on a clean clone (293 CPU-minutes), over the 30-minute aim; the CDS mismatch run (150 frames) and the model bench, which the quench fault runs a second time at every corner, take most of it
+     - ``make test`` took 18.3 minutes on the 8-core machine (87 CPU-minutes) before the column; with the shared column ``bash .ci/run`` took 49.4 minutes on a clean clone (293 CPU-minutes); after the cuts it took 22.7 minutes (164 CPU-minutes, under the 180 of a 2-core machine's two hours), the pixel's faults 39 s instead of 943 s (doc/failures.md, item 67)
    * - DR32 over 2.5 uA at an 80 MHz gate
      - 2.66 uA at 80 MHz
      - high

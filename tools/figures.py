@@ -128,6 +128,7 @@ SPEC_ROWS = [
     ("column",         "out_inl_pct",     0,        "INL at OUT (% FS)",                           "1"),
     ("column",         "out_settle_pct",  LARGEST,  "OUT at its sample against 2 us later (% of a step)", "5"),
     ("wait",           "wait_loss_counts", LARGEST, "loss while 63 rows are read, 85 C (counts)",  "0.5"),
+    ("blocks/shaper",      "deadtime_ns",  0,       "anode's rise to re-arm, shaper alone (ns)",   "5 to 40"),
     ("blocks/column_ac",   "dc_gain_db",   0,       "column amplifier's gain (dB)",                "60 min"),
     ("blocks/column_ac",   "pm_open_deg",  0,       "phase margin, clamp open (degrees)",          "60 min"),
     ("blocks/column_ac",   "pm_clamp_deg", 0,       "phase margin, clamp closed (degrees)",        "60 min"),

@@ -66,33 +66,31 @@ CLAMP low, the row's RST high for 0.2 us with SEL still high, and OUT sampled
 ## 2. Results
 
 The tables below are `spec/table.md` of the three configurations in the
-`make test` of `bash .ci/run` on a clean clone on 2026-12-21 (49 minutes on
-the 8-core machine). First the pixel (`signoff run signoff/olacount.toml`,
-`SIGNOFF PASS`, its three planted faults caught), where "met" is on the tile
-and the column extracted and the model rows compare the model with them.
-Then the drawn blocks alone (`signoff/olacount_blocks.toml`, `SIGNOFF PASS`:
-DRC and LVS clean for the quench, shaper, readout, column and the tile, the
-blocks' own rows, the pitches, the tile's layout fault and the column's
-circuit fault caught), and the drawn core alone
-(`signoff/olacount_core.toml`, `SIGNOFF PASS`). The readout's settling row
-was tightened from 1000 to 600 ns after that run, to the column's 0.6 us
-signal phase; its figure, 228 ns at the worst corner, is the run's. Per-corner
-values are in
+`make test` of `bash .ci/run` on a clean clone on 2026-12-21 (22.7 minutes
+and 164 CPU-minutes on the 8-core machine). First the pixel (`signoff run
+signoff/olacount.toml`, `SIGNOFF PASS`, its two planted faults caught), where
+"met" is on the tile and the column extracted and the model rows compare the
+model with them. Then the drawn blocks alone (`signoff/olacount_blocks.toml`,
+`SIGNOFF PASS`: DRC and LVS clean for the quench, shaper, readout, column and
+the tile, the blocks' own rows, the pitches, the tile's layout fault, the
+quench's length fault and the column's circuit fault caught), and the drawn
+core alone (`signoff/olacount_core.toml`, `SIGNOFF PASS`). Per-corner values
+are in
 `doc/figures.md`, the crossings of the ranges in `doc/crossings.md`, the
 model's long records in `doc/records.md`, the current against the gate rate
 in `doc/gate_rate.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Storage-node step, each of 48 counts, no trim | at least 7, at most 13 | 11.283 | mV | sf_hot | 9.124 | 11.283 | met |
-| INL at the column output against a best-fit line, 48-count full scale | at most 2 | 0.48793 | % FS | ss_cold | 0.3871 | 0.48793 | met |
+| Storage-node step, each of 48 counts, no trim | at least 7, at most 13 | 11.276 | mV | sf_hot | 9.125 | 11.276 | met |
+| INL at the column output against a best-fit line, 48-count full scale | at most 2 | 0.48803 | % FS | ss_cold | 0.3873 | 0.48803 | met |
 | Step sigma/mean over fixed-seed mismatch samples, typical corner | at most 0.08 | 0.036379 | ratio | tt, sigma/mean of 50 samples | 0.036379 | 0.036379 | met |
 | Event 1 ns inside a 2 ns gate | at least 90 | 100.26 | % of step | fs_hot | 100.26 | 100.46 | met |
 | Events 1 ns before and 1 ns after a 2 ns gate (magnitude) | at most 10 | 0.048678 | % of step | fs_hot | 0.037777 | 0.048678 | met |
 | Each of two events 60 ns apart, deviation from the nominal step (magnitude) | at most 10 | 0.10405 | % | ss_cold | 0.075672 | 0.10405 | met |
 | Storage-node droop over 20 us at 85 C, in steps of that corner (magnitude) | at most 1 | 0.053927 | steps | fs_hot temp=85 | 0.011836 | 0.053927 | met |
 | Pixel current at a 1 MHz event rate, reference current included, column load excluded | at most 2.5 | 2.3203 | uA | tt | 2.3203 | 2.3203 | met |
-| Behavioural model against the transistors, output against count, 48 counts | at most 5 | 0.7485 | mV | fs_hot | 0.1644 | 0.7485 | met |
+| Behavioural model against the transistors, output against count, 48 counts | at most 5 | 0.7368 | mV | fs_hot | 0.1729 | 0.7368 | met |
 | Events of 48, each inside the gate, that each remove one packet, typical corner | at least 48 | 48 | events | tt | 48 | 48 | met |
 | Events of 48, each inside the gate, that each remove one packet, every corner | at least 48 | 48 | events | tt | 48 | 48 | met |
 | Failed checks of the sequencer's self-checking bench around the behavioural model, Verilator and Icarus | at most 0 | 0 | failures | tt | 0 | 0 | met |
@@ -100,28 +98,28 @@ in `doc/gate_rate.md`.
 | Routed sequencer: DRC violations and unrouted nets | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Worst setup slack of the routed sequencer at the slow and at the fast corner, 5% derate | at least 0 | 0.5478 | ns | tt | 0.5478 | 6.1264 | met |
 | Worst hold slack of the routed sequencer at the slow and at the fast corner, 5% derate | at least 0 | 0.1106 | ns | tt | 0.1106 | 0.6302 | met |
-| INL within 1% of full scale | at most 1 | 0.48793 | % FS | ss_cold | 0.3871 | 0.48793 | met (stretch) |
+| INL within 1% of full scale | at most 1 | 0.48803 | % FS | ss_cold | 0.3873 | 0.48803 | met (stretch) |
 | Step sigma/mean at most 4% | at most 0.04 | 0.036379 | ratio | tt, sigma/mean of 50 samples | 0.036379 | 0.036379 | met (stretch) |
 | Design review DR1: the starved ramp, not a gate edge, ends P; its share of T_W from T_W and I_STARVE at IREF 0.5 and 1.0 uA, whole pixel | at least 40 | 72.48 | % of T_W | fs_hot | 72.48 | 82.011 | met |
-| Step sigma/mean over fixed-seed mismatch samples at the slow and the fast corner | at most 0.08 | 0.047894 | ratio | ss_cold, sigma/mean of 50 samples | 0.031192 | 0.047894 | met |
+| Step sigma/mean over fixed-seed mismatch samples at the slow and the fast corner | at most 0.08 | 0.047894 | ratio | ss_cold, sigma/mean of 50 samples | 0.031191 | 0.047894 | met |
 | Events of 48 that each remove one packet, at the least excess bias of 1.0 V | at least 48 | 48 | events | tt vex=1.0 | 48 | 48 | met |
-| Storage-node step, each of 48 counts, at the least excess bias of 1.0 V | at least 7, at most 13 | 11.142 | mV | sf_hot vex=1.0 | 9.004 | 11.142 | met |
-| Storage-node step, each of 48 counts, with IREF 0.6 uA (0.5 uA +20%) | at least 7, at most 13 | 11.497 | mV | ss_cold iref=6e-07 | 11.073 | 11.497 | met |
+| Storage-node step, each of 48 counts, at the least excess bias of 1.0 V | at least 7, at most 13 | 11.137 | mV | sf_hot vex=1.0 | 9.004 | 11.137 | met |
+| Storage-node step, each of 48 counts, with IREF 0.6 uA (0.5 uA +20%) | at least 7, at most 13 | 11.495 | mV | ss_cold iref=6e-07 | 11.073 | 11.495 | met |
 | Events of 48 that each remove one packet, with IREF 0.6 uA | at least 48 | 48 | events | ss_cold iref=6e-07 | 48 | 48 | met |
-| Storage-node step, each of 48 counts, with IREF 0.4 uA (0.5 uA -20%) | at least 7, at most 13 | 8.274 | mV | ff_hot iref=4e-07 | 8.274 | 8.547 | met |
+| Storage-node step, each of 48 counts, with IREF 0.4 uA (0.5 uA -20%) | at least 7, at most 13 | 8.274 | mV | ff_hot iref=4e-07 | 8.274 | 8.541 | met |
 | Events of 48 that each remove one packet, with IREF 0.4 uA | at least 48 | 48 | events | ff_hot iref=4e-07 | 48 | 48 | met |
-| Design review DR11: step of an event 60 ns to 10 us after the previous one, in the gate or outside it, against a lone event at the same STORE level (magnitude) | at most 2 | 0.74372 | % | ff_hot | 0.023572 | 0.74372 | met |
+| Design review DR11: step of an event 60 ns to 10 us after the previous one, in the gate or outside it, against a lone event at the same STORE level (magnitude) | at most 2 | 0.73109 | % | ff_hot | 0.025099 | 0.73109 | met |
 | Design review DR13: powered from zero, time from the supply reaching VDD until the frame's step lies and stays within 1% of its settled value | at most 100 | 1.5506 | us | ss_cold | 1.5505 | 1.5506 | met |
-| Design review DR17: events 0.2 ns inside the opening and the closing edge of a 2 ns gate | at least 90 | 99.56 | % of step | fs_hot | 99.56 | 100.82 | met |
-| Design review DR17: events 0.2 ns before the opening and after the closing edge of a 2 ns gate (magnitude) | at most 10 | 0.96609 | % of step | ss_cold | 0.24462 | 0.96609 | met |
+| Design review DR17: events 0.2 ns inside the opening and the closing edge of a 2 ns gate | at least 90 | 99.556 | % of step | fs_hot | 99.556 | 100.83 | met |
+| Design review DR17: events 0.2 ns before the opening and after the closing edge of a 2 ns gate (magnitude) | at most 10 | 0.97533 | % of step | ss_cold | 0.21266 | 0.97533 | met |
 | Design review DR25: step of each reference event of the aperture bench (20 ns into a 50 ns gate); under 0.7 mV the bench prints no share | at least 7 | 9.434 | mV | ff_hot | 9.434 | 11.31 | met |
-| Design review DR25: step of each reference event of the edges bench (20 ns into a 50 ns gate); under 0.7 mV the bench prints no share | at least 7 | 9.395 | mV | ff_hot | 9.395 | 11.267 | met |
+| Design review DR25: step of each reference event of the edges bench (20 ns into a 50 ns gate); under 0.7 mV the bench prints no share | at least 7 | 9.398 | mV | ff_hot | 9.398 | 11.271 | met |
 | Design review DR14: P/P_N crossing skew at either edge, whole pixel (magnitude) | at most 30 | 24.01 | ps | fs_hot | 11.24 | 24.01 | met |
 | Dead time of SPAD, quench and shaper: the interval at which the second photon of a pair takes half a packet, the model's tau; 60 ns pairs at ss_cold need it short, the SPAD's latching current needs it long | at least 5, at most 40 | 9.633 | ns | ff_hot | 9.633 | 18.01 | met |
-| Model's counted share of fixed-seed Poisson trains (200,000 photons at n x tau of 0.5, 1 and 2) against exp(-n tau), tau the corner's dead time (magnitude). A restart in recovery comes up to 0.2 ns short of a full one (2% of tau), so about 2.5% at n x tau = 2 is expected; a model that did not restart would depart by over 100% | at most 5 | 2.176 | % | ff_hot | 0.01742 | 2.176 | met |
-| Design review DR7: each COL step of the model against the transistors' on the 48-count frame (magnitude) | at most 1 | 0.4831 | % of a step | fs_hot | 0.3671 | 0.4831 | met |
-| Model against the transistors: STORE's drop over a fixed-seed burst of 60 photons at n x tau = 1 in one gate, where arrivals in recovery restart it (magnitude) | at most 5 | 1.429 | mV | tt | 0.7902 | 1.429 | met |
-| The model's OUT against the transistors' on the column bench's four frames (0, 1, 24 and 48 counts read by CDS), the column tabled on the block alone at the corner (magnitude) | at most 5 | 3.253 | mV | fs_hot | 0.4183 | 3.253 | met |
+| Model's counted share of fixed-seed Poisson trains (200,000 photons at n x tau of 0.5, 1 and 2) against exp(-n tau), tau the corner's dead time (magnitude). A restart in recovery comes up to 0.2 ns short of a full one (2% of tau), so about 2.5% at n x tau = 2 is expected; a model that did not restart would depart by over 100% | at most 5 | 2.172 | % | ff_hot | 0.01824 | 2.172 | met |
+| Design review DR7: each COL step of the model against the transistors' on the 48-count frame (magnitude) | at most 1 | 0.4815 | % of a step | fs_hot | 0.3736 | 0.4815 | met |
+| Model against the transistors: STORE's drop over a fixed-seed burst of 60 photons at n x tau = 1 in one gate, where arrivals in recovery restart it (magnitude) | at most 5 | 1.421 | mV | tt | 0.8054 | 1.421 | met |
+| The model's OUT against the transistors' on the column bench's four frames (0, 1, 24 and 48 counts read by CDS), the column tabled on the block alone at the corner (magnitude) | at most 5 | 3.313 | mV | fs_hot | 0.4931 | 3.313 | met |
 | The model's COL and STORE on the count frame, Icarus against Verilator | at most 0.001 | 0 | mV | tt | 0 | 0 | met |
 | STORE's loss at 0 and at 48 counts while a row waits for the 63 reads before its own in a 64-row column (88.2 us at 1.4 us a row), 85 C, in steps of that corner (magnitude) | at most 0.5 | 0.23755 | counts | fs_hot temp=85 | 0.052516 | 0.23755 | met |
 | OUT's step per count through CDS, from 1, 24 and 48 counts against 0: the locked 7 to 13 mV on STORE times the column's gain of 2 x 0.87 | at least 12, at most 23 | 20.584 | mV | sf_hot | 17.271 | 20.584 | met |
@@ -133,6 +131,7 @@ in `doc/gate_rate.md`.
 |---|---|---|---|---|---|---|---|
 | Quench current with ANODE held at 1.5 V. At most 40 uA, well under the SPAD's 100 uA latching current at ff_hot. At least 2 uA for a dead time under 40 ns at ss_cold: the recharge charge is fixed, so the dead time goes as 1/I, and the shaper bench gives 14.8 ns there with 5.0 uA at 1.5 V (1.85 uA for 40 ns) | at least 2, at most 40 | 4.9944 | uA | ss_cold | 4.9944 | 7.9193 | met |
 | Pulse width T_W of the drawn shaper alone at IREF 0.5 uA. The step is I_DIS x T_W / C_S, so with I_DIS 1 uA and C_S about 80 fF these limits hold it in the 8.5 to 11.5 mV budget inside the locked 7 to 13 mV window | at least 0.68, at most 0.92 | 0.90545 | ns | sf_hot | 0.73994 | 0.90545 | met |
+| SPAD, drawn quench and shaper alone: from the anode's rise until INV1 re-arms (A_N high again). The pixel's dead time (the model bench) lies 0.8 to 2.0 ns above it, so the same floor and ceiling hold | at least 5, at most 40 | 8.6782 | ns | fs_hot | 8.6782 | 16.009 | met |
 | COL within 0.1 mV (1% of a step) of its final level after a row change, with a 2 uA sink and 0.5 pF, between rows at the two ends of the STORE range (VDD and 48 x 13 mV below), both ways. The column's signal phase is 0.6 us, so the signal must settle within it | at most 600 | 227.62 | ns | fs_hot | 210.55 | 227.62 | met |
 | Pixel tile pitch along the rows (GATE, RST, SEL) | at most 30 | 30 | um | the bounding box of olacount_pixel | 30 | 30 | met |
 | Pixel tile pitch along the columns (COL, IREF) | at most 30 | 26.6 | um | the bounding box of olacount_pixel | 26.6 | 26.6 | met |

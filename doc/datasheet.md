@@ -154,7 +154,7 @@ amplifier's inverting input N, and C2 (two units) from N to OUT. The clamp
 switch joins N to OUT through a 260 kohm poly resistor. The amplifier has
 two stages: an nMOS pair (W 16 L 1) with an LVT pMOS mirror, then an LVT
 pMOS common-source stage with a 12 uA sink. It is compensated by three MIM
-units with a 36 kohm nulling resistor and draws 18.6 uA. Because of the
+units with a 40 kohm nulling resistor and draws 18.6 uA. Because of the
 clamp resistor, the loop feeds back C2/(C1 + C2) of OUT above about 1 MHz
 in both phases, so one compensation serves both. VREF is 1.3 V rather than
 1.4 V, so that at 1.62 V OUT's whole range, from VREF + 30 mV down to
@@ -253,27 +253,35 @@ the five locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, MIM
 low), ff_hot (ff, 1.98 V, 85 C, MIM high), sf_hot and fs_hot (1.98 V, 85 C).
 It is the output of `tools/figures.py` on the logs of that run of
 2026-12-21. The source column says what was simulated: "extracted" is the
-pixel as its tile extracted whole with the extracted column (core/ rows the
-drawn core alone, blocks/ rows a drawn block alone), "model" compares the
-model with such a run at the same corner.
+pixel as its tile extracted whole (core/ rows the drawn core alone, blocks/
+rows a drawn block alone), "model" compares the model with such a run at the
+same corner. The column, CDS and start-up benches and the model's column
+frame hold the extracted column whole. The other benches read STORE and COL
+and load COL with the column's sink and C1 held at VREF, which is what the
+clamped column presents to COL, in 60% of the simulation time. Against the
+whole column (the clean-clone run before the change) the run above gives the
+same COL step to about 1 uV and the same uniformity at tt to six digits. The
+first count's step moves by up to 0.09 mV (ff_hot, 9.23 to 9.32 mV), where
+COL's first rise from ground throws the whole column out of its range, and
+the 48th by at most 1 uV.
 
 | Row | limit | bench | source | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| step on STORE, each of 48 counts (mV) | 7 to 13 | count.step_mv | extracted | 9.492 to 9.803 | 10.23 to 10.59 | 9.124 to 9.437 | 10.86 to 11.28 | 9.88 to 10.28 |
-| step at an excess bias of 1.0 V (mV) | 7 to 13 | count:_vex_1.0.step_mv | extracted | 9.288 to 9.593 | 9.547 to 9.877 | 9.004 to 9.309 | 10.73 to 11.14 | 9.125 to 9.492 |
+| step on STORE, each of 48 counts (mV) | 7 to 13 | count.step_mv | extracted | 9.491 to 9.793 | 10.23 to 10.59 | 9.125 to 9.429 | 10.86 to 11.28 | 9.879 to 10.26 |
+| step at an excess bias of 1.0 V (mV) | 7 to 13 | count:_vex_1.0.step_mv | extracted | 9.288 to 9.583 | 9.548 to 9.877 | 9.004 to 9.302 | 10.73 to 11.14 | 9.126 to 9.478 |
 | events counted of 48 | 48 | count.counted | extracted | 48 | 48 | 48 | 48 | 48 |
 | events counted of 48 at 1.0 V | 48 | count:_vex_1.0.counted | extracted | 48 | 48 | 48 | 48 | 48 |
-| step with IREF 0.6 uA (mV) | 7 to 13 | count:_iref_6e-07.step_mv | extracted |  | 11.07 to 11.5 |  |  |  |
+| step with IREF 0.6 uA (mV) | 7 to 13 | count:_iref_6e-07.step_mv | extracted |  | 11.07 to 11.49 |  |  |  |
 | events counted of 48, IREF 0.6 uA | 48 | count:_iref_6e-07.counted | extracted |  | 48 |  |  |  |
-| step with IREF 0.4 uA (mV) | 7 to 13 | count:_iref_4e-07.step_mv | extracted |  |  | 8.274 to 8.547 |  |  |
+| step with IREF 0.4 uA (mV) | 7 to 13 | count:_iref_4e-07.step_mv | extracted |  |  | 8.274 to 8.541 |  |  |
 | events counted of 48, IREF 0.4 uA | 48 | count:_iref_4e-07.counted | extracted |  |  | 48 |  |  |
-| INL at COL (% FS) | 2 (stretch 1) | count.inl_pct | extracted | 0.3871 | 0.4879 | 0.3973 | 0.3979 | 0.3957 |
+| INL at COL (% FS) | 2 (stretch 1) | count.inl_pct | extracted | 0.3873 | 0.488 | 0.3944 | 0.3957 | 0.3958 |
 | event 1 ns inside a 2 ns gate (% of step) | 90 min | aperture.inside_pct | extracted | 100.4 | 100.4 | 100.4 | 100.5 | 100.3 |
 | events 1 ns outside, larger (% of step) | 10 | aperture.outside_pct | extracted | 0.04082 | 0.0378 | 0.04239 | 0.04428 | 0.04868 |
-| events 0.2 ns inside an edge (% of step) | 90 min | edges.inside_pct | extracted | 99.7 | 99.82 | 99.65 | 99.63 | 99.56 |
-| events 0.2 ns outside an edge (% of step) | 10 | edges.outside_pct | extracted | 0.3179 | 0.9661 | 0.2447 | 0.2936 | 0.353 |
+| events 0.2 ns inside an edge (% of step) | 90 min | edges.inside_pct | extracted | 99.69 | 99.81 | 99.65 | 99.63 | 99.56 |
+| events 0.2 ns outside an edge (% of step) | 10 | edges.outside_pct | extracted | 0.2871 | 0.9753 | 0.2234 | 0.258 | 0.3235 |
 | two events 60 ns apart (%) | 10 | pair.error_pct | extracted |  | 0.104 |  |  |  |
-| step 60 ns to 10 us after an event (%) | 2 | interval.deviation_pct | extracted | 0.6821 | 0.5762 | 0.7437 | 0.6988 | 0.6843 |
+| step 60 ns to 10 us after an event (%) | 2 | interval.deviation_pct | extracted | 0.684 | 0.5783 | 0.7311 | 0.6925 | 0.6824 |
 | droop over 20 us at 85 C (steps) | 1 | droop.droop_steps | extracted | 0.04881 | 0.04546 | 0.04912 | 0.04791 | 0.05393 |
 | pixel current, gate at 50 MHz (uA) | 2.5 | power.ipix_ua | extracted | 2.32 |  |  |  |  |
 | step settled after power-up (us) | 100 | startup.settle_us | extracted | 1.551 | 1.551 | 1.551 | 1.551 | 1.551 |
@@ -281,17 +289,18 @@ model with such a run at the same corner.
 | starved ramp's share of T_W (%) | 40 min | pulse.ramp_share_pct | extracted | 77.41 | 82.01 | 78.92 | 79.9 | 72.48 |
 | P/P_N crossing skew (ps) | 30 | pulse.skew_ps | extracted | 11.24 | 16.94 | 16.24 | 14.65 | 24.01 |
 | step change for 20 ps of P/P_N skew (%) | 2 | core/skew.skew_change_pct | extracted | 1.353 | 1.36 | 1.327 | 1.279 | 1.249 |
-| model against transistors, COL (mV) | 5 | model.error_mv | model | 0.1644 | 0.1996 | 0.2335 | 0.2367 | 0.7485 |
-| model's COL step against transistors' (%) | 1 | model.step_residual_pct | model | 0.3671 | 0.4763 | 0.3935 | 0.393 | 0.4831 |
-| model against transistors, burst (mV) | 5 | model.burst_error_mv | model | 1.429 | 1.387 | 1.33 | 1.306 | 0.7902 |
+| model against transistors, COL (mV) | 5 | model.error_mv | model | 0.1729 | 0.1976 | 0.2391 | 0.2427 | 0.7368 |
+| model's COL step against transistors' (%) | 1 | model.step_residual_pct | model | 0.3736 | 0.4625 | 0.3836 | 0.3914 | 0.4815 |
+| model against transistors, burst (mV) | 5 | model.burst_error_mv | model | 1.421 | 1.386 | 1.261 | 1.319 | 0.8054 |
 | dead time (ns) | 5 to 40 | model.dead_time_ns | model | 11.4 | 18.01 | 9.633 | 11.07 | 9.715 |
-| model against exp(-n tau), worst (%) | 5 | model.poisson_departure_pct | model | 1.747 | 0.9086 | 2.176 | 1.803 | 2.013 |
+| model against exp(-n tau), worst (%) | 5 | model.poisson_departure_pct | model | 1.744 | 0.9271 | 2.172 | 1.799 | 2.017 |
 | model, Icarus against Verilator (mV) | 0.001 | model.simulators_differ_mv | model | 0 | 0 | 0 | 0 | 0 |
-| model against transistors, OUT (mV) | 5 | model.out_error_mv | model | 0.7859 | 0.4183 | 1.659 | 0.8228 | 3.253 |
+| model against transistors, OUT (mV) | 5 | model.out_error_mv | model | 0.7925 | 0.4931 | 1.695 | 1.086 | 3.313 |
 | OUT's step per count through CDS (mV) | 12 to 23 | column.out_step_mv | extracted | 17.49 to 17.81 | 18.49 to 18.92 | 17.27 to 17.57 | 20.26 to 20.58 | 18.25 to 18.61 |
 | INL at OUT (% FS) | 1 | column.out_inl_pct | extracted | 0.3598 | 0.4827 | 0.3494 | 0.3463 | 0.3992 |
 | OUT at its sample against 2 us later (% of a step) | 5 | column.out_settle_pct | extracted | 0.4118 | 0.411 | 0.4458 | 0.4392 | 0.4878 |
 | loss while 63 rows are read, 85 C (counts) | 0.5 | wait.wait_loss_counts | extracted | 0.2165 | 0.2016 | 0.2184 | 0.2131 | 0.2375 |
+| anode's rise to re-arm, shaper alone (ns) | 5 to 40 | blocks/shaper.deadtime_ns | extracted | 10.3 | 16.01 | 8.803 | 10.2 | 8.678 |
 | column amplifier's gain (dB) | 60 min | blocks/column_ac.dc_gain_db | extracted | 70.92 | 64.98 | 70.16 | 72.8 | 67.98 |
 | phase margin, clamp open (degrees) | 60 min | blocks/column_ac.pm_open_deg | extracted | 78.67 | 73.64 | 84.42 | 80.19 | 74.41 |
 | phase margin, clamp closed (degrees) | 60 min | blocks/column_ac.pm_clamp_deg | extracted | 69.59 | 63.12 | 76.13 | 70.26 | 63.18 |
@@ -456,7 +465,7 @@ the device in its cell file.
 | Block | Size (um) | Devices | Own row, figure at the five corners |
 |---|---|---|---|
 | olacount_quench | 9.80 x 1.90 | nfet_01v8 W 0.42 L 8.5, gate on VDD | current with ANODE at 1.5 V, 2 to 40 uA: 4.99 to 7.92 uA |
-| olacount_shaper | 19.05 x 15.00 | INV1 (LVT pull-down), INV1B; gate latch on GATE closed by A_N; ramp node B with C_D (one 3 x 3 um MIM unit), a drain-side switch and 8 nfet_01v8_lvt W 0.80 L 1 on VBS; LVT inverter detector; NOR3 (its GLB PMOS W 1), buffer, P inverter and P_N transmission gate; VBS pseudo-resistor, a 14 x 14 um MIM, and its reset tie released on a ramp mirrored from VB | T_W at IREF 0.5 uA, 0.68 to 0.92 ns: 0.740 to 0.905 ns |
+| olacount_shaper | 19.05 x 15.00 | INV1 (LVT pull-down), INV1B; gate latch on GATE closed by A_N; ramp node B with C_D (one 3 x 3 um MIM unit), a drain-side switch and 8 nfet_01v8_lvt W 0.80 L 1 on VBS; LVT inverter detector; NOR3 (its GLB PMOS W 1), buffer, P inverter and P_N transmission gate; VBS pseudo-resistor, a 14 x 14 um MIM, and its reset tie released on a ramp mirrored from VB | T_W at IREF 0.5 uA, 0.68 to 0.92 ns: 0.740 to 0.905 ns; anode's rise to INV1's re-arm with the drawn quench, 5 to 40 ns: 8.68 to 16.0 ns |
 | olacount_core | 19.05 x 8.65 | C_S four 3 x 3 um MIM units; reset PMOS W 0.42 L 0.5 with a slow RST_N; SW1, SW2 nfet W 0.42 L 3; MDIS 2 units and MREP 1 unit, nfet W 1 L 4; CB 7 x 7 um MIM | droop over 20 us at 85 C, at most 1 step: 0.041 to 0.095 step |
 | olacount_readout | 2.35 x 8.65 | follower nfet_01v8_lvt W 0.42 L 0.15; drain-side select pfet W 0.42 L 0.5 | COL settled to 0.1 mV after a row change, at most 0.6 us: 211 to 228 ns |
 | olacount_column | 30.00 x 26.50 | C1, C2 and the compensation capacitor as nine 6.9 x 6.9 um MIM units in three rows (C1 C2 C1 over C1 C2 C1 in common centroid, the three compensation units below), the devices under them; input pair as dummy A A B B B B A A dummy; mirror load dummy A B B A dummy; the W 2 L 2 bias units in two rows between dummies; clamp and nulling resistors as poly segments along the two side edges | C1/C2, clamp-closed and clamp-open phase margins, gain, current, settling and start-up: C1/C2 1.996 to 2.001; clamp-closed margin 63.1 to 76.1 degrees, clamp-open 73.6 to 84.4 degrees; 65.0 to 72.8 dB; 18.5 to 18.7 uA; settling 196 to 287 ns; start-up 224 to 315 ns |

@@ -403,3 +403,22 @@ are its first-step values on the schematic.
     pair's share referred to its place in the window. Per-step 0.37 to
     0.48%, OUT within 3.3 mV (model bench, five corners).
 
+66. **The column's fault patch no longer applied.** Comment lines added
+    above the clamp resistor after the clean-clone run moved the patch's
+    context, so the blocks' faults check stopped on `patch` and the
+    project's CI failed after 139 s. Fix: the context regenerated, and every
+    patch in `tests/faults/` dry-run against the tree (`patch -p1
+    --dry-run`) after any edit to a file that a patch touches.
+67. **CI took 49 minutes, 293 CPU-minutes, against its 30.** The quench
+    fault was caught by the dead_time row, so the model bench ran a second
+    time at all five corners (943 s of faults); every bench on
+    `benches/lib/frame.spice` carried the whole extracted column, 1.65
+    times the simulation time of a frame (14.4 s against 8.7 s for one
+    mismatch sample at tt); and the start-up bench ran 49 frames over
+    148 us to show a step that settles in its first. Fix: a row on the
+    shaper bench's re-arm time (SPAD, quench and shaper alone) catches the
+    quench fault in the blocks' configuration (2.2 to 4.3 ns against 5 ns);
+    the frame loads COL with the column's sink and C1 held at VREF, and
+    only the column and CDS benches, the model's column frame and the
+    start-up bench hold the whole block; the start-up run has 16 frames. The clean-clone run
+    took 22.7 minutes and 164 CPU-minutes, the pixel's faults 39 s.

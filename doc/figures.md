@@ -7,18 +7,18 @@ a drawn block alone.
 
 | Figure | bench | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| DR2, DR9: first step on STORE (mV) | count.step_first_mv | 9.803 | 10.59 | 9.23 | 11.2 | 10.28 |
-| DR2, DR9: 48th step on STORE (mV) | count.step_last_mv | 9.492 | 10.23 | 9.124 | 10.86 | 9.88 |
-| DR2: X over the packet, first against last event (mV) | count.x_swing_mv | 0.6688 | 4.018 | 0.899 | 0.974 | 1.249 |
+| DR2, DR9: first step on STORE (mV) | count.step_first_mv | 9.793 | 10.59 | 9.32 | 11.23 | 10.26 |
+| DR2, DR9: 48th step on STORE (mV) | count.step_last_mv | 9.491 | 10.23 | 9.125 | 10.86 | 9.879 |
+| DR2: X over the packet, first against last event (mV) | count.x_swing_mv | 0.6689 | 4.018 | 0.899 | 0.974 | 1.249 |
 | DR14: X's dip at the P/P_N crossing, first event (mV) | count.x_dip_mv | 399.9 | 363 | 445.9 | 496.4 | 383.4 |
 | DR12: anode peak at vex 1.5 V (V) | count.anode_peak_v | 1.361 | 1.362 | 1.36 | 1.361 | 1.36 |
 | DR12: anode peak at vex 1.0 V (V) | count:_vex_1.0.anode_peak_v | 0.8594 | 0.8609 | 0.8586 | 0.8587 | 0.8589 |
-| DR12: 48th step at vex 1.0 V (mV) | count:_vex_1.0.step_last_mv | 9.288 | 9.547 | 9.004 | 10.73 | 9.125 |
+| DR12: 48th step at vex 1.0 V (mV) | count:_vex_1.0.step_last_mv | 9.288 | 9.548 | 9.004 | 10.73 | 9.126 |
 | DR4: STORE after reset (V) | count.reset_level_v | 1.806 | 1.627 | 1.985 | 1.986 | 1.986 |
 | DR4: reset level above VDD (mV) | count.pedestal_mv | 5.882 | 6.587 | 5.237 | 6.121 | 5.642 |
 | DR6: STORE with SEL high minus SEL low (mV) | count.sel_jump_mv | 13.22 | 12 | 13.96 | 16.47 | 14.47 |
-| INL at COL (% FS) | count.inl_pct | 0.3871 | 0.4879 | 0.3973 | 0.3979 | 0.3957 |
-| COL step, best-fit slope (mV) | count.col_step_mv | 8.75 | 9.279 | 8.614 | 10.14 | 9.105 |
+| INL at COL (% FS) | count.inl_pct | 0.3873 | 0.488 | 0.3944 | 0.3957 | 0.3958 |
+| COL step, best-fit slope (mV) | count.col_step_mv | 8.75 | 9.279 | 8.613 | 10.14 | 9.105 |
 | DR2: VGS of SW1 in the last packet, needs >= 0.774 V | core/core.sw1_vgs_v | 0.9719 | 0.9849 | 0.9564 | 0.9499 | 1.027 |
 | DR2: VDS of SW1 in the last packet (V) | core/core.sw1_vds_last_v | 0.7086 | 0.6808 | 0.7275 | 0.6826 | 0.7621 |
 | C2: RST low to reset complete (ns) | core/core.rstn_done_ns | 160.9 | 212.9 | 132.8 | 147.7 | 134.3 |
@@ -31,34 +31,34 @@ a drawn block alone.
 | DR15: node B's peak above VDD (mV) | blocks/shaper.b_over_vdd_mv | 9.004 | 14.45 | 5.561 | 3.832 | 10.1 |
 | dead time, anode edge to re-arm (ns) | blocks/shaper.deadtime_ns | 10.3 | 16.01 | 8.803 | 10.2 | 8.678 |
 | quench recharge current, peak (uA), budget 40 | blocks/shaper.quench_peak_ua | 9.181 | 8.587 | 9.675 | 9.104 | 9.203 |
-| DR18: exponent of the step against IREF | count.step_iref_exponent | 0.4684 | 0.4559 | 0.4498 | 0.4422 | 0.4776 |
+| DR18: exponent of the step against IREF | count.step_iref_exponent | 0.4688 | 0.4557 | 0.449 | 0.4419 | 0.4777 |
 | quench current, ANODE at 1.5 V (uA), drawn quench alone | blocks/quench.irecharge_ua | 6.629 | 4.994 | 7.919 | 7.354 | 6.443 |
 | COL settling to 0.1 mV after a row change (ns), drawn readout alone | blocks/readout.col_settle_ns | 215.4 | 210.6 | 225.9 | 224.5 | 227.6 |
 | event 1 ns inside a 2 ns gate (% of step) | aperture.inside_pct | 100.4 | 100.4 | 100.4 | 100.5 | 100.3 |
 | events 1 ns outside a 2 ns gate, larger (% of step) | aperture.outside_pct | 0.04082 | 0.0378 | 0.04239 | 0.04428 | 0.04868 |
 | DR17: events 0.2 ns inside either edge, larger (% of step) | edges.inside_pct | 100.8 | 100.4 | 100.8 | 100.7 | 100.8 |
-| DR17: events 0.2 ns outside either edge, larger (% of step) | edges.outside_pct | 0.3179 | 0.9661 | 0.2447 | 0.2936 | 0.353 |
-| DR11: step 60 ns to 10 us after an event, worst (%) | interval.deviation_pct | 0.6821 | 0.5762 | 0.7437 | 0.6988 | 0.6843 |
-| DR11: step 20 ns after an event, worst (%) | interval.deviation_20ns_pct | 0.5522 | 1.258 | 0.4007 | 0.5249 | 0.468 |
+| DR17: events 0.2 ns outside either edge, larger (% of step) | edges.outside_pct | 0.2871 | 0.9753 | 0.2234 | 0.258 | 0.3235 |
+| DR11: step 60 ns to 10 us after an event, worst (%) | interval.deviation_pct | 0.684 | 0.5783 | 0.7311 | 0.6925 | 0.6824 |
+| DR11: step 20 ns after an event, worst (%) | interval.deviation_20ns_pct | 0.5148 | 1.276 | 0.3804 | 0.4871 | 0.4404 |
 | DR13: step settled after power-up (us) | startup.settle_us | 1.551 | 1.551 | 1.551 | 1.551 | 1.551 |
 | DR14: step change for P_N 20 ps early or late (%) | core/skew.skew_change_pct | 1.353 | 1.36 | 1.327 | 1.279 | 1.249 |
 | DR14: X's dip with ideal aligned pulses (mV) | core/skew.x_dip_mv | 366.1 | 319.1 | 413 | 422.2 | 380.7 |
 | DR4: droop at 0 counts, 85 C (steps) | droop.droop_steps | 0.04881 | 0.04546 | 0.04912 | 0.04791 | 0.05393 |
-| DR4: droop at 48 counts, 85 C (steps) | droop.droop_steps | 0.01891 | 0.01184 | 0.02278 | 0.01943 | 0.01857 |
+| DR4: droop at 48 counts, 85 C (steps) | droop.droop_steps | 0.01891 | 0.01184 | 0.02268 | 0.01934 | 0.01867 |
 | pair, larger of the two events (%), ss_cold only | pair.error_pct |  | 0.104 |  |  |  |
 | DR3: I_DIS deviation in the packet (%), budget 2 | pair.idis_dev_packet_pct |  | 2.46 |  |  |  |
 | DR3: I_DIS deviation 60 ns later (%), budget 1 | pair.idis_dev_60ns_pct |  | 0.007449 |  |  |  |
 | DR11: VBS deviation in the packet (mV) | pair.vbs_dev_packet_mv |  | 11.36 |  |  |  |
 | DR11: VBS deviation 60 ns later (mV) | pair.vbs_dev_60ns_mv |  | 0.0003 |  |  |  |
 | pixel current, 1 MHz events, gate at 50 MHz (uA), tt only | power.ipix_ua | 2.32 |  |  |  |  |
-| DR7: model against transistors, COL over 48 counts (mV) | model.error_mv | 0.1644 | 0.1996 | 0.2335 | 0.2367 | 0.7485 |
-| DR7: model's COL step against transistors', worst (%) | model.step_residual_pct | 0.3671 | 0.4763 | 0.3935 | 0.393 | 0.4831 |
+| DR7: model against transistors, COL over 48 counts (mV) | model.error_mv | 0.1729 | 0.1976 | 0.2391 | 0.2427 | 0.7368 |
+| DR7: model's COL step against transistors', worst (%) | model.step_residual_pct | 0.3736 | 0.4625 | 0.3836 | 0.3914 | 0.4815 |
 | C1: dead time, pair at half a packet (ns) | model.dead_time_ns | 11.4 | 18.01 | 9.633 | 11.07 | 9.715 |
 | C1: anode recovery after one event (ns) | model.anode_recovery_ns | 9.962 | 12.12 | 9.285 | 10 | 11.18 |
 | C1: burst at n x tau = 1, STORE drop on transistors (mV) | model.burst_drop_transistor_mv | 269.1 | 290.8 | 261.8 | 310.2 | 282.4 |
-| C1: burst, model against transistors (mV) | model.burst_error_mv | 1.429 | 1.387 | 1.33 | 1.306 | 0.7902 |
-| model's Poisson trains against exp(-n tau), worst (%) | model.poisson_departure_pct | 1.747 | 0.9086 | 2.176 | 1.803 | 2.013 |
-| model's OUT against transistors, column frame (mV) | model.out_error_mv | 0.7859 | 0.4183 | 1.659 | 0.8228 | 3.253 |
+| C1: burst, model against transistors (mV) | model.burst_error_mv | 1.421 | 1.386 | 1.261 | 1.319 | 0.8054 |
+| model's Poisson trains against exp(-n tau), worst (%) | model.poisson_departure_pct | 1.744 | 0.9271 | 2.172 | 1.799 | 2.017 |
+| model's OUT against transistors, column frame (mV) | model.out_error_mv | 0.7925 | 0.4931 | 1.695 | 1.086 | 3.313 |
 | DR20: OUT's change over COL's between the two samples | column.column_gain | 1.997 | 1.996 | 1.997 | 1.997 | 1.996 |
 | DR20: OUT at 0 counts above its clamp level (mV) | column.out_zero_mv | 22.22 | 19.65 | 24.01 | 28.01 | 24.12 |
 | OUT's clamp level, VREF 1.3 V plus the offset (V) | column.out_clamp_v | 1.3 | 1.3 | 1.301 | 1.3 | 1.3 |
@@ -85,21 +85,21 @@ rows are statistics over 50 samples, given in signoff's own table.
 
 | Row | limit | bench | source | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| step on STORE, each of 48 counts (mV) | 7 to 13 | count.step_mv | extracted | 9.492 to 9.803 | 10.23 to 10.59 | 9.124 to 9.437 | 10.86 to 11.28 | 9.88 to 10.28 |
-| step at an excess bias of 1.0 V (mV) | 7 to 13 | count:_vex_1.0.step_mv | extracted | 9.288 to 9.593 | 9.547 to 9.877 | 9.004 to 9.309 | 10.73 to 11.14 | 9.125 to 9.492 |
+| step on STORE, each of 48 counts (mV) | 7 to 13 | count.step_mv | extracted | 9.491 to 9.793 | 10.23 to 10.59 | 9.125 to 9.429 | 10.86 to 11.28 | 9.879 to 10.26 |
+| step at an excess bias of 1.0 V (mV) | 7 to 13 | count:_vex_1.0.step_mv | extracted | 9.288 to 9.583 | 9.548 to 9.877 | 9.004 to 9.302 | 10.73 to 11.14 | 9.126 to 9.478 |
 | events counted of 48 | 48 | count.counted | extracted | 48 | 48 | 48 | 48 | 48 |
 | events counted of 48 at 1.0 V | 48 | count:_vex_1.0.counted | extracted | 48 | 48 | 48 | 48 | 48 |
-| step with IREF 0.6 uA (mV) | 7 to 13 | count:_iref_6e-07.step_mv | extracted |  | 11.07 to 11.5 |  |  |  |
+| step with IREF 0.6 uA (mV) | 7 to 13 | count:_iref_6e-07.step_mv | extracted |  | 11.07 to 11.49 |  |  |  |
 | events counted of 48, IREF 0.6 uA | 48 | count:_iref_6e-07.counted | extracted |  | 48 |  |  |  |
-| step with IREF 0.4 uA (mV) | 7 to 13 | count:_iref_4e-07.step_mv | extracted |  |  | 8.274 to 8.547 |  |  |
+| step with IREF 0.4 uA (mV) | 7 to 13 | count:_iref_4e-07.step_mv | extracted |  |  | 8.274 to 8.541 |  |  |
 | events counted of 48, IREF 0.4 uA | 48 | count:_iref_4e-07.counted | extracted |  |  | 48 |  |  |
-| INL at COL (% FS) | 2 (stretch 1) | count.inl_pct | extracted | 0.3871 | 0.4879 | 0.3973 | 0.3979 | 0.3957 |
+| INL at COL (% FS) | 2 (stretch 1) | count.inl_pct | extracted | 0.3873 | 0.488 | 0.3944 | 0.3957 | 0.3958 |
 | event 1 ns inside a 2 ns gate (% of step) | 90 min | aperture.inside_pct | extracted | 100.4 | 100.4 | 100.4 | 100.5 | 100.3 |
 | events 1 ns outside, larger (% of step) | 10 | aperture.outside_pct | extracted | 0.04082 | 0.0378 | 0.04239 | 0.04428 | 0.04868 |
-| events 0.2 ns inside an edge (% of step) | 90 min | edges.inside_pct | extracted | 99.7 | 99.82 | 99.65 | 99.63 | 99.56 |
-| events 0.2 ns outside an edge (% of step) | 10 | edges.outside_pct | extracted | 0.3179 | 0.9661 | 0.2447 | 0.2936 | 0.353 |
+| events 0.2 ns inside an edge (% of step) | 90 min | edges.inside_pct | extracted | 99.69 | 99.81 | 99.65 | 99.63 | 99.56 |
+| events 0.2 ns outside an edge (% of step) | 10 | edges.outside_pct | extracted | 0.2871 | 0.9753 | 0.2234 | 0.258 | 0.3235 |
 | two events 60 ns apart (%) | 10 | pair.error_pct | extracted |  | 0.104 |  |  |  |
-| step 60 ns to 10 us after an event (%) | 2 | interval.deviation_pct | extracted | 0.6821 | 0.5762 | 0.7437 | 0.6988 | 0.6843 |
+| step 60 ns to 10 us after an event (%) | 2 | interval.deviation_pct | extracted | 0.684 | 0.5783 | 0.7311 | 0.6925 | 0.6824 |
 | droop over 20 us at 85 C (steps) | 1 | droop.droop_steps | extracted | 0.04881 | 0.04546 | 0.04912 | 0.04791 | 0.05393 |
 | pixel current, gate at 50 MHz (uA) | 2.5 | power.ipix_ua | extracted | 2.32 |  |  |  |  |
 | step settled after power-up (us) | 100 | startup.settle_us | extracted | 1.551 | 1.551 | 1.551 | 1.551 | 1.551 |
@@ -107,17 +107,18 @@ rows are statistics over 50 samples, given in signoff's own table.
 | starved ramp's share of T_W (%) | 40 min | pulse.ramp_share_pct | extracted | 77.41 | 82.01 | 78.92 | 79.9 | 72.48 |
 | P/P_N crossing skew (ps) | 30 | pulse.skew_ps | extracted | 11.24 | 16.94 | 16.24 | 14.65 | 24.01 |
 | step change for 20 ps of P/P_N skew (%) | 2 | core/skew.skew_change_pct | extracted | 1.353 | 1.36 | 1.327 | 1.279 | 1.249 |
-| model against transistors, COL (mV) | 5 | model.error_mv | model | 0.1644 | 0.1996 | 0.2335 | 0.2367 | 0.7485 |
-| model's COL step against transistors' (%) | 1 | model.step_residual_pct | model | 0.3671 | 0.4763 | 0.3935 | 0.393 | 0.4831 |
-| model against transistors, burst (mV) | 5 | model.burst_error_mv | model | 1.429 | 1.387 | 1.33 | 1.306 | 0.7902 |
+| model against transistors, COL (mV) | 5 | model.error_mv | model | 0.1729 | 0.1976 | 0.2391 | 0.2427 | 0.7368 |
+| model's COL step against transistors' (%) | 1 | model.step_residual_pct | model | 0.3736 | 0.4625 | 0.3836 | 0.3914 | 0.4815 |
+| model against transistors, burst (mV) | 5 | model.burst_error_mv | model | 1.421 | 1.386 | 1.261 | 1.319 | 0.8054 |
 | dead time (ns) | 5 to 40 | model.dead_time_ns | model | 11.4 | 18.01 | 9.633 | 11.07 | 9.715 |
-| model against exp(-n tau), worst (%) | 5 | model.poisson_departure_pct | model | 1.747 | 0.9086 | 2.176 | 1.803 | 2.013 |
+| model against exp(-n tau), worst (%) | 5 | model.poisson_departure_pct | model | 1.744 | 0.9271 | 2.172 | 1.799 | 2.017 |
 | model, Icarus against Verilator (mV) | 0.001 | model.simulators_differ_mv | model | 0 | 0 | 0 | 0 | 0 |
-| model against transistors, OUT (mV) | 5 | model.out_error_mv | model | 0.7859 | 0.4183 | 1.659 | 0.8228 | 3.253 |
+| model against transistors, OUT (mV) | 5 | model.out_error_mv | model | 0.7925 | 0.4931 | 1.695 | 1.086 | 3.313 |
 | OUT's step per count through CDS (mV) | 12 to 23 | column.out_step_mv | extracted | 17.49 to 17.81 | 18.49 to 18.92 | 17.27 to 17.57 | 20.26 to 20.58 | 18.25 to 18.61 |
 | INL at OUT (% FS) | 1 | column.out_inl_pct | extracted | 0.3598 | 0.4827 | 0.3494 | 0.3463 | 0.3992 |
 | OUT at its sample against 2 us later (% of a step) | 5 | column.out_settle_pct | extracted | 0.4118 | 0.411 | 0.4458 | 0.4392 | 0.4878 |
 | loss while 63 rows are read, 85 C (counts) | 0.5 | wait.wait_loss_counts | extracted | 0.2165 | 0.2016 | 0.2184 | 0.2131 | 0.2375 |
+| anode's rise to re-arm, shaper alone (ns) | 5 to 40 | blocks/shaper.deadtime_ns | extracted | 10.3 | 16.01 | 8.803 | 10.2 | 8.678 |
 | column amplifier's gain (dB) | 60 min | blocks/column_ac.dc_gain_db | extracted | 70.92 | 64.98 | 70.16 | 72.8 | 67.98 |
 | phase margin, clamp open (degrees) | 60 min | blocks/column_ac.pm_open_deg | extracted | 78.67 | 73.64 | 84.42 | 80.19 | 74.41 |
 | phase margin, clamp closed (degrees) | 60 min | blocks/column_ac.pm_clamp_deg | extracted | 69.59 | 63.12 | 76.13 | 70.26 | 63.18 |
