@@ -420,5 +420,6 @@ are its first-step values on the schematic.
     quench fault in the blocks' configuration (2.2 to 4.3 ns against 5 ns);
     the frame loads COL with the column's sink and C1 held at VREF, and
     only the column and CDS benches, the model's column frame and the
-    start-up bench hold the whole block; the start-up run has 16 frames. The clean-clone run
-    took 22.7 minutes and 164 CPU-minutes, the pixel's faults 39 s.
+    start-up bench hold the whole block; the start-up run has 16 frames.
+    The clean-clone run took 22.7 minutes and 164 CPU-minutes, the pixel's
+    faults 39 s.
