@@ -263,7 +263,7 @@ whole column (the clean-clone run before the change) the run above gives the
 same COL step to about 1 uV and the same uniformity at tt to six digits. The
 first count's step moves by up to 0.09 mV (ff_hot, 9.23 to 9.32 mV), where
 COL's first rise from ground throws the whole column out of its range, and
-the 48th by at most 1 uV.
+the 48th by about 1 uV (figures to four digits).
 
 | Row | limit | bench | source | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
