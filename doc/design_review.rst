@@ -5,15 +5,15 @@ OLACOUNT design review: findings and the runs that answer them
 1. Scope
 ========
 
-The findings DR1 to DR8 come from the review of the plan, DR9 to DR17 from
-the review of the first cut, C1 and C2 from the second review of the plan,
-DR18 to DR26 from the review of the built pixel, and DR27 to DR31 from the
-review of the array plan, and DR32 to DR38 from the review of the drawn
-tile; A1 to A4 are the cases of the array plan's review that it found to
-hold and that concern the column, each now run. Each row gives the failing case, its severity
-(high: a locked row or the counting function fails; medium: a budget or a
-corner case fails; low: a margin), the fix or the reason for none, the run
-that covers it and its result.
+The findings DR1 to DR8 come from the review of the plan, DR9 to DR17 from the
+review of the first cut, C1 and C2 from the second review of the plan, DR18 to
+DR26 from the review of the built pixel, DR27 to DR31 from the review of the
+array plan, DR32 to DR38 from the review of the drawn tile, and DR39 from the
+review of the documents; A1 to A4 are the cases of the array plan's review
+that it found to hold and that concern the column, each now run. Each row
+gives the failing case, its severity (high: a locked row or the counting
+function fails; medium: a budget or a corner case fails; low: a margin), the
+fix or the reason for none, the run that covers it and its result.
 
 Every figure is from the ``make test`` of ``bash .ci/run`` on a clean clone on
 2026-12-21 (the run that ``doc/figures.md`` and the README quote) unless
@@ -154,7 +154,7 @@ The table below holds every finding with its answer.
    * - DR18 the step follows IREF
      - steps 9.36, 10.26 and 13.38 mV at IREF 0.5, 0.6 and 1.0 uA (tt)
      - high
-     - IREF specified as 0.5 uA +-20%; the frame takes ``iref`` as a parameter; the step and function rows held at its ends where they bind; the count bench prints the step's exponent against IREF
+     - IREF 0.5 uA, shown 20% high at ss_cold and 20% low at ff_hot only (datasheet, section 3); the frame takes ``iref`` as a parameter; the count bench prints the step's exponent against IREF
      - rows ``step_iref_high``, ``function_iref_high`` (0.6 uA, ss_cold), ``step_iref_low``, ``function_iref_low`` (0.4 uA, ff_hot); count bench (step_iref_exponent)
      - 11.07 to 11.49 mV at 0.6 uA, ss_cold; 8.28 to 8.53 mV at 0.4 uA, ff_hot; 48 of 48 at both; exponent 0.44 to 0.48
    * - DR19 the gate running draws over 2.5 uA
@@ -277,6 +277,12 @@ The table below holds every finding with its answer.
      - not answered here: belongs to the compact tile
      - none yet
      - open
+   * - DR39 documents claimed more than the runs
+     - IREF +-20%, edges at 1.0 V, whole packets, early first frame, noise, supply order
+     - medium
+     - datasheet sections 1, 3, 4, 6 and README narrowed
+     - none (documents)
+     - failing cases stated as failing
 
 The cases of the array plan's review that concern the column, with the run
 that now answers each, are listed below.
@@ -395,7 +401,7 @@ every locked row and every row of the project's own still met.
    * - Column noise
      - 0.1 count rms at OUT (estimate)
      - 0.82 mV rms, 0.047 count at tt (estimate)
-     - met; the amplifier's white noise is the largest term
+     - met at zero counts, the amplifier's white noise the largest term; each packet's own noise is not in it
    * - Wait for the read
      - 0.5 count at 85 C, 64 rows
      - 0.24 count at most, 64 rows at 1.4 us

@@ -52,10 +52,14 @@ The three sign-off configurations end `SIGNOFF PASS`.
 
 Pixel ports (`cells/olacount_pixel.spice`, the tile's labels): ANODE GATE RST
 SEL IREF COL VDD VSS. GATE, RST and SEL are active high at 0/VDD; IREF sinks
-0.5 uA +-20% into the pixel and is the discharge bias VB; COL is driven only
-while SEL is high. The pixel counts with SEL low and is read with SEL high;
+0.5 uA into the pixel and is the discharge bias VB; COL is driven only
+while SEL is high. IREF 0.6 uA is shown at ss_cold and 0.4 uA at ff_hot only.
+The step fails its 7 mV floor with IREF 0.4 uA at ff, 1.62 V and -20 C, and
+its 13 mV ceiling with IREF 0.6 uA at ss, 1.98 V and 85 C (datasheet,
+section 3). The pixel counts with SEL low and is read with SEL high;
 GATE opens no earlier than 1 us after RST falls, in windows down to 2 ns every
-20 ns (50 MHz). The SPAD's excess bias may be 1.0 to 1.5 V.
+20 ns (50 MHz). The SPAD's excess bias may be 1.0 to 1.5 V for the count,
+and the gate's edge rows are met at 1.5 V only (datasheet, section 3).
 
 Column ports (`cells/olacount_column.spice`): COL IBIAS VREF CLAMP OUT VDD
 VSS. IBIAS takes 2 uA into the block; VREF is 1.3 V; CLAMP is active high at

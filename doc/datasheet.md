@@ -15,8 +15,9 @@ by two long-channel units of the replica that IREF biases. It is never
 switched: a steering pair sends it to STORE for T_W and to VDD otherwise. T_W
 is set by a starved ramp on a MIM capacitor C_D drawn as one unit of C_S's
 geometry (C_S is four such units), so the packet follows C_S across the MIM
-corner. GATE is sampled by a latch at the event's own edge, so a packet is
-whole or none and the gate's edges are the aperture's edges.
+corner. GATE is sampled by a latch at the event's own edge, so an event
+away from a gate edge takes a whole packet or none. An event that arrives
+while GATE switches can take part of one (section 10).
 
 A shared column block under every array column (section 6) reads each
 pixel twice, its signal and then its own reset with the row still selected,
@@ -48,23 +49,40 @@ The pixel's pins (`cells/olacount_pixel.spice`) are listed below.
 
 ## 3. Operating conditions
 
-The conditions below hold for every figure of section 7.
+The operating conditions are listed below. Every figure of section 7 is
+taken inside them, at the corner, excess bias and IREF that its row names.
+The paragraphs after the table give the combinations that the rows do not
+cover and those that fail.
 
 | Quantity | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -20 | 27 | 85 | C |
 | SPAD excess bias | 1.0 | 1.5 | 1.5 | V |
-| IREF | 0.4 | 0.5 | 0.6 | uA |
+| IREF | 0.4, at ff_hot only | 0.5 | 0.6, at ss_cold only | uA |
 | Gate rate, 2 ns windows | | | 50 | MHz |
 | Column | | olacount_column, VREF 1.3 V, IBIAS 2 uA, 0.3 pF of line, 0.5 pF on OUT | | |
 
-Below 1.0 V of excess bias the anode's peak nears INV1's trip point: at
-0.9 V no packet is taken at ss_cold and fs_hot (doc/failures.md, item 23).
-The step goes as IREF to the power 0.44 to 0.48 (count bench), so a
-column's bias error becomes a gain error that the array must calibrate. The
-pixel's current rises with the gate rate (section 10), and the 2.5 uA limit
-holds up to about 65 MHz.
+The step rows of section 7 take IREF 0.5 uA, except the count rows with IREF
+0.6 uA at ss_cold and with IREF 0.4 uA at ff_hot, where the step is met. No
+other corner is shown with IREF 20% off 0.5 uA, and the step fails its
+window at two such points. With IREF 0.4 uA it falls below its 7 mV floor at
+ff, 1.62 V and -20 C, and with IREF 0.6 uA it rises above its 13 mV ceiling
+at ss, 1.98 V and 85 C. The step goes as IREF to the power 0.44 to 0.48
+(count bench), and its spread over supply and temperature at 0.5 uA already
+fills most of the window. A column's bias error therefore becomes a gain
+error that the array must calibrate.
+
+The count rows are met at 1.0 V and at 1.5 V of excess bias, but the edge
+rows of section 7 (events 0.2 ns inside and outside an edge) are taken at
+1.5 V only. At 1.0 V the anode rises more slowly to INV1's trip and the
+aperture moves later. An event 0.2 ns before the opening edge is then
+counted at ss_cold and at fs_hot, which fails the 10% row. Below 1.0 V the
+anode's peak nears INV1's trip point, and at 0.9 V no packet is taken at
+ss_cold and fs_hot (doc/failures.md, item 23).
+
+The pixel's current rises with the gate rate (section 10), and the 2.5 uA
+limit holds up to about 65 MHz.
 
 ## 4. Frame
 
@@ -82,8 +100,22 @@ A frame runs as follows. The benches, the model and the sequencer keep to it.
    at every count. The signal is sampled at the end of a signal phase of at
    least 0.6 us, and the row is then reset with SEL still high.
 
-From zero supply the first frame after the supply reaches VDD is already
-settled (startup bench, 1.55 us at every corner).
+At power-up RST must stay high until IREF has flowed for 1.5 us. While RST
+is high, IREF charges CB, and CV through the VBS tie, to VB. A tie released
+sooner leaves VBS under VB, VBS then recovers through the pseudo-resistor
+only over milliseconds, and T_W stays long through the whole frame. A first
+frame whose RST falls sooner therefore takes steps that are too large, and
+at ss_cold they fail the 13 mV ceiling. The startup bench ramps the supply
+over 1 us with IREF flowing from the start, and lets RST fall 0.5 us after
+the ramp. Its first frame is then already settled, at every corner, from its
+first event 1.55 us after the supply reaches VDD.
+
+The SPAD's cathode bias must be applied only while VDD is up, after VDD at
+power-up, and removed before VDD at power-down. With VDD at zero the
+quench's gate is at zero and nothing holds ANODE, so a cathode brought up
+to its bias couples ANODE through the SPAD's junction capacitance far above
+1.8 V, onto INV1's gate and the quench's drain, which are 1.8 V devices.
+The startup bench ramps the cathode with VDD and does not show this.
 
 ## 5. Frame sequencer
 
@@ -235,6 +267,10 @@ transient. It is the sum of the terms below at tt, with one count
 | Amplifier, .noise at OUT with the clamp open, 1 kHz to 100 MHz (column_ac, extracted) | 0.56 | 0.032 |
 | Total, root of the sum of squares | 0.82 | 0.047 |
 
+The total holds at zero counts. Each packet adds the discharge current's
+own noise integrated over T_W, which grows as the root of the count and is
+not in the total.
+
 A row that is read last waits for the reads of the rows before it with its
 STORE holding. Over 63 reads of 1.4 us (88.2 us) at 85 C it loses at most
 0.24 count (wait bench, every corner), so a column of up to 133 rows
@@ -263,7 +299,8 @@ whole column (the clean-clone run before the change) the run above gives the
 same COL step to about 1 uV and the same uniformity at tt to six digits. The
 first count's step moves by up to 0.09 mV (ff_hot, 9.23 to 9.32 mV), where
 COL's first rise from ground throws the whole column out of its range, and
-the 48th by about 1 uV (figures to four digits).
+the 48th by about 1 uV (figures to four digits). The two edge rows are
+taken at an excess bias of 1.5 V only (section 3).
 
 | Row | limit | bench | source | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -410,7 +447,8 @@ The same at the five corners (`make test`, then `make corners-plot`):
 
 The share of a step against the photon's time from the gate's opening and
 closing edges, from the model bench's tables of the same run (`make
-corners-plot`):
+corners-plot`). A photon that arrives while GATE switches takes part of a
+step.
 
 ![aperture at the five corners](plots/aperture.png)
 
@@ -516,5 +554,5 @@ test`.
 - A photon that re-avalanches an anode in recovery restarts it short of a
   full restart, so at high rates the pixel counts slightly more than the
   paralyzable relation (section 9).
-- Figures are from simulation: ngspice's devices are silent in transient, and
-  no noise figure is given.
+- Figures are from simulation, and ngspice's devices are silent in
+  transient.
