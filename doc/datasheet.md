@@ -73,13 +73,13 @@ at ss, 1.98 V and 85 C. The step goes as IREF to the power 0.44 to 0.48
 fills most of the window. A column's bias error therefore becomes a gain
 error that the array must calibrate.
 
-The count rows are met at 1.0 V and at 1.5 V of excess bias, but the edge
-rows of section 7 (events 0.2 ns inside and outside an edge) are taken at
-1.5 V only. At 1.0 V the anode rises more slowly to INV1's trip and the
-aperture moves later. An event 0.2 ns before the opening edge is then
-counted at ss_cold and at fs_hot, which fails the 10% row. Below 1.0 V the
-anode's peak nears INV1's trip point, and at 0.9 V no packet is taken at
-ss_cold and fs_hot (doc/failures.md, item 23).
+Every row of section 7 with a SPAD is taken at 1.5 V of excess bias, except
+the two count rows at 1.0 V, which are met. The edge rows (events 0.2 ns
+inside and outside an edge) fail at 1.0 V. The anode then rises more slowly
+to INV1's trip and the aperture moves later, so an event 0.2 ns before the
+opening edge is counted at ss_cold and at fs_hot, which fails the 10% row.
+Below 1.0 V the anode's peak nears INV1's trip point, and at 0.9 V no packet
+is taken at ss_cold and fs_hot (doc/failures.md, item 23).
 
 The pixel's current rises with the gate rate (section 10), and the 2.5 uA
 limit holds up to about 65 MHz.
@@ -299,8 +299,8 @@ whole column (the clean-clone run before the change) the run above gives the
 same COL step to about 1 uV and the same uniformity at tt to six digits. The
 first count's step moves by up to 0.09 mV (ff_hot, 9.23 to 9.32 mV), where
 COL's first rise from ground throws the whole column out of its range, and
-the 48th by about 1 uV (figures to four digits). The two edge rows are
-taken at an excess bias of 1.5 V only (section 3).
+the 48th by about 1 uV (figures to four digits). A row that names no
+excess bias is taken at 1.5 V (section 3).
 
 | Row | limit | bench | source | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
